@@ -8,7 +8,8 @@ XHOME := $(if $(HOME),$(HOME),/tmp/leanwake-home)
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/lw_*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl check demo clean
+.PHONY: all netlists rtl check demo logic-bench clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -20,6 +21,30 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	HOME="$(XHOME)" xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath build/netlist) $< > build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.log)"; exit 1; }
+
+# The logic for ngspice's d_cosim (Icarus).
+rtl: build/rtl/lw_cal_cosim.vvp
+build/rtl/lw_cal_cosim.vvp: sim/lw_cal_cosim.sv rtl/lw_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ sim/lw_cal_cosim.sv rtl/lw_cal.sv
+
+# The logic's self-checking bench (Icarus): prints cases, failures and unknown_outputs.
+logic-bench: build/rtl/lw_cal_tb.vvp
+	vvp -n build/rtl/lw_cal_tb.vvp
+build/rtl/lw_cal_tb.vvp: tb/lw_cal_tb.sv rtl/lw_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ tb/lw_cal_tb.sv rtl/lw_cal.sv
+
+# What CI runs: the Python tests, then `signoff run` whole on each configuration; the open list last.
+check: netlists rtl
+	$(PYTHON) -m pytest -q tests
+	@status=0; for cfg in $(CONFIGS); do signoff run $$cfg || status=1; done; \
+	  echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
+
+# decode_6mv at tt: the bits sent and decoded.
+demo: netlists rtl
+	signoff sim signoff/leanwake.toml decode_6mv --corner tt --out build/demo
+	@grep -h "bits sent" -r build/demo --include=post.log
 
 clean:
 	rm -rf build

@@ -1,0 +1,140 @@
+det_op: lw_detpair operating point, inversion level, shift at 5 and 6 mV peak, output noise, sink headroom
+* The model's inputs at the bench's corner. lw_bias makes every bias line from the 100 nA IBIAS source.
+* Load: each output drives a 2 pF kit MIM to VSSA, a stand-in for the Cin1 of lw_bbamp (about 2 pF into
+* its virtual ground) until that cell's netlist exists.
+* Figures:
+*   v0_mv, gm_us, id_na : Id/gm, gm and Id of the detector follower M1D from .op
+*   ic         : inversion coefficient of M1D. Ispec is taken from the gm/Id curve of the kit model:
+*                IC solves gm*n*UT/Id = (1-exp(-sqrt(IC)))/sqrt(IC), with n*UT = Id/gm of a copy of M1
+*                (same W, L, nf, body on source) in deep weak inversion (diode at 0.1..3 nA, the least
+*                Id/gm found); Ispec = Id/IC.
+*   sink_ratio : gm of the sink MSD over gm of M1D
+*   shift5_uv, shift6_uv : DC rise of DET_OUT - REP_OUT for a 5 and 6 mV peak carrier at 433.92 MHz
+*                (source EMF twice that behind 300 ohm), averaged over the last 200 ns of a 4 us
+*                transient with tmax = T/20
+*   noise_nv   : output noise density of DET_OUT - REP_OUT at 50 kHz from .noise (SETTLE_DET low)
+*   headroom_mv: least Vds - Vdsat of the two sinks and their cascodes from .op
+
+Vdd vdd 0 {vdd}
+Rdd vdd vdda 10
+Ib vdda ibias 100n
+Xb vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
+Vset set 0 0
+Vrf rfs 0 dc 0 sin(0 0 433.92e6)
+Rs rfs rfin 300
+Xd vdda 0 rfin vg ibdet set det_out rep_out lw_detpair
+XLD det_out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+XLR rep_out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+
+* weak-inversion copies of M1 (measurement only): diodes at 0.1, 0.3, 1 and 3 nA
+Iw1 0 w1 0.1n
+XW1 w1 w1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
+Iw2 0 w2 0.3n
+XW2 w2 w2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
+Iw3 0 w3 1n
+XW3 w3 w3 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
+Iw4 0 w4 3n
+XW4 w4 w4 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
+
+.control
+set num_threads=1
+option sparse
+op
+let m1gm = @m.xd.xm1d.msky130_fd_pr__nfet_01v8_lvt[gm]
+let m1id = @m.xd.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
+let msgm = @m.xd.xmsd.msky130_fd_pr__nfet_01v8[gm]
+let nut = @m.xw1.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xw1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let t2 = @m.xw2.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xw2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let t3 = @m.xw3.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xw3.msky130_fd_pr__nfet_01v8_lvt[gm]
+let t4 = @m.xw4.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xw4.msky130_fd_pr__nfet_01v8_lvt[gm]
+if t2 < nut
+  let nut = t2
+end
+if t3 < nut
+  let nut = t3
+end
+if t4 < nut
+  let nut = t4
+end
+* solve (1-exp(-x))/x = r for x = sqrt(IC) by bisection
+let r = nut*m1gm/m1id
+let lo = 1e-4
+let hi = 10
+let k = 0
+while k < 60
+  let x = (lo+hi)/2
+  if (1-exp(-x))/x > r
+    let lo = x
+  else
+    let hi = x
+  end
+  let k = k + 1
+end
+let ic = x*x
+let hsd = @m.xd.xmsd.msky130_fd_pr__nfet_01v8[vds]-@m.xd.xmsd.msky130_fd_pr__nfet_01v8[vdsat]
+let hsr = @m.xd.xmsr.msky130_fd_pr__nfet_01v8[vds]-@m.xd.xmsr.msky130_fd_pr__nfet_01v8[vdsat]
+let hcd = @m.xd.xmcd.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xd.xmcd.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let hcr = @m.xd.xmcr.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xd.xmcr.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let hmin = hsd
+if hsr < hmin
+  let hmin = hsr
+end
+if hcd < hmin
+  let hmin = hcd
+end
+if hcr < hmin
+  let hmin = hcr
+end
+let v0_mv = m1id/m1gm*1e3
+let gm_us = m1gm*1e6
+let id_na = m1id*1e9
+let sink_ratio = msgm/m1gm
+let headroom_mv = hmin*1e3
+let base = v(det_out)-v(rep_out)
+echo "v0_mv = $&v0_mv"
+echo "gm_us = $&gm_us"
+echo "id_na = $&id_na"
+echo "ic = $&ic"
+let ispec_na = m1id/ic*1e9
+echo "ispec_na = $&ispec_na"
+echo "sink_ratio = $&sink_ratio"
+echo "headroom_mv = $&headroom_mv"
+echo "vdet_v = $&v(det_out)"
+
+* output noise of DET_OUT - REP_OUT
+noise v(det_out,rep_out) vrf lin 2 50k 51k
+setplot noise1
+let fn = frequency[0]
+let n50 = onoise_spectrum[0]
+if abs(fn - 50e3) < 1
+  let noise_nv = n50*1e9
+  echo "noise_nv = $&noise_nv"
+else
+  echo "det_op: the noise analysis failed"
+end
+
+* detector shift at 5 and 6 mV peak (EMF 10 and 12 mV behind 300 ohm)
+let d5 = 1e30
+alter @vrf[sin] = [ 0 10m 433.92e6 ]
+tran 0.2n 4u 0 0.1152n
+let vd = v(det_out)-v(rep_out)
+meas tran d5 avg vd from=3.8u to=4u
+let d6 = 1e30
+alter @vrf[sin] = [ 0 12m 433.92e6 ]
+tran 0.2n 4u 0 0.1152n
+let vd = v(det_out)-v(rep_out)
+meas tran d6 avg vd from=3.8u to=4u
+if d5 < 1e29
+  let shift5_uv = (d5-base)*1e6
+  echo "shift5_uv = $&shift5_uv"
+else
+  echo "det_op: the 5 mV shift measure failed"
+end
+if d6 < 1e29
+  let shift6_uv = (d6-base)*1e6
+  echo "shift6_uv = $&shift6_uv"
+else
+  echo "det_op: the 6 mV shift measure failed"
+end
+.endc
+.end

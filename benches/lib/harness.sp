@@ -1,0 +1,48 @@
+* leanwake bench harness: the macro with its supplies, bias, clock and control pins.
+* Included by the whole-macro decks; each deck adds its RF source (node rf_emf, behind 300 ohm here),
+* its timings and its measurements. Parameters a deck may set before including this file:
+*   t_rst   RST_N release time (RST_N held low until the supplies and IBIAS are valid)
+*   speed   1 fast (100 kHz baseband), 0 slow
+*   m5..m0  the MARGIN code's bits
+.include $ROOT/spice/leanwake.spice
+
+* Supplies: each pin fed from the corner's vdd through 10 ohm. The IBIAS reference is fed from the
+* analog supply, so the listening power counts it.
+vdda_src vdda_s 0 {vdd}
+rvdda vdda_s vdda 10
+vddd_src vddd_s 0 {vdd}
+rvddd vddd_s vddd 10
+vssa_src vssa_s 0 0
+rvssa vssa_s vssa 10
+vssd_src vssd_s 0 0
+rvssd vssd_s vssd 10
+iibias vdda_s ibias 100n
+
+* RF: the deck's source EMF at rf_emf, behind the 300 ohm of the generator.
+rrf_src rf_emf rfin 300
+
+* CLK: 800 kHz, 2 ns edges, through 50 ohm.
+vclk_src clk_s 0 pulse(0 {vdd} 0.3125u 2n 2n 0.623u 1.25u)
+rclk clk_s clk 50
+
+* RST_N, SPEED and MARGIN through 1 kohm, with 2 ns edges.
+vrst_src rst_s 0 pwl(0 0 {t_rst} 0 {t_rst+2n} {vdd})
+rrst rst_s rst_n 1k
+vspd_src spd_s 0 {speed*vdd}
+rspd spd_s spd 1k
+vm5 m5_s 0 {m5*vdd}
+rm5 m5_s m5 1k
+vm4 m4_s 0 {m4*vdd}
+rm4 m4_s m4 1k
+vm3 m3_s 0 {m3*vdd}
+rm3 m3_s m3 1k
+vm2 m2_s 0 {m2*vdd}
+rm2 m2_s m2 1k
+vm1 m1_s 0 {m1*vdd}
+rm1 m1_s m1 1k
+vm0 m0_s 0 {m0*vdd}
+rm0 m0_s m0 1k
+
+* The macro.
+xlw rfin ibias spd clk rst_n m5 m4 m3 m2 m1 m0 dout ready cal_fail overload
++ null5 null4 null3 null2 null1 null0 vdda vssa vddd vssd leanwake

@@ -1,0 +1,117 @@
+"""Manchester decoder for leanwake's DOUT: turns the slicer's chip stream into bits.
+
+Convention: a bit 1 is sent as the chips 1 then 0 (carrier on, then off), a bit 0 as 0 then 1.
+The decoder aligns on the first rising edge of DOUT at or after the burst's start, samples each
+chip at its centre, and requires the two chips of each bit to differ; a bit whose chips agree is
+an error. It reads the two-column pairs that ngspice's `wrdata` writes (time, v(dout), time,
+v(ready)) and prints figures as `name = number` lines:
+
+    bit_errors   bits that differ from the pattern sent, or were undecodable
+    idle_ones    DOUT samples high while READY was high before the burst (false wake-ups)
+
+A missing, empty, garbled or non-monotonic file is an error (exit status 2), never a figure.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class DecodeError(Exception):
+    """The input can't be decoded: it is missing or garbled."""
+
+
+def read_wrdata(path):
+    """(time, dout, ready) arrays from an ngspice wrdata file of two vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise DecodeError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise DecodeError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != 4:
+            raise DecodeError(f"{path}:{number}: {len(values)} columns, expected 4 (time, dout, time, ready)")
+        rows.append(values)
+    if len(rows) < 2:
+        raise DecodeError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise DecodeError(f"{path}: a value is not finite")
+    if not np.array_equal(data[:, 0], data[:, 2]):
+        raise DecodeError(f"{path}: the two vectors have different time points")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DecodeError(f"{path}: time does not increase")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def manchester_chips(bits):
+    """The chip sequence of a bit string: 1 -> 10, 0 -> 01."""
+    if not bits or set(bits) - {"0", "1"}:
+        raise DecodeError(f"pattern {bits!r} is not a string of 0 and 1")
+    return [chip for bit in bits for chip in ((1, 0) if bit == "1" else (0, 1))]
+
+
+def level_at(time, signal, when):
+    """The signal's value at a time, as the last sample at or before it."""
+    index = np.searchsorted(time, when, side="right") - 1
+    if index < 0 or when > time[-1]:
+        raise DecodeError(f"t = {when:.4g} s lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return signal[index]
+
+
+def decode(time, dout, ready, burst_start, chip, pattern, threshold):
+    """{bit_errors, idle_ones, decoded, aligned_at}; aligned_at is None where DOUT never rose."""
+    if chip <= 0:
+        raise DecodeError("the chip time must be positive")
+    high = dout > threshold
+    listening = (ready > threshold) & (time < burst_start)
+    idle_ones = int(np.count_nonzero(high & listening))
+    rising = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    rising = rising[time[rising] >= burst_start]
+    if rising.size == 0:
+        return {"bit_errors": len(pattern), "idle_ones": idle_ones, "decoded": "", "aligned_at": None}
+    start = time[rising[0]]
+    decoded = []
+    for k in range(len(pattern)):
+        first = level_at(time, dout, start + (2 * k + 0.5) * chip) > threshold
+        second = level_at(time, dout, start + (2 * k + 1.5) * chip) > threshold
+        decoded.append("x" if first == second else ("1" if first else "0"))
+    errors = sum(got != sent for got, sent in zip(decoded, pattern))
+    return {"bit_errors": errors, "idle_ones": idle_ones, "decoded": "".join(decoded), "aligned_at": start}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("wrdata", help="ngspice wrdata file: time, v(dout), time, v(ready)")
+    parser.add_argument("--burst-start", type=float, required=True, help="seconds")
+    parser.add_argument("--chip", type=float, default=10e-6, help="chip time in seconds (fast mode: 10 us)")
+    parser.add_argument("--pattern", default="1001")
+    parser.add_argument("--vdd", type=float, required=True, help="the digital supply; the threshold is half of it")
+    args = parser.parse_args(argv)
+    try:
+        manchester_chips(args.pattern)
+        time, dout, ready = read_wrdata(args.wrdata)
+        result = decode(time, dout, ready, args.burst_start, args.chip, args.pattern, args.vdd / 2)
+    except DecodeError as error:
+        print(f"decode error: {error}", file=sys.stderr)
+        return 2
+    print(f"bits sent: {args.pattern}; bits decoded: {result['decoded'] or 'none'}")
+    if result["aligned_at"] is None:
+        print("DOUT never rose after the burst started")
+    else:
+        print(f"aligned on DOUT rising at {result['aligned_at'] * 1e6:.3f} us")
+    print(f"bit_errors = {result['bit_errors']}")
+    print(f"idle_ones = {result['idle_ones']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

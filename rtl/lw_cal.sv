@@ -1,0 +1,305 @@
+`timescale 1ns/1ps
+// lw_cal: leanwake's calibration and supervision logic (synthesisable SystemVerilog).
+//
+// Clocked on the falling edge of CLK: the slicer decides on the rising edge and holds its
+// decision in an SR latch, so the decision is long settled at the falling edge, and a new
+// TRIM code reaches the trim capacitors while the StrongARM is in reset.
+//
+// Sequence after RST_N (architecture.md "The search", DR-4, DR-5):
+//   WAIT_BIAS   every SETTLE line closed while the bias and the detector hold caps come up
+//   SET_DET     SETTLE_DET released, the detector settles
+//   SET_1       SETTLE_1 released (the bbamp keeps its slow load while SETTLE_1 is closed)
+//   SET_2       SETTLE_2 released
+//   SEARCH      6-bit binary search, an odd number of votes per bit (majority)
+//   COUNT       counting phase: an up/down accumulator moves the code by one step each time
+//               ACC_STEP more decisions fall on one side than on the other; the applied codes
+//               are summed over the last COUNT_AVG decisions and NULL is their rounded mean
+//   LISTEN      READY: TRIM = NULL + MARGIN (clipped at 63), DOUT = the slicer's decision
+// Supervision while listening:
+//   overload  a run of ones longer than any legal Manchester run (OVL_FAST / OVL_SLOW clocks)
+//             re-closes SETTLE_1 and SETTLE_2, keeps NULL, raises OVERLOAD, and returns to READY
+//             (DR-2).
+//   deafness  after a long run of zeros (DEAF_FAST / DEAF_SLOW clocks) DOUT is held and TRIM is
+//             set PROBE_DROP codes below NULL for PROBE_LEN decisions; a quiet chain then gives
+//             mostly ones; if fewer than half are ones the chain is stuck low (a blocker has
+//             left), and it is re-settled as for an overload.
+//   speed     a change of the synchronised SPEED keeps NULL and TRIM; READY drops and DOUT is
+//             gated for the new speed's settling only (DR-3).
+// CAL_FAIL: NULL or NULL + MARGIN at a rail (0 or 63).
+module lw_cal #(
+    parameter int unsigned T_BIAS     = 80,   // clocks with every SETTLE line closed after reset
+    parameter int unsigned T_DET      = 16,   // clocks after SETTLE_DET opens
+    parameter int unsigned T_1        = 32,   // clocks after SETTLE_1 opens (fast mode)
+    parameter int unsigned T_2        = 16,   // clocks after SETTLE_2 opens (fast mode)
+    parameter int unsigned T_HOLD     = 8,    // clocks SETTLE_1 and SETTLE_2 stay closed in a re-settle
+    parameter int unsigned SLOW_MUL   = 10,   // settle times in slow mode are this many times longer
+    parameter int unsigned VOTES      = 7,    // decisions per search bit (odd)
+    parameter int unsigned COUNT_LEN  = 384,  // decisions in the counting phase (>= 300)
+    parameter int unsigned COUNT_AVG  = 256,  // the last decisions of it whose codes are averaged (power of 2)
+    parameter int unsigned ACC_STEP   = 8,    // net decisions on one side that move the code by one
+    parameter int unsigned OVL_FAST   = 32,   // ones in a row that mean overload, fast mode (a legal run is 16)
+    parameter int unsigned OVL_SLOW   = 320,  // the same in slow mode (a legal run is 160)
+    parameter int unsigned DEAF_FAST  = 1024, // zeros in a row before a deafness probe, fast mode
+    parameter int unsigned DEAF_SLOW  = 10240,
+    parameter int unsigned PROBE_LEN  = 8,    // decisions in a deafness probe
+    parameter int unsigned PROBE_DROP = 16,   // codes below NULL during the probe
+    parameter int unsigned SPD_FAST   = 64,   // clocks DOUT is gated after a change to fast mode
+    parameter int unsigned SPD_SLOW   = 640   // ... to slow mode
+) (
+    input  logic       clk,
+    input  logic       rst_n,      // asynchronous assert, released on the clock
+    input  logic       speed,      // 1 fast, 0 slow; asynchronous, synchronised here
+    input  logic [5:0] margin,     // threshold margin in trim codes
+    input  logic       d,          // the slicer's decision
+    output logic [5:0] trim,
+    output logic       settle_det,
+    output logic       settle_1,
+    output logic       settle_2,
+    output logic       speed_f,    // synchronised SPEED, to the bbamp's load bank
+    output logic       ready,
+    output logic       cal_fail,
+    output logic       overload,
+    output logic [5:0] null_code,
+    output logic       dout
+);
+    localparam int CW = 16;  // width of the clock counters
+
+    typedef enum logic [3:0] {
+        WAIT_BIAS, SET_DET, SET_1, SET_2, SEARCH, COUNT, LISTEN, RESETTLE_0, RESETTLE_1, RESETTLE_2, PROBE, SPD_WAIT
+    } state_t;
+
+    // Reset: asserted at once, released on the clock (two flops).
+    logic [1:0] rst_sync;
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    wire rst_ok = rst_sync[1];
+
+    // SPEED: two-flop synchroniser.
+    logic [1:0] spd_sync;
+    always_ff @(negedge clk or negedge rst_ok)
+        if (!rst_ok) spd_sync <= 2'b11;
+        else         spd_sync <= {spd_sync[0], speed};
+    wire spd = spd_sync[1];
+
+    state_t          state;
+    logic [CW-1:0]   timer;       // clocks left in a wait, or decisions left in a phase
+    logic [2:0]      bit_idx;     // search bit under trial
+    logic [5:0]      code;        // code under trial (search and counting)
+    logic [4:0]      votes_left;
+    logic [4:0]      ones;        // ones among this bit's votes, or among a probe's decisions
+    logic signed [7:0] acc;       // counting phase up/down accumulator
+    logic [CW-1:0]   code_sum;    // sum of the applied codes over the last COUNT_AVG decisions
+    logic [CW-1:0]   run;         // length of the current run of ones (or of zeros)
+    logic            run_val;     // the value of that run
+
+    // Settle times in the current speed.
+    function automatic logic [CW-1:0] scaled(input int unsigned t, input logic fast);
+        return fast ? CW'(t) : CW'(t * SLOW_MUL);
+    endfunction
+
+    wire [6:0] with_margin = {1'b0, null_code} + {1'b0, margin};
+    wire [5:0] listen_trim = with_margin[6] ? 6'd63 : with_margin[5:0];
+    wire [5:0] probe_trim  = (null_code > 6'(PROBE_DROP)) ? null_code - 6'(PROBE_DROP) : 6'd0;
+    wire [CW-1:0] ovl_len  = spd ? CW'(OVL_FAST)  : CW'(OVL_SLOW);
+    wire [CW-1:0] deaf_len = spd ? CW'(DEAF_FAST) : CW'(DEAF_SLOW);
+    localparam int AVG_BITS = $clog2(COUNT_AVG);
+
+    always_ff @(negedge clk or negedge rst_ok) begin
+        if (!rst_ok) begin
+            state      <= WAIT_BIAS;
+            timer      <= CW'(T_BIAS);
+            trim       <= 6'd63;
+            settle_det <= 1'b1;
+            settle_1   <= 1'b1;
+            settle_2   <= 1'b1;
+            speed_f    <= 1'b1;
+            ready      <= 1'b0;
+            cal_fail   <= 1'b0;
+            overload   <= 1'b0;
+            null_code  <= 6'd0;
+            dout       <= 1'b0;
+            bit_idx    <= 3'd5;
+            code       <= 6'd0;
+            votes_left <= 5'd0;
+            ones       <= 5'd0;
+            acc        <= 8'sd0;
+            code_sum   <= '0;
+            run        <= '0;
+            run_val    <= 1'b0;
+        end else begin
+            dout <= 1'b0;
+            case (state)
+                WAIT_BIAS: begin
+                    speed_f <= spd;
+                    if (timer == 0) begin
+                        settle_det <= 1'b0;
+                        timer      <= CW'(T_DET);
+                        state      <= SET_DET;
+                    end else timer <= timer - 1'b1;
+                end
+                SET_DET: begin
+                    speed_f <= spd;
+                    if (timer == 0) begin
+                        settle_1 <= 1'b0;
+                        timer    <= scaled(T_1, spd);
+                        state    <= SET_1;
+                    end else timer <= timer - 1'b1;
+                end
+                SET_1, RESETTLE_1: begin
+                    if (timer == 0) begin
+                        settle_2 <= 1'b0;
+                        timer    <= scaled(T_2, speed_f);
+                        if (state == SET_1) state <= SET_2;
+                        else                state <= RESETTLE_2;
+                    end else timer <= timer - 1'b1;
+                end
+                SET_2: begin
+                    if (timer == 0) begin
+                        state      <= SEARCH;
+                        bit_idx    <= 3'd5;
+                        code       <= 6'd32;
+                        trim       <= 6'd32;
+                        votes_left <= 5'(VOTES);
+                        ones       <= 5'd0;
+                    end else timer <= timer - 1'b1;
+                end
+                SEARCH: begin
+                    // d is the decision taken with trim == code (set one clock earlier).
+                    if (votes_left == 1) begin
+                        logic keep;
+                        logic [5:0] next;
+                        keep = (ones + d) > 5'(VOTES / 2);  // mostly ones: the null lies above this code
+                        next = keep ? code : (code & ~(6'd1 << bit_idx));
+                        if (bit_idx == 0) begin
+                            code     <= next;
+                            trim     <= next;
+                            state    <= COUNT;
+                            timer    <= CW'(COUNT_LEN);
+                            acc      <= 8'sd0;
+                            code_sum <= '0;
+                        end else begin
+                            next     = next | (6'd1 << (bit_idx - 1'b1));
+                            code     <= next;
+                            trim     <= next;
+                            bit_idx  <= bit_idx - 1'b1;
+                        end
+                        votes_left <= 5'(VOTES);
+                        ones       <= 5'd0;
+                    end else begin
+                        votes_left <= votes_left - 1'b1;
+                        ones       <= ones + d;
+                    end
+                end
+                COUNT: begin
+                    // Each decision is a step of 1/ACC_STEP code towards 50 % ones.
+                    logic signed [7:0] a;
+                    logic [5:0] next;
+                    a    = acc + (d ? 8'sd1 : -8'sd1);
+                    next = code;
+                    if (a >= $signed(8'(ACC_STEP))) begin
+                        a = 8'sd0;
+                        if (code != 6'd63) next = code + 1'b1;
+                    end else if (a <= -$signed(8'(ACC_STEP))) begin
+                        a = 8'sd0;
+                        if (code != 6'd0) next = code - 1'b1;
+                    end
+                    acc <= a;
+                    if (timer <= CW'(COUNT_AVG)) code_sum <= code_sum + code;
+                    if (timer == 1) begin
+                        // NULL: the mean applied code over the last COUNT_AVG decisions, rounded.
+                        logic [CW-1:0] total;
+                        logic [6:0] rounded;
+                        total   = code_sum + code + CW'(COUNT_AVG / 2);
+                        rounded = 7'(total >> AVG_BITS);
+                        null_code <= (rounded > 7'd63) ? 6'd63 : rounded[5:0];
+                        state     <= LISTEN;
+                        run       <= '0;
+                        run_val   <= 1'b0;
+                        timer     <= '0;
+                    end else begin
+                        code <= next;
+                        trim <= next;
+                        timer <= timer - 1'b1;
+                    end
+                end
+                LISTEN: begin
+                    trim     <= listen_trim;
+                    cal_fail <= (null_code == 6'd0) || (null_code == 6'd63) || with_margin[6] || (listen_trim == 6'd63);
+                    if (spd != speed_f) begin
+                        // DR-3: keep NULL and TRIM, gate DOUT while the new speed settles.
+                        speed_f <= spd;
+                        ready   <= 1'b0;
+                        timer   <= spd ? CW'(SPD_FAST) : CW'(SPD_SLOW);
+                        state   <= SPD_WAIT;
+                    end else if (ready && run_val && d && run + 1'b1 > ovl_len) begin
+                        // DR-2: ones for longer than any legal run: the chain has saturated high.
+                        overload <= 1'b1;
+                        ready    <= 1'b0;
+                        settle_1 <= 1'b1;
+                        settle_2 <= 1'b1;
+                        timer    <= CW'(T_HOLD);
+                        state    <= RESETTLE_0;
+                    end else if (ready && !run_val && !d && run + 1'b1 > deaf_len) begin
+                        // A long run of zeros: probe whether the chain is stuck low.
+                        ready <= 1'b0;
+                        trim  <= probe_trim;
+                        timer <= CW'(PROBE_LEN);
+                        ones  <= 5'd0;
+                        state <= PROBE;
+                    end else begin
+                        ready <= 1'b1;
+                        dout  <= ready & d;
+                    end
+                    if (d == run_val) run <= run + 1'b1;
+                    else begin
+                        run     <= 1;
+                        run_val <= d;
+                    end
+                end
+                RESETTLE_0: begin
+                    // Both stages held closed, then released in order as at start-up (DR-4).
+                    if (timer == 0) begin
+                        settle_1 <= 1'b0;
+                        timer    <= scaled(T_1, speed_f);
+                        state    <= RESETTLE_1;
+                    end else timer <= timer - 1'b1;
+                end
+                RESETTLE_2: begin
+                    trim <= listen_trim;
+                    if (timer == 0) begin
+                        state   <= LISTEN;
+                        run     <= '0;
+                        run_val <= 1'b0;
+                    end else timer <= timer - 1'b1;
+                end
+                PROBE: begin
+                    // Every decision sampled here was taken with the probe's code.
+                    ones <= ones + d;
+                    if (timer == 0) begin
+                        trim <= listen_trim;
+                        run  <= '0;
+                        if ((ones + d) * 2 < 5'(PROBE_LEN + 1)) begin
+                            overload <= 1'b1;
+                            settle_1 <= 1'b1;
+                            settle_2 <= 1'b1;
+                            timer    <= CW'(T_HOLD);
+                            state    <= RESETTLE_0;
+                        end else begin
+                            run_val <= 1'b0;
+                            state   <= LISTEN;
+                        end
+                    end else timer <= timer - 1'b1;
+                end
+                SPD_WAIT: begin
+                    if (timer == 0) begin
+                        state   <= LISTEN;
+                        run     <= '0;
+                        run_val <= 1'b0;
+                    end else timer <= timer - 1'b1;
+                end
+                default: state <= WAIT_BIAS;
+            endcase
+        end
+    end
+endmodule

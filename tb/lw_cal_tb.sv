@@ -1,0 +1,188 @@
+// Self-checking bench of lw_cal around a model of the slicer chain.
+//
+// The model: the slicer input sits at the chain's null, expressed in trim codes (null_pos, with a
+// fraction); a trial at code c decides 1 when null_pos + noise > c, noise being Gaussian with
+// sigma_lsb codes (0 for the noiseless cases; 6 codes is the chain noise of DR-5, about 30 uV rms
+// at the detector for a 5 uV code). Seeds are fixed, so every run is the same.
+// Prints: cases = N, failures = N, unknown_outputs = N, and the noisy residual spread.
+`timescale 1ns/1ps
+module lw_cal_tb;
+    logic clk = 1'b0, rst_n = 1'b0, speed = 1'b1, d = 1'b0;
+    logic [5:0] margin = 6'd12;
+    wire  [5:0] trim, null_code;
+    wire settle_det, settle_1, settle_2, speed_f, ready, cal_fail, overload, dout;
+
+    lw_cal dut (.clk, .rst_n, .speed, .margin, .d, .trim, .settle_det, .settle_1, .settle_2, .speed_f,
+                .ready, .cal_fail, .overload, .null_code, .dout);
+
+    always #625 clk = ~clk;  // 800 kHz
+
+    int failures = 0, cases = 0, unknown = 0;
+    real null_pos = 20.3, sigma_lsb = 0.0;
+    int  force_d = -1;        // -1: the model decides; 0 or 1: d held there
+    int  seed = 12345;
+
+    // The slicer decides on the rising edge with the code that lw_cal set at the falling edge before.
+    always @(posedge clk) begin
+        real noise;
+        noise = (sigma_lsb > 0.0) ? sigma_lsb * $dist_normal(seed, 0, 1000) / 1000.0 : 0.0;
+        if (force_d >= 0) d <= force_d[0];
+        else d <= (null_pos + noise > real'(trim));
+    end
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s (null_pos %0.2f, NULL %0d, TRIM %0d, t %0t)", what, null_pos, null_code, trim, $time);
+        end
+    endtask
+
+    task automatic check_known(input string when);
+        if ((^{trim, null_code, settle_det, settle_1, settle_2, speed_f, ready, cal_fail, overload, dout}) === 1'bx) begin
+            unknown++;
+            $display("FAIL unknown output %s: trim %b null %b settles %b%b%b speed_f %b ready %b cal_fail %b overload %b dout %b",
+                     when, trim, null_code, settle_det, settle_1, settle_2, speed_f, ready, cal_fail, overload, dout);
+        end
+    endtask
+
+    task automatic do_reset();
+        rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        check_known("in reset");
+        check(trim == 6'd63 && settle_det && settle_1 && settle_2 && !ready && !dout, "reset values");
+        @(posedge clk) rst_n = 1'b1;
+    endtask
+
+    task automatic wait_ready(input int limit, output bit ok);
+        int n = 0;
+        ok = 1'b0;
+        while (n < limit) begin
+            @(posedge clk);
+            n++;
+            if (ready) begin ok = 1'b1; return; end
+        end
+    endtask
+
+    // One calibration at a given null; checks NULL, TRIM, CAL_FAIL, and the settle order.
+    task automatic calibrate(input real where, input real sigma, input real tolerance, output real err);
+        bit ok;
+        int rel_det = -1, rel_1 = -1, rel_2 = -1, n = 0;
+        int expect_trim;
+        null_pos = where;
+        sigma_lsb = sigma;
+        force_d = -1;
+        do_reset();
+        while (!ready && n < 2000) begin
+            @(posedge clk);
+            n++;
+            if (!settle_det && rel_det < 0) rel_det = n;
+            if (!settle_1 && rel_1 < 0) rel_1 = n;
+            if (!settle_2 && rel_2 < 0) rel_2 = n;
+            if (dout) check(0, "DOUT high before READY");
+        end
+        cases++;
+        check(ready, "READY within 2000 clocks");
+        check(rel_det > 0 && rel_1 > rel_det && rel_2 > rel_1, "SETTLE_DET, SETTLE_1, SETTLE_2 released in order");
+        check(n * 1.25 <= 800.0, "RST_N release to READY within 800 us");
+        err = real'(null_code) - where;
+        check(err <= tolerance && err >= -tolerance, $sformatf("NULL within %0.1f codes", tolerance));
+        @(posedge clk);
+        expect_trim = (null_code + margin > 63) ? 63 : null_code + margin;
+        check(trim == expect_trim, "TRIM = NULL + MARGIN, clipped at 63");
+        check(cal_fail == (null_code == 0 || null_code == 63 || null_code + margin >= 63), "CAL_FAIL at a rail");
+        check_known("after READY");
+    endtask
+
+    initial begin
+        real err, worst, sum2;
+        bit ok;
+        int n_noisy;
+        // Noiseless: every null code, a fraction off the grid (0.3, then 0.7 for a second pass on some).
+        for (int c = 0; c < 64; c++) begin
+            calibrate(c + ((c % 2) ? 0.7 : 0.3) - 0.5, 0.0, 1.0, err);
+        end
+        // DR-5 and the second review's case 5: noise of 6 codes rms. The residual spread is printed;
+        // each case must land within 2 codes (10 uV at 5 uV a code).
+        worst = 0.0; sum2 = 0.0; n_noisy = 0;
+        for (int k = 0; k < 12; k++) begin
+            calibrate(14.0 + 2.37 * k, 6.0, 2.0, err);
+            worst = (err > worst) ? err : ((-err > worst) ? -err : worst);
+            sum2 += err * err;
+            n_noisy++;
+        end
+        $display("noisy_rms_codes = %0.3f", $sqrt(sum2 / n_noisy));
+        $display("noisy_worst_codes = %0.3f", worst);
+
+        // SPEED toggled in the middle of the search: NULL unchanged, the search not restarted by it.
+        null_pos = 30.4; sigma_lsb = 0.0; force_d = -1;
+        do_reset();
+        repeat (150) @(posedge clk);
+        speed = 1'b0;
+        wait_ready(4000, ok);
+        cases++;
+        check(ok && (null_code == 30 || null_code == 31), "SPEED toggled mid-search: NULL found");
+        // DR-3: SPEED toggled after READY keeps NULL, READY drops for the settling only.
+        begin
+            logic [5:0] kept;
+            int gated = 0;
+            kept = null_code;
+            speed = 1'b1;
+            repeat (4) @(posedge clk);
+            while (!ready && gated < 2000) begin @(posedge clk); gated++; if (dout) check(0, "DOUT gated while SPEED settles"); end
+            cases++;
+            check(ready && null_code == kept, "SPEED change after READY keeps NULL");
+            check(gated <= 70, "SPEED change gates DOUT only for the fast settling");
+        end
+
+        // DR-2 and the second review's case 1: legal runs of ones never trip the watch.
+        null_pos = 25.5; force_d = -1;
+        do_reset();
+        wait_ready(2000, ok);
+        cases++;
+        force_d = 1; repeat (16) @(posedge clk); force_d = 0; repeat (16) @(posedge clk);
+        force_d = 1; repeat (23) @(posedge clk); force_d = 0; repeat (8) @(posedge clk);  // a 10 mV burst's stretched run
+        force_d = -1;
+        check(ready && !overload, "legal runs of 16 and 23 ones do not trip the overload watch");
+        // A blocker arriving: ones for good. The watch re-settles, keeps NULL, raises OVERLOAD.
+        begin
+            logic [5:0] kept;
+            bit went_low = 0, closed = 0;
+            int n = 0;
+            kept = null_code;
+            cases++;
+            force_d = 1;
+            while (n < 200) begin
+                @(posedge clk); n++;
+                if (!ready) went_low = 1;
+                if (settle_1 && settle_2) closed = 1;
+                if (went_low && n > 60) force_d = -1;
+                if (went_low && ready) break;
+            end
+            check(went_low && closed && overload, "a run of ones past 32 clocks re-settles and raises OVERLOAD");
+            check(ready && null_code == kept, "the re-settle returns to READY with NULL kept");
+        end
+        // The second review's case 2: a blocker leaving leaves the chain stuck low; idle is not.
+        begin
+            bit resettled = 0;
+            int n = 0;
+            // Idle chain: zeros at the listening code, ones at the probe code. No re-settle.
+            do_reset(); force_d = -1; null_pos = 25.5;
+            wait_ready(2000, ok);
+            cases++;
+            n = 0;
+            while (n < 1300) begin @(posedge clk); n++; if (settle_1) resettled = 1; end
+            check(!resettled && ready, "an idle chain passes the deafness probe");
+            // Stuck low: zeros at any code. The probe fails and the chain is re-settled.
+            cases++;
+            force_d = 0; resettled = 0; n = 0;
+            while (n < 1300) begin @(posedge clk); n++; if (settle_1) resettled = 1; end
+            check(resettled && overload, "a chain stuck low is re-settled after the probe");
+            force_d = -1;
+        end
+
+        $display("cases = %0d", cases);
+        $display("unknown_outputs = %0d", unknown);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule

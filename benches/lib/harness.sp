@@ -4,19 +4,21 @@
 *   t_rst   RST_N release time (RST_N held low until the supplies and IBIAS are valid)
 *   speed   1 fast (100 kHz baseband), 0 slow
 *   m5..m0  the MARGIN code's bits
+*   s0      1: supplies and IBIAS at their values from the start; 0: ramped from 0 over t_ramp
 .include $ROOT/spice/leanwake.spice
+.csparam vddc={vdd}
 
 * Supplies: each pin fed from the corner's vdd through 10 ohm. The IBIAS reference is fed from the
 * analog supply, so the listening power counts it.
-vdda_src vdda_s 0 {vdd}
+vdda_src vdda_s 0 pwl(0 {s0*vdd} {t_ramp} {vdd})
 rvdda vdda_s vdda 10
-vddd_src vddd_s 0 {vdd}
+vddd_src vddd_s 0 pwl(0 {s0*vdd} {t_ramp} {vdd})
 rvddd vddd_s vddd 10
 vssa_src vssa_s 0 0
 rvssa vssa_s vssa 10
 vssd_src vssd_s 0 0
 rvssd vssd_s vssd 10
-iibias vdda_s ibias 100n
+iibias vdda_s ibias pwl(0 {s0*100n} {t_ramp} 100n)
 
 * RF: the deck's source EMF at rf_emf, behind the 300 ohm of the generator.
 rrf_src rf_emf rfin 300

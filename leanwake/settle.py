@@ -1,0 +1,116 @@
+"""Start-up time of leanwake: from the supply ramp to READY with every watched output settled.
+
+Reads an ngspice `wrdata` file whose first vector is READY and whose others are the watched
+outputs (each a voltage or a difference), and a tolerance for each watched output. An output has
+settled from the last time it lay outside its tolerance band around its final value (its last
+sample). The figure is
+
+    ready_us = max(time READY last rose above half the supply, each output's settling time)
+
+measured from the start of the record (the start of the supply ramp), and is the record's end
+when READY never rose, or an output is still moving at the end (an unmet start-up, not an error).
+Printed as `name = number` lines, one settling time per output too. A missing or garbled file,
+a tolerance that is not positive, or a count of tolerances that does not fit the file is an
+error (exit status 2).
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class SettleError(Exception):
+    """The input can't be read."""
+
+
+def read_columns(path, vectors):
+    """(time, [vector arrays]) from a wrdata file of `vectors` vectors (time, value pairs)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SettleError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise SettleError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != 2 * vectors:
+            raise SettleError(f"{path}:{number}: {len(values)} columns, expected {2 * vectors}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise SettleError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SettleError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise SettleError(f"{path}: time does not increase")
+    return time, [data[:, 2 * k + 1] for k in range(vectors)]
+
+
+def settling_time(time, signal, tolerance):
+    """The time after which the signal stays within tolerance of its final value (time[0] if always)."""
+    if tolerance <= 0:
+        raise SettleError("a tolerance must be positive")
+    outside = np.flatnonzero(np.abs(signal - signal[-1]) > tolerance)
+    if outside.size == 0:
+        return time[0]
+    last = outside[-1]
+    return time[min(last + 1, len(time) - 1)]
+
+
+def ready_time(time, ready, threshold):
+    """The time READY last rose above the threshold and stayed there; None if it is low at the end."""
+    high = ready > threshold
+    if not high[-1]:
+        return None
+    low = np.flatnonzero(~high)
+    return time[0] if low.size == 0 else time[low[-1] + 1]
+
+
+def startup(time, ready, outputs, tolerances, threshold):
+    """{ready_us, ready_rise_us, settle_us: [...]} in microseconds from the record's start."""
+    if len(outputs) != len(tolerances):
+        raise SettleError(f"{len(outputs)} outputs but {len(tolerances)} tolerances")
+    settle = [settling_time(time, out, tol) for out, tol in zip(outputs, tolerances)]
+    rise = ready_time(time, ready, threshold)
+    end = time[-1]
+    last = [end if s >= end else s for s in settle]
+    worst = max([end if rise is None else rise] + last)
+    scale = 1e6
+    return {"ready_us": (worst - time[0]) * scale,
+            "ready_rise_us": None if rise is None else (rise - time[0]) * scale,
+            "settle_us": [(s - time[0]) * scale for s in last]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("wrdata", help="wrdata file: READY, then each watched output")
+    parser.add_argument("--names", required=True, help="comma-separated names of the watched outputs")
+    parser.add_argument("--tol", required=True, help="comma-separated tolerances, volts, one per output")
+    parser.add_argument("--vdd", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        names = [name for name in args.names.split(",") if name]
+        tolerances = [float(word) for word in args.tol.split(",")]
+        time, vectors = read_columns(args.wrdata, 1 + len(names))
+        result = startup(time, vectors[0], vectors[1:], tolerances, args.vdd / 2)
+    except (SettleError, ValueError) as error:
+        print(f"settle error: {error}", file=sys.stderr)
+        return 2
+    for name, value in zip(names, result["settle_us"]):
+        print(f"settle_{name}_us = {value:.3f}")
+    if result["ready_rise_us"] is None:
+        print("READY is low at the end of the record")
+    else:
+        print(f"ready_rise_us = {result['ready_rise_us']:.3f}")
+    print(f"ready_us = {result['ready_us']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+"""Short tests of the start-up measurement (leanwake/settle.py): exponential settling with known time
+constants, outputs given in both orders, READY never rising, and missing or garbled input."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from leanwake import settle
+
+CASES = Path(__file__).parent / "cases"
+TIME = np.arange(0, 1001) * 1e-6
+
+
+def test_known_exponential_settling_time():
+    signal = 0.6 + 0.05 * np.exp(-TIME / 20e-6)
+    # |0.05 exp(-t/20us)| <= 1 mV from t = 20 us * ln 50 = 78.24 us: the next sample is 79 us.
+    assert settle.settling_time(TIME, signal, 1e-3) == pytest.approx(79e-6)
+    # A tolerance twice as wide settles 20 us * ln 2 = 13.9 us earlier.
+    assert settle.settling_time(TIME, signal, 2e-3) == pytest.approx(65e-6)
+
+
+def test_worst_output_decides_in_either_order():
+    fast = 0.6 + 0.05 * np.exp(-TIME / 20e-6)
+    # Within 2 mV of its last sample (0.9 - 0.2 exp(-5)) from 200 us * ln(1 / (0.01 + exp(-5))) = 818.1 us.
+    slow = 0.9 - 0.2 * np.exp(-TIME / 200e-6)
+    ready = np.where(TIME >= 700e-6, 1.8, 0.0)
+    one = settle.startup(TIME, ready, [fast, slow], [1e-3, 2e-3], 0.9)
+    two = settle.startup(TIME, ready, [slow, fast], [2e-3, 1e-3], 0.9)
+    assert one["ready_us"] == pytest.approx(819.0) and two["ready_us"] == pytest.approx(819.0)
+
+
+def test_ready_decides_when_outputs_settle_first():
+    fast = 0.6 + 0.05 * np.exp(-TIME / 20e-6)
+    ready = np.where(TIME >= 700e-6, 1.8, 0.0)
+    assert settle.startup(TIME, ready, [fast], [1e-3], 0.9)["ready_us"] == pytest.approx(700.0)
+
+
+def test_ready_that_falls_again_counts_from_its_last_rise():
+    ready = np.where((TIME >= 300e-6) & (TIME < 400e-6) | (TIME >= 650e-6), 1.8, 0.0)
+    assert settle.ready_time(TIME, ready, 0.9) == pytest.approx(650e-6)
+
+
+def test_ready_never_high_gives_the_record_end():
+    result = settle.startup(TIME, np.zeros_like(TIME), [np.full_like(TIME, 0.6)], [1e-3], 0.9)
+    assert result["ready_rise_us"] is None and result["ready_us"] == pytest.approx(1000.0)
+
+
+def test_output_still_moving_gives_the_record_end():
+    ramp = 0.6 + 1e-3 * TIME / 1e-6 * 1e-2   # 10 uV a microsecond, never within 1 uV of its end
+    ready = np.where(TIME >= 100e-6, 1.8, 0.0)
+    assert settle.startup(TIME, ready, [ramp], [1e-6], 0.9)["ready_us"] == pytest.approx(1000.0)
+
+
+def test_file_case(capsys):
+    code = settle.main([str(CASES / "settle_ok.txt"), "--names", "a,b", "--tol", "1e-3,2e-3", "--vdd", "1.8"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "settle_a_us = 79.000" in out and "settle_b_us = 461.000" in out and "ready_us = 700.000" in out
+
+
+def test_garbled_file_fails(capsys):
+    code = settle.main([str(CASES / "settle_garbled.txt"), "--names", "a,b", "--tol", "1e-3,2e-3", "--vdd", "1.8"])
+    assert code == 2 and "ready_us" not in capsys.readouterr().out
+
+
+def test_missing_file_and_wrong_count_fail(tmp_path, capsys):
+    assert settle.main([str(tmp_path / "none.txt"), "--names", "a", "--tol", "1e-3", "--vdd", "1.8"]) == 2
+    assert settle.main([str(CASES / "settle_ok.txt"), "--names", "a", "--tol", "1e-3", "--vdd", "1.8"]) == 2
+    assert settle.main([str(CASES / "settle_ok.txt"), "--names", "a,b", "--tol", "1e-3", "--vdd", "1.8"]) == 2
+    assert "ready_us" not in capsys.readouterr().out
+
+
+def test_tolerance_must_be_positive():
+    with pytest.raises(settle.SettleError):
+        settle.settling_time(TIME, TIME, 0.0)

@@ -8,7 +8,7 @@ XHOME := $(if $(HOME),$(HOME),/tmp/leanwake-home)
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/lw_*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl check demo logic-bench clean
+.PHONY: all netlists rtl check demo logic-bench rf-slice clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists rtl
 
@@ -45,6 +45,11 @@ check: netlists rtl
 demo: netlists rtl
 	signoff sim signoff/leanwake.toml decode_6mv --corner tt --out build/demo
 	@grep -h "bits sent" -r build/demo --include=post.log
+
+# DR-7: a timed 5 us RF slice of the whole macro at each corner (outside CI; recorded in docs/).
+rf-slice: netlists rtl
+	signoff sim signoff/leanwake.toml rf_slice --corner tt,slow_cold,fast_hot --out build/rf-slice
+	@grep -h "Total analysis time\|rf_points" -r build/rf-slice --include=run.log
 
 clean:
 	rm -rf build

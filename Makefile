@@ -15,7 +15,9 @@ all: netlists rtl
 netlists: $(NETLISTS)
 
 # One netlist a leaf cell, its top written as a real .subckt (ports in the order of the pins in the .sch).
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+# A leaf may be drawn in parts (xschem/<part>.sch without the lw_ prefix): every part is a prerequisite.
+PARTS := $(filter-out xschem/lw_%,$(wildcard xschem/*.sch xschem/*.sym))
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(PARTS)
 	@mkdir -p build/netlist "$(XHOME)/.xschem"
 	@rm -f $@
 	HOME="$(XHOME)" xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \

@@ -1,0 +1,165 @@
+gain2_loop: lw_gain2 loop gain, closed-loop response and headroom, loaded by lw_slicer
+* Biased by lw_bias from a 100 nA reference. Two copies of the stage, each loaded by its own lw_slicer:
+* XDUT (the whole cell) gives the closed-loop figures, the operating point and the current;
+* XLC/XLN (the cell's own two halves, wired as in lw_gain2) carry a Middlebrook double-injection
+* probe at the OTA's inverting gate, where the loop is a single wire and the probe keeps the DC point.
+* The slicer's clock is held low (its reset phase) and TRIM at code 18 (its zero-imbalance code).
+
+* supplies through 10 ohm; each stage has its own feed so its current can be read
+Vsup vdd 0 {vdd}
+Rsa vdd VDDA 10
+Rsd vdd VDDD 10
+Rsg vdd vdg 10
+Vmg vdg VDDG 0
+Rsl vdd vdl 10
+Vml vdl VDDL 0
+* 100 nA bias reference from the host, fed from the same supply
+Ibias VDDA IBIAS 100n
+XB VDDA 0 IBIAS VBN VBNC VBP VBPC VG VCM1 VCM2 IBDET lw_bias
+* IBDET: the detector's sink current, returned to VSSA as lw_detpair would take it
+VIBD IBDET 0 0
+
+* input: the bbamp output sits at VCM1; fed through 10 kohm (the bbamp's closed-loop output is lower)
+Vin vi 0 dc 0 ac 0
+Ein vin0 0 VCM1 0 1
+Rin1 vin0x vin0 1
+Vin1 vin vin0x dc 0 ac 0
+Rin vin IN 10k
+Rin2 vin0 INL 10k
+
+* whole stage
+XDUT VDDG 0 IN OUT VCM2 VBN VBNC VBP VBPC SET2 lw_gain2
+XS1 VDDD 0 OUT VCM2 0 0 VDDD 0 0 VDDD 0 D1 lw_slicer
+* the stage as its two halves with the loop probe at the inverting gate
+XLN VDDL 0 INL OUTL inma setl setbl gain2_net
+Vp inmb inma dc 0 ac 0
+Ip 0 inmb dc 0 ac 0
+XLC VDDL 0 inmb VCM2 OUTL VBN VBNC VBP VBPC SET2 setl setbl gain2_core
+XS2 VDDD 0 OUTL VCM2 0 0 VDDD 0 0 VDDD 0 D2 lw_slicer
+
+Vset SET2 0 0
+
+.control
+set num_threads=1
+* The configuration's reltol=1e-4 with gmin=1e-15 leaves Newton without a DC point here (pseudo-resistor
+* and bias nodes of 1e13..1e16 ohm); these small-signal figures are unchanged by reltol=1e-3 on the
+* operating point, which is printed (out_dc_mv, vcm*_mv) so that a wrong point shows.
+option sparse reltol=1e-3
+op
+* Where Newton still finds no DC point (ngspice then returns a transient point that is not a
+* steady state), the stage output is far from VCM2: fall back to gmin=1e-12 and say so (op_gmin).
+* Only hp_hz depends on gmin (it shunts the pseudo-resistors); it reads high under the fallback.
+let op_gmin = 1e-15
+if abs(v(out) - v(vcm2)) > 0.05
+  option gmin=1e-12
+  op
+  let op_gmin = 1e-12
+end
+print op_gmin
+* ---- current and headroom (least Vds - Vdsat of the tail, the folding sources and the cascodes)
+let idd_ua = i(vmg)*1e6
+let vhigh = v(vdd)
+set vhs = $&vhigh
+let hmin = 10
+let h = abs(@m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xmn1c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmn1c.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xmn2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmn2c.msky130_fd_pr__nfet_01v8[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h < hmin
+  let hmin = h
+end
+let h = abs(@m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if h < hmin
+  let hmin = h
+end
+let headroom_mv = hmin*1000
+let out_dc_mv = v(out)*1000
+let vcm2_mv = v(vcm2)*1000
+let tail_mv = v(xdut.xcore.tail)*1000
+print idd_ua headroom_mv out_dc_mv vcm2_mv tail_mv
+
+* ---- loop gain, normal operation
+alter vp acmag=1
+ac dec 20 10 1g
+let tv = -v(inma)/v(inmb)
+set pv = $curplot
+alter vp acmag=0
+alter ip acmag=1
+ac dec 20 10 1g
+let ti = i(vp)/(1-i(vp))
+let tl = ({$pv}.tv*ti-1)/({$pv}.tv+ti+2)
+let tdb = db(tl)
+let tph = 180/PI*cph(tl)
+meas ac fc_n when tdb=0 fall=1
+meas ac ph_n find tph when tdb=0 fall=1
+let pm_deg = 180 + ph_n
+print pm_deg
+alter ip acmag=0
+
+* ---- closed loop from IN to OUT
+alter vin1 acmag=1
+ac dec 20 0.001 100meg
+let g = db(v(out))
+meas ac gpk max g
+let gl = gpk - 3
+meas ac fhi when g=gl fall=last
+meas ac flo when g=gl rise=1
+meas ac g1k find g at=1k
+let gain_db = g1k
+let bw_khz = fhi/1000
+let hp_hz = flo
+print gain_db bw_khz hp_hz
+alter vin1 acmag=0
+
+* ---- loop gain with SETTLE_2 high (switch closed, feedback factor near 1)
+alter vset dc = $vhs
+alter vp acmag=1
+ac dec 20 10 1g
+let tv = -v(inma)/v(inmb)
+set pv = $curplot
+alter vp acmag=0
+alter ip acmag=1
+ac dec 20 10 1g
+let ti = i(vp)/(1-i(vp))
+let tls = ({$pv}.tv*ti-1)/({$pv}.tv+ti+2)
+let tdbs = db(tls)
+let tphs = 180/PI*cph(tls)
+meas ac fc_s when tdbs=0 fall=1
+meas ac ph_s find tphs when tdbs=0 fall=1
+let pm_settle_deg = 180 + ph_s
+print pm_settle_deg
+.endc
+.end

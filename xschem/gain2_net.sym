@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -130 -120 130 -120 {}
+L 4 -130 60 130 60 {}
+L 4 -130 -120 -130 60 {}
+L 4 130 -120 130 60 {}
+B 5 -152.5 -102.5 -147.5 -97.5 {name=VDDA dir=inout}
+L 7 -150 -100 -130 -100 {}
+T {VDDA} -125 -104 0 0 0.2 0.2 {}
+B 5 -152.5 -82.5 -147.5 -77.5 {name=VSSA dir=inout}
+L 7 -150 -80 -130 -80 {}
+T {VSSA} -125 -84 0 0 0.2 0.2 {}
+B 5 -152.5 -62.5 -147.5 -57.5 {name=IN dir=in}
+L 7 -150 -60 -130 -60 {}
+T {IN} -125 -64 0 0 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=OUT dir=in}
+L 7 -150 -40 -130 -40 {}
+T {OUT} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=INM_O dir=inout}
+L 7 -150 -20 -130 -20 {}
+T {INM_O} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=SET dir=in}
+L 7 -150 0 -130 0 {}
+T {SET} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=SETB dir=in}
+L 7 -150 20 -130 20 {}
+T {SETB} -125 16 0 0 0.2 0.2 {}
+T {@symname} -60 70 0 0 0.25 0.25 {}
+T {@name} 60 -140 0 0 0.2 0.2 {}

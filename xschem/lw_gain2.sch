@@ -1,0 +1,40 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lw_gain2: capacitively coupled folded-cascode amplifier, OUT = VCM2 - 10 (IN - its DC level) in band; VCM2 on the non-inverting input. VBP and VBPC are not used: the folding sources are self-biased.} 0 -300 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -800 0 0 0 {name=p0 lab=VDDA}
+C {devices/iopin.sym} -800 40 0 0 {name=p1 lab=VSSA}
+C {devices/ipin.sym} -800 80 0 0 {name=p2 lab=IN}
+C {devices/opin.sym} -800 120 0 0 {name=p3 lab=OUT}
+C {devices/ipin.sym} -800 160 0 0 {name=p4 lab=VCM2}
+C {devices/ipin.sym} -800 200 0 0 {name=p5 lab=VBN}
+C {devices/ipin.sym} -800 240 0 0 {name=p6 lab=VBNC}
+C {devices/ipin.sym} -800 280 0 0 {name=p7 lab=VBP}
+C {devices/ipin.sym} -800 320 0 0 {name=p8 lab=VBPC}
+C {devices/ipin.sym} -800 360 0 0 {name=p9 lab=SETTLE_2}
+C {gain2_core.sym} 0 0 0 0 {name=XCORE}
+C {devices/lab_pin.sym} -150 -100 0 0 {name=l1 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -150 -80 0 0 {name=l2 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -150 -60 0 0 {name=l3 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -150 -40 0 0 {name=l4 sig_type=std_logic lab=VCM2}
+C {devices/lab_pin.sym} -150 -20 0 0 {name=l5 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -150 0 0 0 {name=l6 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} -150 20 0 0 {name=l7 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} -150 40 0 0 {name=l8 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -150 60 0 0 {name=l9 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} -150 80 0 0 {name=l10 sig_type=std_logic lab=SETTLE_2}
+C {devices/lab_pin.sym} -150 100 0 0 {name=l11 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} -150 120 0 0 {name=l12 sig_type=std_logic lab=setb}
+T {OTA and settle control} 160 130 0 0 0.15 0.15 {}
+C {gain2_net.sym} 600 0 0 0 {name=XNET}
+C {devices/lab_pin.sym} 450 -100 0 0 {name=l13 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 450 -80 0 0 {name=l14 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 450 -60 0 0 {name=l15 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 450 -40 0 0 {name=l16 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 450 -20 0 0 {name=l17 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 450 0 0 0 {name=l18 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 450 20 0 0 {name=l19 sig_type=std_logic lab=setb}
+T {input and feedback network} 760 130 0 0 0.15 0.15 {}

@@ -2,11 +2,11 @@ leanwake decode_6mv: the 4-bit Manchester pattern 1001 at 50 kb/s and 6 mV peak,
 * Row R1 (transistors, typical). The input is quiet (no carrier) through settling and calibration; the
 * carrier runs only over the burst (DR-7). The decoder (leanwake/decode.py, the bench's post) aligns on the
 * first rising DOUT after the burst starts, samples each chip at its centre and prints bit_errors.
-* reltol = 1e-6: the detector gate sits behind about 1 GOhm and creeps at 1e-4 (docs/failures.md); the
+* reltol = 3e-6: the detector gate sits behind about 1 GOhm and creeps at 1e-4 (docs/failures.md); the
 * carrier's step is then left to ngspice's truncation-error control (no tmax).
 .param t_rst=10u speed=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
-.param t_burst=780u chip=10u vpk=6m
+.param t_burst=740u chip=10u vpk=6m
 .include $ROOT/benches/lib/harness.sp
 
 * The wanted signal: EMF 2 x 6 mV behind 300 ohm, chips 1 0 0 1 0 1 1 0 (bit 1 = carrier on, then off),
@@ -16,23 +16,23 @@ venv env 0 pwl(0 0 {t_burst} 0 {t_burst+10n} 1 {t_burst+chip} 1 {t_burst+chip+10
 + {t_burst+5*chip} 0 {t_burst+5*chip+10n} 1 {t_burst+7*chip} 1 {t_burst+7*chip+10n} 0)
 brf rf_emf 0 V = {2*vpk} * v(env) * sin(2*3.141592653589793*433.92e6*time)
 
-.option reltol=1e-6
+.option reltol=3e-6
 .save v(dout) v(ready) v(cal_fail) v(null5) v(null4) v(null3) v(null2) v(null1) v(null0) i(vdda_src) i(vddd_src)
 .control
 set num_threads=1
-tran 0.25u 900u
+tran 0.25u 840u
 meas tran t_ready when v(ready)=0.9 rise=1
 let ready_time_us = t_ready * 1e6
 print ready_time_us
-meas tran null_b5 find v(null5) at=899u
-meas tran null_b4 find v(null4) at=899u
-meas tran null_b3 find v(null3) at=899u
-meas tran null_b2 find v(null2) at=899u
-meas tran null_b1 find v(null1) at=899u
-meas tran null_b0 find v(null0) at=899u
+meas tran null_b5 find v(null5) at=839u
+meas tran null_b4 find v(null4) at=839u
+meas tran null_b3 find v(null3) at=839u
+meas tran null_b2 find v(null2) at=839u
+meas tran null_b1 find v(null1) at=839u
+meas tran null_b0 find v(null0) at=839u
 let null_code = 32*(null_b5 > 0.9) + 16*(null_b4 > 0.9) + 8*(null_b3 > 0.9) + 4*(null_b2 > 0.9) + 2*(null_b1 > 0.9) + (null_b0 > 0.9)
 print null_code
-meas tran cal_fail_v find v(cal_fail) at=899u
+meas tran cal_fail_v find v(cal_fail) at=839u
 let cal_failed = cal_fail_v > 0.9
 print cal_failed
 linearize v(dout) v(ready)

@@ -29,8 +29,8 @@
 module lw_cal #(
     parameter int unsigned T_BIAS     = 80,   // clocks with every SETTLE line closed after reset
     parameter int unsigned T_DET      = 16,   // clocks after SETTLE_DET opens
-    parameter int unsigned T_1        = 32,   // clocks after SETTLE_1 opens (fast mode)
-    parameter int unsigned T_2        = 16,   // clocks after SETTLE_2 opens (fast mode)
+    parameter int unsigned T_1        = 16,   // clocks after SETTLE_1 opens (fast mode; the bbamp settles in 7 us)
+    parameter int unsigned T_2        = 8,    // clocks after SETTLE_2 opens (fast mode; gain2 settles in 1.4 us)
     parameter int unsigned T_HOLD     = 8,    // clocks SETTLE_1 and SETTLE_2 stay closed in a re-settle
     parameter int unsigned SLOW_MUL   = 10,   // settle times in slow mode are this many times longer
     parameter int unsigned VOTES      = 7,    // decisions per search bit (odd)

@@ -1,0 +1,264 @@
+"""leanwake's null bench (row R5): the residual null error after the trim, per corner and mismatch sample.
+
+A command bench (signoff runs it once per corner and sample, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST).
+It writes one ngspice deck: the macro's analog chain (lw_bias, lw_detpair, lw_bbamp, lw_gain2, lw_slicer,
+wired as spice/leanwake.spice wires them) on a quiet input, with a test source vtap in series with the
+detector's output. One transient, stopped and resumed from the deck's control script:
+
+  1. Settle: SETTLE_DET, SETTLE_1 and SETTLE_2 open in the order and after the waits that rtl/lw_cal.sv
+     sets (T_DET, T_1, T_2 clocks). The slicer's clock runs from 10 clocks before SETTLE_1 opens, so its
+     kickback is in the chain's state when SETTLE_2 opens (DR-6).
+  2. Search: a 6-bit binary search of the trim code, one decision a bit (noiseless, so one is enough),
+     then the neighbouring code is tried: NULL is the code whose measured threshold lies nearer zero, as
+     the counting phase picks it with the chain's noise as dither. The logic's own search, votes and
+     counting phase are checked in the logic bench, not here.
+  3. Thresholds: at NULL and at NULL + 4, the test voltage at which the decision turns is found by a
+     bisection of vtap over +-100 uV (8 steps of 7 clocks, for the chain to settle; 0.8 uV
+     resolution), in uV at the detector output.
+  4. Drift (DR-4): the clock stops for 450 us (the chain's pseudo-resistors go on relaxing), runs again
+     for 12 clocks, and the threshold at NULL is found again, about 530 us after the first.
+
+Figures (uV at the detector output): residual_uv = |threshold at NULL|; lsb_uv (the code's step);
+untrimmed_uv = |threshold at NULL + (18 - NULL) * lsb_uv|, the error at the trim's zero-imbalance code;
+drift_uv = the later threshold minus the first; null_code. The transient is noiseless: noise_uv is the
+model's. A deck that fails, or prints no threshold, makes the command exit non-zero.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TCLK = 1.25e-6
+ZERO_IMBALANCE = 18
+STEP_CODES = 4
+
+
+class BenchError(Exception):
+    """The simulation failed or printed something that can't be read."""
+
+
+def logic_waits(path=ROOT / "rtl/lw_cal.sv"):
+    """{T_DET, T_1, T_2}: the logic's settle waits in clocks, read from its parameters."""
+    text = Path(path).read_text()
+    waits = {}
+    for name in ("T_DET", "T_1", "T_2"):
+        match = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise BenchError(f"{path}: no parameter {name}")
+        waits[name] = int(match[1])
+    return waits
+
+
+def deck(header, netlist, vdd, waits):
+    t_sdet = 20e-6
+    t_s1 = t_sdet + waits["T_DET"] * TCLK
+    t_s2 = t_s1 + waits["T_1"] * TCLK
+    t_search = t_s2 + waits["T_2"] * TCLK
+    t_clk = t_s1 - 10 * TCLK
+    return f"""* leanwake null bench (written by leanwake/nullbench.py)
+.include "{header}"
+.include "{netlist}"
+.param t_sdet={t_sdet} t_s1={t_s1} t_s2={t_s2} t_clk={t_clk}
+vdda_src vdda 0 {vdd}
+vddd_src vddd 0 {vdd}
+iibias vdda ibias 100n
+rrf rfin 0 300
+* Controls as the logic's bridges drive them: 0 / vdd with 2 ns edges.
+vsdet settle_det 0 pwl(0 {vdd} {{t_sdet}} {vdd} {{t_sdet+2n}} 0)
+vs1 settle_1 0 pwl(0 {vdd} {{t_s1}} {vdd} {{t_s1+2n}} 0)
+vs2 settle_2 0 pwl(0 {vdd} {{t_s2}} {vdd} {{t_s2+2n}} 0)
+vsf speed_f 0 {vdd}
+* The clock, 800 kHz with 2 ns edges through 50 ohm, gated by a switchable level (vclk_en).
+vclk_raw clk_raw 0 pulse(0 {vdd} 0.3125u 2n 2n 0.623u 1.25u)
+vclk_en clk_en 0 pwl(0 0 {{t_clk}} 0 {{t_clk+1n}} 1)
+bclk clk_s 0 V = v(clk_en) * v(clk_raw)
+rclk clk_s clk 50
+vt5 trim5 0 {vdd}
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vtap det_in det_out dc 0
+xbias vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
+xdet vdda 0 rfin vg ibdet settle_det det_out rep_out lw_detpair
+xbb vdda 0 det_in rep_out out1 vcm1 vbn vbnc vbp vbpc settle_1 speed_f lw_bbamp
+xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 lw_gain2
+xsl vddd 0 out2 vcm2 clk trim5 trim4 trim3 trim2 trim1 trim0 dec lw_slicer
+.save v(dec) v(clk_en)
+.control
+set num_threads=1
+let vdd = {vdd}
+let tclk = {TCLK}
+let t = {t_search} + 0.9 * tclk
+* Decide: apply the code and the test voltage now, read the decision of the last of n clocks.
+stop when time > $&t
+tran 0.5u 2000u
+delete all
+let code = 0
+let bit = 32
+while bit >= 1
+  let trial = code + bit
+  let b5 = floor(trial / 32) - 2 * floor(trial / 64)
+  let b4 = floor(trial / 16) - 2 * floor(trial / 32)
+  let b3 = floor(trial / 8) - 2 * floor(trial / 16)
+  let b2 = floor(trial / 4) - 2 * floor(trial / 8)
+  let b1 = floor(trial / 2) - 2 * floor(trial / 4)
+  let b0 = trial - 2 * floor(trial / 2)
+  alter vt5 dc = $&b5 * $&vdd
+  alter vt4 dc = $&b4 * $&vdd
+  alter vt3 dc = $&b3 * $&vdd
+  alter vt2 dc = $&b2 * $&vdd
+  alter vt1 dc = $&b1 * $&vdd
+  alter vt0 dc = $&b0 * $&vdd
+  let t = t + 2 * tclk
+  stop when time > $&t
+  resume
+  delete all
+  let n = length(time)
+  let d = v(dec)[n - 1]
+  if d > vdd / 2
+    let code = trial
+  end
+  let bit = floor(bit / 2)
+end
+echo "search_code = $&code"
+let k = 0
+let thr0 = 0
+let thr1 = 0
+let thr2 = 0
+let stepcode = code + {STEP_CODES}
+if stepcode > 63
+  let stepcode = 63
+end
+while k < 3
+  let c = code
+  if k eq 1
+    let c = stepcode
+  end
+  let b5 = floor(c / 32) - 2 * floor(c / 64)
+  let b4 = floor(c / 16) - 2 * floor(c / 32)
+  let b3 = floor(c / 8) - 2 * floor(c / 16)
+  let b2 = floor(c / 4) - 2 * floor(c / 8)
+  let b1 = floor(c / 2) - 2 * floor(c / 4)
+  let b0 = c - 2 * floor(c / 2)
+  alter vt5 dc = $&b5 * $&vdd
+  alter vt4 dc = $&b4 * $&vdd
+  alter vt3 dc = $&b3 * $&vdd
+  alter vt2 dc = $&b2 * $&vdd
+  alter vt1 dc = $&b1 * $&vdd
+  alter vt0 dc = $&b0 * $&vdd
+  if k eq 2
+    alter vclk_en dc = 0
+    let t = t + 450u
+    stop when time > $&t
+    resume
+    delete all
+    alter vclk_en dc = 1
+    let t = t + 12 * tclk
+    stop when time > $&t
+    resume
+    delete all
+  end
+  let lo = -100e-6
+  let hi = 100e-6
+  let s = 0
+  while s < 8
+    let mid = (lo + hi) / 2
+    alter vtap dc = $&mid
+    let t = t + 7 * tclk
+    stop when time > $&t
+    resume
+    delete all
+    let n = length(time)
+    let d = v(dec)[n - 1]
+    if d > vdd / 2
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let s = s + 1
+  end
+  if k eq 0
+    let thr0 = (lo + hi) / 2 * 1e6
+  end
+  if k eq 1
+    let thr1 = (lo + hi) / 2 * 1e6
+  end
+  if k eq 2
+    let thr2 = (lo + hi) / 2 * 1e6
+  end
+  alter vtap dc = 0
+  let k = k + 1
+end
+echo "threshold_null_uv = $&thr0"
+echo "threshold_step_uv = $&thr1"
+echo "threshold_late_uv = $&thr2"
+echo "step_code = $&stepcode"
+.endc
+.end
+"""
+
+
+def parse(text):
+    """{name: float} of the lines the deck echoes; a missing or non-numeric one is an error."""
+    found = {}
+    for name in ("search_code", "threshold_null_uv", "threshold_step_uv", "threshold_late_uv", "step_code"):
+        match = re.search(rf"(?m)^{name} = (\S+)\s*$", text)
+        if not match:
+            raise BenchError(f"the simulation printed no {name}")
+        try:
+            found[name] = float(match[1])
+        except ValueError:
+            raise BenchError(f"{name} = {match[1]} is not a number") from None
+    return found
+
+
+def figures(raw, bound=100.0):
+    """The figures from the thresholds. A threshold at the edge of the bisection's range is outside it."""
+    for name in ("threshold_null_uv", "threshold_step_uv", "threshold_late_uv"):
+        if abs(raw[name]) > bound * 0.98:
+            raise BenchError(f"{name} = {raw[name]:.1f} uV: the threshold lies outside +-{bound:g} uV")
+    null = int(raw["search_code"])
+    step = int(raw["step_code"]) - null
+    if step <= 0:
+        raise BenchError("the search ended at the top code, so no step could be measured")
+    lsb = (raw["threshold_step_uv"] - raw["threshold_null_uv"]) / step
+    first = raw["threshold_null_uv"]
+    # The search keeps the highest code whose decision was 1 (threshold below zero); the next code up has
+    # its threshold about one step higher. NULL is the one of the two nearer zero.
+    if null < 63 and abs(first + lsb) < abs(first):
+        null, first = null + 1, first + lsb
+    return {"null_code": null, "residual_uv": abs(first), "lsb_uv": lsb,
+            "untrimmed_uv": abs(first + (ZERO_IMBALANCE - null) * lsb),
+            "drift_uv": raw["threshold_late_uv"] - raw["threshold_null_uv"]}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"null bench: the environment lacks {error}", file=sys.stderr)
+        return 2
+    try:
+        (folder / "null.sp").write_text(deck(header, netlist, vdd, logic_waits()))
+        done = subprocess.run(["ngspice", "-b", "null.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "null.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited with {done.returncode}; see null.log")
+        result = figures(parse(done.stdout))
+    except BenchError as error:
+        print(f"null bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+"""Short tests of the null bench's reading and arithmetic (leanwake/nullbench.py): known thresholds, the
+choice of the nearer code in both orders, a threshold at the edge of the range, and missing or garbled
+output that must fail."""
+import pytest
+
+from leanwake import nullbench
+
+OUT = """ngspice chatter
+search_code = 17
+threshold_null_uv = -2.0
+threshold_step_uv = 18.0
+threshold_late_uv = -1.0
+step_code = 21
+"""
+
+
+def test_known_thresholds():
+    result = nullbench.figures(nullbench.parse(OUT))
+    assert result["lsb_uv"] == pytest.approx(5.0)           # (18 - (-2)) / 4
+    assert result["null_code"] == 17 and result["residual_uv"] == pytest.approx(2.0)
+    assert result["untrimmed_uv"] == pytest.approx(3.0)     # |-2 + (18 - 17) * 5|
+    assert result["drift_uv"] == pytest.approx(1.0)
+
+
+def test_the_next_code_up_is_taken_when_nearer_zero():
+    raw = nullbench.parse(OUT.replace("threshold_null_uv = -2.0", "threshold_null_uv = -4.0"))
+    result = nullbench.figures(raw)                          # lsb 5.5: code 18 sits at +1.5 uV
+    assert result["null_code"] == 18 and result["residual_uv"] == pytest.approx(1.5)
+    assert result["untrimmed_uv"] == pytest.approx(1.5)
+
+
+def test_the_search_code_stays_when_nearer_zero():
+    raw = nullbench.parse(OUT.replace("threshold_null_uv = -2.0", "threshold_null_uv = -1.0"))
+    result = nullbench.figures(raw)                          # code 18 would sit at +3.75 uV
+    assert result["null_code"] == 17 and result["residual_uv"] == pytest.approx(1.0)
+
+
+def test_threshold_at_the_edge_of_the_range_fails():
+    with pytest.raises(nullbench.BenchError):
+        nullbench.figures(nullbench.parse(OUT.replace("threshold_step_uv = 18.0", "threshold_step_uv = 99.6")))
+
+
+def test_step_at_the_top_code_fails():
+    with pytest.raises(nullbench.BenchError):
+        nullbench.figures(nullbench.parse(OUT.replace("search_code = 17", "search_code = 63").replace("step_code = 21", "step_code = 63")))
+
+
+def test_missing_and_garbled_output_fail():
+    with pytest.raises(nullbench.BenchError):
+        nullbench.parse(OUT.replace("threshold_late_uv = -1.0\n", ""))
+    with pytest.raises(nullbench.BenchError):
+        nullbench.parse(OUT.replace("threshold_late_uv = -1.0", "threshold_late_uv = nan?"))
+
+
+def test_logic_waits_are_read_from_the_rtl(tmp_path):
+    waits = nullbench.logic_waits()
+    assert set(waits) == {"T_DET", "T_1", "T_2"} and all(value > 0 for value in waits.values())
+    (tmp_path / "bad.sv").write_text("module x; endmodule\n")
+    with pytest.raises(nullbench.BenchError):
+        nullbench.logic_waits(tmp_path / "bad.sv")
+
+
+def test_deck_opens_the_settle_lines_in_order():
+    text = nullbench.deck("h.spice", "n.spice", 1.8, {"T_DET": 16, "T_1": 16, "T_2": 8})
+    params = dict(word.split("=") for word in text.split(".param ", 1)[1].split("\n", 1)[0].split())
+    assert float(params["t_sdet"]) < float(params["t_s1"]) < float(params["t_s2"])
+    assert float(params["t_s2"]) - float(params["t_s1"]) == pytest.approx(16 * 1.25e-6)

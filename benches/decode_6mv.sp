@@ -30,10 +30,10 @@ meas tran null_b3 find v(null3) at=839u
 meas tran null_b2 find v(null2) at=839u
 meas tran null_b1 find v(null1) at=839u
 meas tran null_b0 find v(null0) at=839u
-let null_code = 32*(null_b5 > 0.9) + 16*(null_b4 > 0.9) + 8*(null_b3 > 0.9) + 4*(null_b2 > 0.9) + 2*(null_b1 > 0.9) + (null_b0 > 0.9)
+let null_code = 32*(null_b5 gt 0.9) + 16*(null_b4 gt 0.9) + 8*(null_b3 gt 0.9) + 4*(null_b2 gt 0.9) + 2*(null_b1 gt 0.9) + (null_b0 gt 0.9)
 print null_code
 meas tran cal_fail_v find v(cal_fail) at=839u
-let cal_failed = cal_fail_v > 0.9
+let cal_failed = cal_fail_v gt 0.9
 print cal_failed
 linearize v(dout) v(ready)
 wrdata dout.txt v(dout) v(ready)

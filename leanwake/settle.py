@@ -9,7 +9,8 @@ sample). The figure is
 
 measured from the start of the record (the start of the supply ramp), and is the record's end
 when READY never rose, or an output is still moving at the end (an unmet start-up, not an error).
-Printed as `name = number` lines, one settling time per output too. A missing or garbled file,
+With --window, each output is first averaged over that window (one clock period takes out the slicer's
+kickback, which is not a settling error). Printed as `name = number` lines, one settling time per output too. A missing or garbled file,
 a tolerance that is not positive, or a count of tolerances that does not fit the file is an
 error (exit status 2).
 """
@@ -72,10 +73,25 @@ def ready_time(time, ready, threshold):
     return time[0] if low.size == 0 else time[low[-1] + 1]
 
 
-def startup(time, ready, outputs, tolerances, threshold):
+def averaged(time, signal, window):
+    """The signal's mean over the window that ends at each sample (the record's start shortens the first)."""
+    if window <= 0:
+        return signal
+    step = np.diff(time)
+    if not np.allclose(step, step[0], rtol=1e-6, atol=0):
+        raise SettleError("averaging needs equally spaced samples (linearize the record)")
+    count = max(1, int(round(window / step[0])))
+    total = np.cumsum(np.concatenate([[0.0], signal]))
+    index = np.arange(1, len(signal) + 1)
+    first = np.maximum(index - count, 0)
+    return (total[index] - total[first]) / (index - first)
+
+
+def startup(time, ready, outputs, tolerances, threshold, window=0.0):
     """{ready_us, ready_rise_us, settle_us: [...]} in microseconds from the record's start."""
     if len(outputs) != len(tolerances):
         raise SettleError(f"{len(outputs)} outputs but {len(tolerances)} tolerances")
+    outputs = [averaged(time, out, window) for out in outputs]
     settle = [settling_time(time, out, tol) for out, tol in zip(outputs, tolerances)]
     rise = ready_time(time, ready, threshold)
     end = time[-1]
@@ -93,12 +109,13 @@ def main(argv=None):
     parser.add_argument("--names", required=True, help="comma-separated names of the watched outputs")
     parser.add_argument("--tol", required=True, help="comma-separated tolerances, volts, one per output")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--window", type=float, default=0.0, help="seconds to average each output over first")
     args = parser.parse_args(argv)
     try:
         names = [name for name in args.names.split(",") if name]
         tolerances = [float(word) for word in args.tol.split(",")]
         time, vectors = read_columns(args.wrdata, 1 + len(names))
-        result = startup(time, vectors[0], vectors[1:], tolerances, args.vdd / 2)
+        result = startup(time, vectors[0], vectors[1:], tolerances, args.vdd / 2, args.window)
     except (SettleError, ValueError) as error:
         print(f"settle error: {error}", file=sys.stderr)
         return 2

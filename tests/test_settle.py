@@ -73,3 +73,19 @@ def test_missing_file_and_wrong_count_fail(tmp_path, capsys):
 def test_tolerance_must_be_positive():
     with pytest.raises(settle.SettleError):
         settle.settling_time(TIME, TIME, 0.0)
+
+
+def test_clock_ripple_is_averaged_out_only_with_a_window():
+    time = np.arange(0, 4000) * 0.25e-6                     # 1 ms in 0.25 us steps
+    ripple = np.where((np.arange(4000) % 5) == 0, 3e-3, -0.75e-3)   # mean zero over 5 samples (1.25 us)
+    signal = 0.9 + 0.05 * np.exp(-time / 20e-6) + ripple
+    ready = np.where(time >= 700e-6, 1.8, 0.0)
+    plain = settle.startup(time, ready, [signal], [1e-3], 0.9)
+    smooth = settle.startup(time, ready, [signal], [1e-3], 0.9, window=1.25e-6)
+    assert plain["ready_us"] > 995.0                        # the ripple keeps leaving the band to the end
+    assert smooth["settle_us"][0] == pytest.approx(79.5, abs=1.5) and smooth["ready_us"] == pytest.approx(700.0)
+
+
+def test_averaging_needs_equal_steps():
+    with pytest.raises(settle.SettleError):
+        settle.averaged(np.array([0.0, 1.0, 3.0]), np.zeros(3), 1.0)

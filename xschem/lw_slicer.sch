@@ -111,7 +111,7 @@ mult=1
 C {devices/lab_pin.sym} 3000 -30 0 1 {name=l_RIN_P lab=IN}
 C {devices/lab_pin.sym} 3000 30 0 1 {name=l_RIN_M lab=INI}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l_RIN_B lab=VSSD}
-T {about 300 kohm: with CIN a 0.3 us pole; kickback stays on CIN, the same as on CRF} 3060 40 0 0 0.15 0.15 {}
+T {298 kohm: with CIN a 0.29 us pole, so a step settles between decisions; kickback lands on CIN as on CREF} 3060 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3600 0 0 0 {name=RREF
 L=270
 model=res_high_po_0p35
@@ -127,7 +127,7 @@ model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4200 -30 0 1 {name=l_CIN_c0 lab=INI}
 C {devices/lab_pin.sym} 4200 30 0 1 {name=l_CIN_c1 lab=VSSD}
-T {about 1 pF: a few fC of kick move INI by a few mV, the same as REFI} 4260 40 0 0 0.15 0.15 {}
+T {0.98 pF: the pair's gate kick (about 7 fC) moves INI by about 7 mV, the same as REFI (common-mode)} 4260 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=CREF
 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
 }
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1820 230 0 1 {name=l_MTAIL_D lab=tail}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l_MTAIL_G lab=ck}
 C {devices/lab_pin.sym} 1820 290 0 1 {name=l_MTAIL_S lab=VSSD}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l_MTAIL_B lab=VSSD}
-T {in triode while CLK is high: about 50 mV drop at the pair current, keeps the pair overdrive} 1860 300 0 0 0.15 0.15 {}
+T {switch, in triode while CLK is high: under 10 mV drop at the pair current, so the pair keeps its overdrive} 1860 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 260 0 0 {name=M1
 L=2
 W=1.5
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 2420 230 0 1 {name=l_M1_D lab=P}
 C {devices/lab_pin.sym} 2380 260 0 0 {name=l_M1_G lab=INI}
 C {devices/lab_pin.sym} 2420 290 0 1 {name=l_M1_S lab=tail}
 C {devices/lab_pin.sym} 2420 260 0 1 {name=l_M1_B lab=VSSD}
-T {input pair: area for offset sigma of a few mV; overdrive >= 0.2 V from VCM2 at slow_cold} 2460 300 0 0 0.15 0.15 {}
+T {pair: W/L 0.75 keeps about 9 uA a side so P/Q integrate for about 10 ns (trim drivers settle in 0.1 ns); Vgs-Vth 0.23 V at ss/0 C with REF 0.85 V; 3 um2 for offset} 2460 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 260 0 0 {name=M2
 L=2
 W=1.5
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 3620 230 0 1 {name=l_M3_D lab=X}
 C {devices/lab_pin.sym} 3580 260 0 0 {name=l_M3_G lab=Y}
 C {devices/lab_pin.sym} 3620 290 0 1 {name=l_M3_S lab=P}
 C {devices/lab_pin.sym} 3620 260 0 1 {name=l_M3_B lab=VSSD}
-T {latch NMOS: its offset is divided by the pair gain of phase 1} 3660 300 0 0 0.15 0.15 {}
+T {latch NMOS: turns on once P/Q fall by its Vth (body effect), ending the integration; offset divided by the phase-1 gain} 3660 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 260 0 0 {name=M4
 L=0.3
 W=1
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l_M5_S lab=VDDD}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l_M5_G lab=Y}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l_M5_D lab=X}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l_M5_B lab=VDDD}
-T {latch PMOS, regenerates X/Y to the rails} 60 560 0 0 0.15 0.15 {}
+T {latch PMOS: regenerates X/Y to the rails; regular Vth still resolves within 10 ns at slow_cold} 60 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=M6
 L=0.3
 W=1
@@ -398,7 +398,7 @@ C {devices/lab_pin.sym} 600 750 0 1 {name=l_CW7_p lab=Y}
 C {devices/lab_pin.sym} 600 810 0 1 {name=l_CW7_m lab=VSSD}
 T {estimated wire load} 660 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MFIX
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=27
@@ -417,7 +417,7 @@ C {devices/lab_pin.sym} 1220 810 0 1 {name=l_MFIX_S lab=VSSD}
 C {devices/lab_pin.sym} 1220 780 0 1 {name=l_MFIX_B lab=VSSD}
 T {27 trim units always on at P: puts zero imbalance near code 18} 1260 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=MFIXR
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=27
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 1820 810 0 1 {name=l_MFIXR_S lab=VDDD}
 C {devices/lab_pin.sym} 1820 780 0 1 {name=l_MFIXR_B lab=VSSD}
 T {27 trim units always off at Q: the fixed part differs by 27 unit steps and the unit counts match} 1860 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 780 0 0 {name=MTI5
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=32
@@ -453,9 +453,9 @@ C {devices/lab_pin.sym} 2420 750 0 1 {name=l_MTI5_D lab=tb5}
 C {devices/lab_pin.sym} 2380 780 0 0 {name=l_MTI5_G lab=P}
 C {devices/lab_pin.sym} 2420 810 0 1 {name=l_MTI5_S lab=tb5}
 C {devices/lab_pin.sym} 2420 780 0 1 {name=l_MTI5_B lab=VSSD}
-T {32 unit(s): gate cap on P, on when TRIM5=1 (channel held at 0)} 2460 820 0 0 0.15 0.15 {}
+T {32 unit(s) W=0.42 L=0.15 as m copies (nf with 0.42 um fingers leaves the model bin): gate on P, 0.63 fF with the channel held at 0 (TRIM5=1), 0.31 fF at VDDD} 2460 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 780 0 0 {name=MTR5
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=32
@@ -472,7 +472,7 @@ C {devices/lab_pin.sym} 3020 750 0 1 {name=l_MTR5_D lab=t5}
 C {devices/lab_pin.sym} 2980 780 0 0 {name=l_MTR5_G lab=Q}
 C {devices/lab_pin.sym} 3020 810 0 1 {name=l_MTR5_S lab=t5}
 C {devices/lab_pin.sym} 3020 780 0 1 {name=l_MTR5_B lab=VSSD}
-T {32 unit(s): gate cap on Q, on when TRIM5=0} 3060 820 0 0 0.15 0.15 {}
+T {32 unit(s) as MTI5, gate on Q, on when TRIM5=0: the code moves load from Q to P, total load fixed} 3060 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 780 0 0 {name=MDA5N
 L=0.15
 W=3.36
@@ -550,7 +550,7 @@ C {devices/lab_pin.sym} 620 1070 0 1 {name=l_MDB5P_D lab=t5}
 C {devices/lab_pin.sym} 620 1040 0 1 {name=l_MDB5P_B lab=VDDD}
 T {holds the units' channel against P/Q swing: width grows with the bit so R_on*C is the same for bits 2..5} 660 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=MTI4
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=16
@@ -567,9 +567,9 @@ C {devices/lab_pin.sym} 1220 1010 0 1 {name=l_MTI4_D lab=tb4}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l_MTI4_G lab=P}
 C {devices/lab_pin.sym} 1220 1070 0 1 {name=l_MTI4_S lab=tb4}
 C {devices/lab_pin.sym} 1220 1040 0 1 {name=l_MTI4_B lab=VSSD}
-T {16 unit(s): gate cap on P, on when TRIM4=1 (channel held at 0)} 1260 1080 0 0 0.15 0.15 {}
+T {16 unit(s) W=0.42 L=0.15 as m copies (nf with 0.42 um fingers leaves the model bin): gate on P, 0.63 fF with the channel held at 0 (TRIM4=1), 0.31 fF at VDDD} 1260 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=MTR4
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=16
@@ -586,7 +586,7 @@ C {devices/lab_pin.sym} 1820 1010 0 1 {name=l_MTR4_D lab=t4}
 C {devices/lab_pin.sym} 1780 1040 0 0 {name=l_MTR4_G lab=Q}
 C {devices/lab_pin.sym} 1820 1070 0 1 {name=l_MTR4_S lab=t4}
 C {devices/lab_pin.sym} 1820 1040 0 1 {name=l_MTR4_B lab=VSSD}
-T {16 unit(s): gate cap on Q, on when TRIM4=0} 1860 1080 0 0 0.15 0.15 {}
+T {16 unit(s) as MTI4, gate on Q, on when TRIM4=0: the code moves load from Q to P, total load fixed} 1860 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1040 0 0 {name=MDA4N
 L=0.15
 W=1.68
@@ -664,7 +664,7 @@ C {devices/lab_pin.sym} 4220 1070 0 1 {name=l_MDB4P_D lab=t4}
 C {devices/lab_pin.sym} 4220 1040 0 1 {name=l_MDB4P_B lab=VDDD}
 T {holds the units' channel against P/Q swing: width grows with the bit so R_on*C is the same for bits 2..5} 4260 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MTI3
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=8
@@ -681,9 +681,9 @@ C {devices/lab_pin.sym} 20 1270 0 1 {name=l_MTI3_D lab=tb3}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l_MTI3_G lab=P}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l_MTI3_S lab=tb3}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l_MTI3_B lab=VSSD}
-T {8 unit(s): gate cap on P, on when TRIM3=1 (channel held at 0)} 60 1340 0 0 0.15 0.15 {}
+T {8 unit(s) W=0.42 L=0.15 as m copies (nf with 0.42 um fingers leaves the model bin): gate on P, 0.63 fF with the channel held at 0 (TRIM3=1), 0.31 fF at VDDD} 60 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MTR3
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=8
@@ -700,7 +700,7 @@ C {devices/lab_pin.sym} 620 1270 0 1 {name=l_MTR3_D lab=t3}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l_MTR3_G lab=Q}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l_MTR3_S lab=t3}
 C {devices/lab_pin.sym} 620 1300 0 1 {name=l_MTR3_B lab=VSSD}
-T {8 unit(s): gate cap on Q, on when TRIM3=0} 660 1340 0 0 0.15 0.15 {}
+T {8 unit(s) as MTI3, gate on Q, on when TRIM3=0: the code moves load from Q to P, total load fixed} 660 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MDA3N
 L=0.15
 W=0.84
@@ -778,7 +778,7 @@ C {devices/lab_pin.sym} 3020 1330 0 1 {name=l_MDB3P_D lab=t3}
 C {devices/lab_pin.sym} 3020 1300 0 1 {name=l_MDB3P_B lab=VDDD}
 T {holds the units' channel against P/Q swing: width grows with the bit so R_on*C is the same for bits 2..5} 3060 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1300 0 0 {name=MTI2
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=4
@@ -795,9 +795,9 @@ C {devices/lab_pin.sym} 3620 1270 0 1 {name=l_MTI2_D lab=tb2}
 C {devices/lab_pin.sym} 3580 1300 0 0 {name=l_MTI2_G lab=P}
 C {devices/lab_pin.sym} 3620 1330 0 1 {name=l_MTI2_S lab=tb2}
 C {devices/lab_pin.sym} 3620 1300 0 1 {name=l_MTI2_B lab=VSSD}
-T {4 unit(s): gate cap on P, on when TRIM2=1 (channel held at 0)} 3660 1340 0 0 0.15 0.15 {}
+T {4 unit(s) W=0.42 L=0.15 as m copies (nf with 0.42 um fingers leaves the model bin): gate on P, 0.63 fF with the channel held at 0 (TRIM2=1), 0.31 fF at VDDD} 3660 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 1300 0 0 {name=MTR2
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=4
@@ -814,7 +814,7 @@ C {devices/lab_pin.sym} 4220 1270 0 1 {name=l_MTR2_D lab=t2}
 C {devices/lab_pin.sym} 4180 1300 0 0 {name=l_MTR2_G lab=Q}
 C {devices/lab_pin.sym} 4220 1330 0 1 {name=l_MTR2_S lab=t2}
 C {devices/lab_pin.sym} 4220 1300 0 1 {name=l_MTR2_B lab=VSSD}
-T {4 unit(s): gate cap on Q, on when TRIM2=0} 4260 1340 0 0 0.15 0.15 {}
+T {4 unit(s) as MTI2, gate on Q, on when TRIM2=0: the code moves load from Q to P, total load fixed} 4260 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MDA2N
 L=0.15
 W=0.42
@@ -892,7 +892,7 @@ C {devices/lab_pin.sym} 1820 1590 0 1 {name=l_MDB2P_D lab=t2}
 C {devices/lab_pin.sym} 1820 1560 0 1 {name=l_MDB2P_B lab=VDDD}
 T {holds the units' channel against P/Q swing: width grows with the bit so R_on*C is the same for bits 2..5} 1860 1600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1560 0 0 {name=MTI1
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=2
@@ -909,9 +909,9 @@ C {devices/lab_pin.sym} 2420 1530 0 1 {name=l_MTI1_D lab=tb1}
 C {devices/lab_pin.sym} 2380 1560 0 0 {name=l_MTI1_G lab=P}
 C {devices/lab_pin.sym} 2420 1590 0 1 {name=l_MTI1_S lab=tb1}
 C {devices/lab_pin.sym} 2420 1560 0 1 {name=l_MTI1_B lab=VSSD}
-T {2 unit(s): gate cap on P, on when TRIM1=1 (channel held at 0)} 2460 1600 0 0 0.15 0.15 {}
+T {2 unit(s) W=0.42 L=0.15 as m copies (nf with 0.42 um fingers leaves the model bin): gate on P, 0.63 fF with the channel held at 0 (TRIM1=1), 0.31 fF at VDDD} 2460 1600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1560 0 0 {name=MTR1
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=2
@@ -928,7 +928,7 @@ C {devices/lab_pin.sym} 3020 1530 0 1 {name=l_MTR1_D lab=t1}
 C {devices/lab_pin.sym} 2980 1560 0 0 {name=l_MTR1_G lab=Q}
 C {devices/lab_pin.sym} 3020 1590 0 1 {name=l_MTR1_S lab=t1}
 C {devices/lab_pin.sym} 3020 1560 0 1 {name=l_MTR1_B lab=VSSD}
-T {2 unit(s): gate cap on Q, on when TRIM1=0} 3060 1600 0 0 0.15 0.15 {}
+T {2 unit(s) as MTI1, gate on Q, on when TRIM1=0: the code moves load from Q to P, total load fixed} 3060 1600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1560 0 0 {name=MDA1N
 L=0.15
 W=0.42
@@ -1006,7 +1006,7 @@ C {devices/lab_pin.sym} 620 1850 0 1 {name=l_MDB1P_D lab=t1}
 C {devices/lab_pin.sym} 620 1820 0 1 {name=l_MDB1P_B lab=VDDD}
 T {holds the units' channel against P/Q swing: width grows with the bit so R_on*C is the same for bits 2..5} 660 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1820 0 0 {name=MTI0
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -1023,9 +1023,9 @@ C {devices/lab_pin.sym} 1220 1790 0 1 {name=l_MTI0_D lab=tb0}
 C {devices/lab_pin.sym} 1180 1820 0 0 {name=l_MTI0_G lab=P}
 C {devices/lab_pin.sym} 1220 1850 0 1 {name=l_MTI0_S lab=tb0}
 C {devices/lab_pin.sym} 1220 1820 0 1 {name=l_MTI0_B lab=VSSD}
-T {1 unit(s): gate cap on P, on when TRIM0=1 (channel held at 0)} 1260 1860 0 0 0.15 0.15 {}
+T {1 unit(s) W=0.42 L=0.15 as m copies (nf with 0.42 um fingers leaves the model bin): gate on P, 0.63 fF with the channel held at 0 (TRIM0=1), 0.31 fF at VDDD} 1260 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1820 0 0 {name=MTR0
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -1042,7 +1042,7 @@ C {devices/lab_pin.sym} 1820 1790 0 1 {name=l_MTR0_D lab=t0}
 C {devices/lab_pin.sym} 1780 1820 0 0 {name=l_MTR0_G lab=Q}
 C {devices/lab_pin.sym} 1820 1850 0 1 {name=l_MTR0_S lab=t0}
 C {devices/lab_pin.sym} 1820 1820 0 1 {name=l_MTR0_B lab=VSSD}
-T {1 unit(s): gate cap on Q, on when TRIM0=0} 1860 1860 0 0 0.15 0.15 {}
+T {1 unit(s) as MTI0, gate on Q, on when TRIM0=0: the code moves load from Q to P, total load fixed} 1860 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1820 0 0 {name=MDA0N
 L=0.15
 W=0.42

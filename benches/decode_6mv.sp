@@ -4,7 +4,7 @@ leanwake decode_6mv: the 4-bit Manchester pattern 1001 at 50 kb/s and 6 mV peak,
 * first rising DOUT after the burst starts, samples each chip at its centre and prints bit_errors.
 * reltol = 3e-6: the detector gate sits behind about 1 GOhm and creeps at 1e-4 (docs/failures.md); the
 * carrier's step is then left to ngspice's truncation-error control (no tmax).
-.param t_rst=10u speed=1 s0=1 t_ramp=1u
+.param t_rst=10u speed=1 speed2=1 t_spd=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
 .param t_burst=740u chip=10u vpk=6m
 .include $ROOT/benches/lib/harness.sp

@@ -4,7 +4,7 @@ leanwake decode_blocker: the pattern 1001 at 6 mV peak with a 36 mV peak CW bloc
 * re-settles bbamp and gain2 with NULL kept (DR-2), and the pattern starts once READY has returned.
 * The decoder (leanwake/decode.py) aligns on the first rising DOUT after the pattern starts.
 * reltol = 3e-6 as in decode_6mv (docs/failures.md); no tmax.
-.param t_rst=10u speed=1 s0=1 t_ramp=1u
+.param t_rst=10u speed=1 speed2=1 t_spd=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
 .param t_blk=720u t_burst=830u chip=10u vpk=6m vblk=36m
 .csparam t_blk_c={t_blk}

@@ -3,7 +3,7 @@ leanwake listen: supply power while listening in fast mode after calibration
 * (the IBIAS reference is fed from the analog supply, so it is counted) over 800 to 900 us, times vdd.
 * The logic runs in d_cosim, which draws no supply current: its share is not in this figure (DR-9).
 * The figure is printed only when READY stayed high over the whole window.
-.param t_rst=10u speed=1 s0=1 t_ramp=1u
+.param t_rst=10u speed=1 speed2=1 t_spd=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
 .include $ROOT/benches/lib/harness.sp
 vrf rf_emf 0 0

@@ -9,6 +9,9 @@ sample). The figure is
 
 measured from the start of the record (the start of the supply ramp), and is the record's end
 when READY never rose, or an output is still moving at the end (an unmet start-up, not an error).
+With --idle, an output must also settle within a band around zero (the outputs are written as
+differences from their references, such as out1 - VCM1): one that settles outside it, stuck at a
+rail for instance, has not reached its idle level, and counts as the record's end.
 With --window, each output is first averaged over that window (one clock period takes out the slicer's
 kickback, which is not a settling error). Printed as `name = number` lines, one settling time per output too. A missing or garbled file,
 a tolerance that is not positive, or a count of tolerances that does not fit the file is an
@@ -87,12 +90,15 @@ def averaged(time, signal, window):
     return (total[index] - total[first]) / (index - first)
 
 
-def startup(time, ready, outputs, tolerances, threshold, window=0.0):
-    """{ready_us, ready_rise_us, settle_us: [...]} in microseconds from the record's start."""
-    if len(outputs) != len(tolerances):
-        raise SettleError(f"{len(outputs)} outputs but {len(tolerances)} tolerances")
+def startup(time, ready, outputs, tolerances, threshold, window=0.0, bands=None):
+    """{ready_us, ready_rise_us, settle_us: [...]} in microseconds from the record's start.
+    bands: per output, None or the half-width of the band around zero its final value must lie in."""
+    bands = bands or [None] * len(outputs)
+    if not len(outputs) == len(tolerances) == len(bands):
+        raise SettleError(f"{len(outputs)} outputs but {len(tolerances)} tolerances and {len(bands)} bands")
     outputs = [averaged(time, out, window) for out in outputs]
-    settle = [settling_time(time, out, tol) for out, tol in zip(outputs, tolerances)]
+    settle = [settling_time(time, out, tol) if band is None or abs(out[-1]) <= band else time[-1]
+              for out, tol, band in zip(outputs, tolerances, bands)]
     rise = ready_time(time, ready, threshold)
     end = time[-1]
     last = [end if s >= end else s for s in settle]
@@ -110,12 +116,17 @@ def main(argv=None):
     parser.add_argument("--tol", required=True, help="comma-separated tolerances, volts, one per output")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--window", type=float, default=0.0, help="seconds to average each output over first")
+    parser.add_argument("--idle", default="", help="NAME=BAND,...: outputs whose final value must lie within +-BAND volts")
     args = parser.parse_args(argv)
     try:
         names = [name for name in args.names.split(",") if name]
         tolerances = [float(word) for word in args.tol.split(",")]
+        idle = dict(item.split("=", 1) for item in args.idle.split(",") if item)
+        if set(idle) - set(names):
+            raise SettleError(f"--idle names outputs that are not watched: {sorted(set(idle) - set(names))}")
+        bands = [float(idle[name]) if name in idle else None for name in names]
         time, vectors = read_columns(args.wrdata, 1 + len(names))
-        result = startup(time, vectors[0], vectors[1:], tolerances, args.vdd / 2, args.window)
+        result = startup(time, vectors[0], vectors[1:], tolerances, args.vdd / 2, args.window, bands)
     except (SettleError, ValueError) as error:
         print(f"settle error: {error}", file=sys.stderr)
         return 2

@@ -89,3 +89,19 @@ def test_clock_ripple_is_averaged_out_only_with_a_window():
 def test_averaging_needs_equal_steps():
     with pytest.raises(settle.SettleError):
         settle.averaged(np.array([0.0, 1.0, 3.0]), np.zeros(3), 1.0)
+
+
+def test_an_output_settled_away_from_its_idle_level_counts_as_unsettled():
+    stuck = np.full_like(TIME, 0.62)            # out1 - VCM1 at a rail: still, but not idle
+    idle = 0.002 * np.exp(-TIME / 20e-6)
+    ready = np.where(TIME >= 700e-6, 1.8, 0.0)
+    assert settle.startup(TIME, ready, [idle, stuck], [1e-3, 1e-3], 0.9)["ready_us"] == pytest.approx(700.0)
+    bad = settle.startup(TIME, ready, [idle, stuck], [1e-3, 1e-3], 0.9, bands=[0.05, 0.05])
+    assert bad["ready_us"] == pytest.approx(1000.0)
+    swapped = settle.startup(TIME, ready, [stuck, idle], [1e-3, 1e-3], 0.9, bands=[0.05, 0.05])
+    assert swapped["ready_us"] == pytest.approx(1000.0)
+
+
+def test_idle_option_names_must_be_watched(capsys):
+    code = settle.main([str(CASES / "settle_ok.txt"), "--names", "a,b", "--tol", "1e-3,2e-3", "--idle", "c=0.1", "--vdd", "1.8"])
+    assert code == 2 and "ready_us" not in capsys.readouterr().out

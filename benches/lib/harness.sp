@@ -2,7 +2,7 @@
 * Included by the whole-macro decks; each deck adds its RF source (node rf_emf, behind 300 ohm here),
 * its timings and its measurements. Parameters a deck may set before including this file:
 *   t_rst   RST_N release time (RST_N held low until the supplies and IBIAS are valid)
-*   speed   1 fast (100 kHz baseband), 0 slow
+*   speed   1 fast (100 kHz baseband), 0 slow; speed2 the level SPEED takes at t_spd
 *   m5..m0  the MARGIN code's bits
 *   s0      1: supplies and IBIAS at their values from the start; 0: ramped from 0 over t_ramp
 .include $ROOT/spice/leanwake.spice
@@ -30,7 +30,7 @@ rclk clk_s clk 50
 * RST_N, SPEED and MARGIN through 1 kohm, with 2 ns edges.
 vrst_src rst_s 0 pwl(0 0 {t_rst} 0 {t_rst+2n} {vdd})
 rrst rst_s rst_n 1k
-vspd_src spd_s 0 {speed*vdd}
+vspd_src spd_s 0 pwl(0 {speed*vdd} {t_spd} {speed*vdd} {t_spd+2n} {speed2*vdd})
 rspd spd_s spd 1k
 vm5 m5_s 0 {m5*vdd}
 rm5 m5_s m5 1k

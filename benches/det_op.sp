@@ -1,7 +1,9 @@
 det_op: lw_detpair operating point, inversion level, shift at 5 and 6 mV peak, output noise, sink headroom
 * The model's inputs at the bench's corner. lw_bias makes every bias line from the 100 nA IBIAS source.
-* Load: each output drives a 2 pF kit MIM to VSSA, a stand-in for the Cin1 of lw_bbamp (about 2 pF into
-* its virtual ground) until that cell's netlist exists.
+* Load: each output drives a 2 pF kit MIM to VSSA, a stand-in for the Cin1 of lw_bbamp (about 2 pF into its
+* virtual ground). With lw_bbamp itself as the load the DC solution at reltol 1e-5 and 1e-6 fails at tt and
+* slow_cold even with SETTLE_DET and SETTLE_1 high (ngspice falls back to a transient operating point with
+* DET_OUT near 0), so these transients cannot run on it yet.
 * Figures:
 *   v0_mv, gm_us, id_na : Id/gm, gm and Id of the detector follower M1D from .op
 *   ic         : inversion coefficient of M1D. Ispec is taken from the gm/Id curve of the kit model:
@@ -10,8 +12,8 @@ det_op: lw_detpair operating point, inversion level, shift at 5 and 6 mV peak, o
 *                Id/gm found); Ispec = Id/IC.
 *   sink_ratio : gm of the sink MSD over gm of M1D
 *   shift5_uv, shift6_uv : DC rise of DET_OUT - REP_OUT for a 5 and 6 mV peak carrier at 433.92 MHz
-*                (source EMF twice that behind 300 ohm), averaged over the last 200 ns of a 4 us
-*                transient with tmax = T/20
+*                (source EMF twice that behind 300 ohm) against no carrier, DET_OUT - REP_OUT averaged
+*                over 3.8..4 us of a transient with tmax = T/40 and reltol = 1e-6 (see below)
 *   noise_nv   : output noise density of DET_OUT - REP_OUT at 50 kHz from .noise (SETTLE_DET low)
 *   headroom_mv: least Vds - Vdsat of the two sinks and their cascodes from .op
 
@@ -19,10 +21,13 @@ Vdd vdd 0 {vdd}
 Rdd vdd vdda 10
 Ib vdda ibias 100n
 Xb vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
-Vset set 0 0
-Vrf rfs 0 dc 0 sin(0 0 433.92e6)
+* SETTLE_DET: low for .op and .noise (dc 0); in each transient it starts high, so the DC solution has
+* every pseudo-resistor node tied to VG (with it low the solution fails at reltol 1e-6); released at 5..7 ns.
+Vset set 0 dc 0 pwl(0 {vdd} 5n {vdd} 7n 0)
+Vrf rfs 0 dc 0 ac 1 sin(0 0 433.92e6)
 Rs rfs rfin 300
 Xd vdda 0 rfin vg ibdet set det_out rep_out lw_detpair
+* stand-in load for lw_bbamp (see the header)
 XLD det_out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 XLR rep_out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
@@ -90,7 +95,6 @@ let gm_us = m1gm*1e6
 let id_na = m1id*1e9
 let sink_ratio = msgm/m1gm
 let headroom_mv = hmin*1e3
-let base = v(det_out)-v(rep_out)
 echo "v0_mv = $&v0_mv"
 echo "gm_us = $&gm_us"
 echo "id_na = $&id_na"
@@ -99,7 +103,12 @@ let ispec_na = m1id/ic*1e9
 echo "ispec_na = $&ispec_na"
 echo "sink_ratio = $&sink_ratio"
 echo "headroom_mv = $&headroom_mv"
-echo "vdet_v = $&v(det_out)"
+let vdet_v = v(det_out)
+echo "vdet_v = $&vdet_v"
+if vdet_v < 0.3
+  echo "det_op: the operating point failed (DET_OUT = $&vdet_v V)"
+  quit 1
+end
 
 * output noise of DET_OUT - REP_OUT
 noise v(det_out,rep_out) vrf lin 2 50k 51k
@@ -113,28 +122,57 @@ else
   echo "det_op: the noise analysis failed"
 end
 
-* detector shift at 5 and 6 mV peak (EMF 10 and 12 mV behind 300 ohm)
-let d5 = 1e30
-alter @vrf[sin] = [ 0 10m 433.92e6 ]
-tran 0.2n 4u 0 0.1152n
+* detector shift at 5 and 6 mV peak (EMF 10 and 12 mV behind 300 ohm), against the same transient with no
+* carrier (starting at 5 ns). reltol = 1e-6 in the transients: the gates sit on pseudo-resistors (1e12 ohm
+* and above) and integrate the Newton error of reltol = 1e-4 as charge (tens of uV per us at tmax = T/40);
+* at 1e-6 the shift holds within 0.6 % from T/20 to T/80 at tt. A transient whose DET_OUT is not near
+* its operating point (a failed DC solution) gives no figure.
+option reltol=1e-6
+alter @vrf[sin] = [ 0 0 433.92e6 20n ]
+tran 0.2n 4u 0 0.0576n
 let vd = v(det_out)-v(rep_out)
-meas tran d5 avg vd from=3.8u to=4u
-let d6 = 1e30
-alter @vrf[sin] = [ 0 12m 433.92e6 ]
-tran 0.2n 4u 0 0.1152n
-let vd = v(det_out)-v(rep_out)
-meas tran d6 avg vd from=3.8u to=4u
-if d5 < 1e29
-  let shift5_uv = (d5-base)*1e6
-  echo "shift5_uv = $&shift5_uv"
-else
-  echo "det_op: the 5 mV shift measure failed"
+let dk = 1e30
+meas tran dk avg vd from=3.8u to=4u
+meas tran ok avg v(det_out) from=3.8u to=4u
+if ok < 0.3
+  let dk = 1e30
 end
-if d6 < 1e29
-  let shift6_uv = (d6-base)*1e6
-  echo "shift6_uv = $&shift6_uv"
+set d0s = "$&dk"
+alter @vrf[sin] = [ 0 10m 433.92e6 20n ]
+tran 0.2n 4u 0 0.0576n
+let vd = v(det_out)-v(rep_out)
+let dk = 1e30
+meas tran dk avg vd from=3.8u to=4u
+meas tran ok avg v(det_out) from=3.8u to=4u
+if ok < 0.3
+  let dk = 1e30
+end
+set d5s = "$&dk"
+alter @vrf[sin] = [ 0 12m 433.92e6 20n ]
+tran 0.2n 4u 0 0.0576n
+let vd = v(det_out)-v(rep_out)
+let dk = 1e30
+meas tran dk avg vd from=3.8u to=4u
+meas tran ok avg v(det_out) from=3.8u to=4u
+if ok < 0.3
+  let dk = 1e30
+end
+set d6s = "$&dk"
+if $d0s < 1e29
+  if $d5s < 1e29
+    let shift5_uv = ($d5s - $d0s)*1e6
+    echo "shift5_uv = $&shift5_uv"
+  else
+    echo "det_op: the 5 mV transient failed"
+  end
+  if $d6s < 1e29
+    let shift6_uv = ($d6s - $d0s)*1e6
+    echo "shift6_uv = $&shift6_uv"
+  else
+    echo "det_op: the 6 mV transient failed"
+  end
 else
-  echo "det_op: the 6 mV shift measure failed"
+  echo "det_op: the transient without carrier failed"
 end
 .endc
 .end

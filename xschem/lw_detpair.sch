@@ -325,7 +325,7 @@ C {devices/lab_pin.sym} 3480 520 0 0 {name=l_MSWD_G lab=SB}
 C {devices/lab_pin.sym} 3520 550 0 1 {name=l_MSWD_D lab=G1}
 C {devices/lab_pin.sym} 3520 520 0 1 {name=l_MSWD_B lab=VG}
 T {settle switch, 2 fingers of 0.42/0.35, well on VG (no junction bias on the gate); on for SETTLE_DET high, Ron of tens of kohm} 3570 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MDUD
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MSMD
 L=0.35
 W=0.42
 nf=1
@@ -339,12 +339,31 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 750 0 1 {name=l_MDUD_S lab=G1}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l_MDUD_G lab=S}
-C {devices/lab_pin.sym} 20 810 0 1 {name=l_MDUD_D lab=G1}
-C {devices/lab_pin.sym} 20 780 0 1 {name=l_MDUD_B lab=VG}
-T {dummy: one finger = half the switch, source and drain on the gate, driven in antiphase to take back the channel charge} 70 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 780 0 0 {name=M1D
+C {devices/lab_pin.sym} 20 750 0 1 {name=l_MSMD_S lab=VG}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l_MSMD_G lab=SB}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l_MSMD_D lab=MD}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l_MSMD_B lab=VG}
+T {middle-node reset: ties the pseudo-resistor middle to VG while SETTLE_DET is high, so both halves start from zero bias; minimum size} 70 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 780 0 0 {name=MDUD
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 750 0 1 {name=l_MDUD_S lab=G1}
+C {devices/lab_pin.sym} 680 780 0 0 {name=l_MDUD_G lab=S}
+C {devices/lab_pin.sym} 720 810 0 1 {name=l_MDUD_D lab=G1}
+C {devices/lab_pin.sym} 720 780 0 1 {name=l_MDUD_B lab=VG}
+T {dummy: one finger = half the switch, source and drain on the gate, driven in antiphase to take back the channel charge} 770 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 780 0 0 {name=M1D
 L=0.35
 W=16
 nf=2
@@ -358,17 +377,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 750 0 1 {name=l_M1D_D lab=VDDA}
-C {devices/lab_pin.sym} 680 780 0 0 {name=l_M1D_G lab=G1}
-C {devices/lab_pin.sym} 720 810 0 1 {name=l_M1D_S lab=DET_OUT}
-C {devices/lab_pin.sym} 720 780 0 1 {name=l_M1D_B lab=DET_OUT}
-T {detector follower M1: W=16 L=0.35 at 0.385 uA, IC 0.02..0.035 (<= 0.05) over corners; body on source in its own deep-n-well p-well} 770 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 780 0 0 {name=CHD model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X
+C {devices/lab_pin.sym} 1420 750 0 1 {name=l_M1D_D lab=VDDA}
+C {devices/lab_pin.sym} 1380 780 0 0 {name=l_M1D_G lab=G1}
+C {devices/lab_pin.sym} 1420 810 0 1 {name=l_M1D_S lab=DET_OUT}
+C {devices/lab_pin.sym} 1420 780 0 1 {name=l_M1D_B lab=DET_OUT}
+T {detector follower M1: W=16 L=0.35 at 0.385 uA, IC 0.02..0.035 (<= 0.05) over corners; body on source in its own deep-n-well p-well} 1470 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 780 0 0 {name=CHD model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1400 750 0 1 {name=l_CHD_c0 lab=DET_OUT}
-C {devices/lab_pin.sym} 1400 810 0 1 {name=l_CHD_c1 lab=VSSA}
-T {hold capacitor about 3 pF MIM: with the bbamp Cin1 (about 2 pF) the output pole gm1/(2 pi C) sits near 300..400 kHz} 1470 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 780 0 0 {name=MCD
+C {devices/lab_pin.sym} 2100 750 0 1 {name=l_CHD_c0 lab=DET_OUT}
+C {devices/lab_pin.sym} 2100 810 0 1 {name=l_CHD_c1 lab=VSSA}
+T {hold capacitor about 3 pF MIM: with the bbamp Cin1 (about 2 pF) the output pole gm1/(2 pi C) sits near 300..400 kHz} 2170 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 780 0 0 {name=MCD
 L=1
 W=8
 nf=8
@@ -382,12 +401,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 750 0 1 {name=l_MCD_D lab=DET_OUT}
-C {devices/lab_pin.sym} 2080 780 0 0 {name=l_MCD_G lab=IBDET}
-C {devices/lab_pin.sym} 2120 810 0 1 {name=l_MCD_S lab=KD}
-C {devices/lab_pin.sym} 2120 780 0 1 {name=l_MCD_B lab=VSSA}
-T {sink cascode (self-cascode top): wide lvt in weak inversion keeps MS at Vds - Vdsat >= 80 mV} 2170 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 780 0 0 {name=MSD
+C {devices/lab_pin.sym} 2820 750 0 1 {name=l_MCD_D lab=DET_OUT}
+C {devices/lab_pin.sym} 2780 780 0 0 {name=l_MCD_G lab=IBDET}
+C {devices/lab_pin.sym} 2820 810 0 1 {name=l_MCD_S lab=KD}
+C {devices/lab_pin.sym} 2820 780 0 1 {name=l_MCD_B lab=VSSA}
+T {sink cascode (self-cascode top): wide lvt in weak inversion keeps MS at Vds - Vdsat >= 80 mV} 2870 820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 780 0 0 {name=MSD
 L=8
 W=0.42
 nf=1
@@ -401,35 +420,35 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 750 0 1 {name=l_MSD_D lab=KD}
-C {devices/lab_pin.sym} 2780 780 0 0 {name=l_MSD_G lab=IBDET}
-C {devices/lab_pin.sym} 2820 810 0 1 {name=l_MSD_S lab=VSSA}
-C {devices/lab_pin.sym} 2820 780 0 1 {name=l_MSD_B lab=VSSA}
-T {sink: W=0.42 L=8 in strong inversion (gm/Id about 7), gm_sink about gm1/4, quieter than M1} 2870 820 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3500 780 0 0 {name=CWD1
+C {devices/lab_pin.sym} 3520 750 0 1 {name=l_MSD_D lab=KD}
+C {devices/lab_pin.sym} 3480 780 0 0 {name=l_MSD_G lab=IBDET}
+C {devices/lab_pin.sym} 3520 810 0 1 {name=l_MSD_S lab=VSSA}
+C {devices/lab_pin.sym} 3520 780 0 1 {name=l_MSD_B lab=VSSA}
+T {sink: W=0.42 L=8 in strong inversion (gm/Id about 7), gm_sink about gm1/4, quieter than M1} 3570 820 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 1040 0 0 {name=CWD1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 }
-C {devices/lab_pin.sym} 3500 750 0 1 {name=l_CWD1_p lab=G1}
-C {devices/lab_pin.sym} 3500 810 0 1 {name=l_CWD1_m lab=VSSA}
-T {estimated wire load} 3570 820 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 1040 0 0 {name=CWD2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 0 1010 0 1 {name=l_CWD2_p lab=DET_OUT}
-C {devices/lab_pin.sym} 0 1070 0 1 {name=l_CWD2_m lab=VSSA}
+C {devices/lab_pin.sym} 0 1010 0 1 {name=l_CWD1_p lab=G1}
+C {devices/lab_pin.sym} 0 1070 0 1 {name=l_CWD1_m lab=VSSA}
 T {estimated wire load} 70 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1040 0 0 {name=CCR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
+C {devices/capa.sym} 700 1040 0 0 {name=CWD2
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"
 }
-C {devices/lab_pin.sym} 700 1010 0 1 {name=l_CCR_c0 lab=G2}
-C {devices/lab_pin.sym} 700 1070 0 1 {name=l_CCR_c1 lab=VSSA}
-T {Cc about 1 pF MIM (replica), bottom plate on VSSA; with Cgg about 19 fF the pin-to-gate gain a is about 0.98} 770 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1040 0 0 {name=MPRRA
+C {devices/lab_pin.sym} 700 1010 0 1 {name=l_CWD2_p lab=DET_OUT}
+C {devices/lab_pin.sym} 700 1070 0 1 {name=l_CWD2_m lab=VSSA}
+T {estimated wire load} 770 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1040 0 0 {name=CCR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
+}
+C {devices/lab_pin.sym} 1400 1010 0 1 {name=l_CCR_c0 lab=G2}
+C {devices/lab_pin.sym} 1400 1070 0 1 {name=l_CCR_c1 lab=VSSA}
+T {Cc about 1 pF MIM (replica), bottom plate on VSSA; with Cgg about 19 fF the pin-to-gate gain a is about 0.98} 1470 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1040 0 0 {name=MPRRA
 L=1
 W=0.42
 nf=1
@@ -443,12 +462,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 1010 0 1 {name=l_MPRRA_S lab=G2}
-C {devices/lab_pin.sym} 1380 1040 0 0 {name=l_MPRRA_G lab=MR}
-C {devices/lab_pin.sym} 1420 1070 0 1 {name=l_MPRRA_D lab=MR}
-C {devices/lab_pin.sym} 1420 1040 0 1 {name=l_MPRRA_B lab=VG}
-T {pseudo-resistor half (gate and source on the middle node), regular-Vt PMOS: R about 1e12 ohm (fast_hot) and above; well on VG} 1470 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1040 0 0 {name=MPRRB
+C {devices/lab_pin.sym} 2120 1010 0 1 {name=l_MPRRA_S lab=G2}
+C {devices/lab_pin.sym} 2080 1040 0 0 {name=l_MPRRA_G lab=MR}
+C {devices/lab_pin.sym} 2120 1070 0 1 {name=l_MPRRA_D lab=MR}
+C {devices/lab_pin.sym} 2120 1040 0 1 {name=l_MPRRA_B lab=VG}
+T {pseudo-resistor half (gate and source on the middle node), regular-Vt PMOS: R about 1e12 ohm (fast_hot) and above; well on VG} 2170 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1040 0 0 {name=MPRRB
 L=1
 W=0.42
 nf=1
@@ -462,12 +481,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1010 0 1 {name=l_MPRRB_S lab=VG}
-C {devices/lab_pin.sym} 2080 1040 0 0 {name=l_MPRRB_G lab=MR}
-C {devices/lab_pin.sym} 2120 1070 0 1 {name=l_MPRRB_D lab=MR}
-C {devices/lab_pin.sym} 2120 1040 0 1 {name=l_MPRRB_B lab=VG}
-T {pseudo-resistor other half, back to back so the resistor rectifies no RF} 2170 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1040 0 0 {name=MSWR
+C {devices/lab_pin.sym} 2820 1010 0 1 {name=l_MPRRB_S lab=VG}
+C {devices/lab_pin.sym} 2780 1040 0 0 {name=l_MPRRB_G lab=MR}
+C {devices/lab_pin.sym} 2820 1070 0 1 {name=l_MPRRB_D lab=MR}
+C {devices/lab_pin.sym} 2820 1040 0 1 {name=l_MPRRB_B lab=VG}
+T {pseudo-resistor other half, back to back so the resistor rectifies no RF} 2870 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1040 0 0 {name=MSWR
 L=0.35
 W=0.84
 nf=2
@@ -481,12 +500,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 1010 0 1 {name=l_MSWR_S lab=VG}
-C {devices/lab_pin.sym} 2780 1040 0 0 {name=l_MSWR_G lab=SB}
-C {devices/lab_pin.sym} 2820 1070 0 1 {name=l_MSWR_D lab=G2}
-C {devices/lab_pin.sym} 2820 1040 0 1 {name=l_MSWR_B lab=VG}
-T {settle switch, 2 fingers of 0.42/0.35, well on VG (no junction bias on the gate); on for SETTLE_DET high, Ron of tens of kohm} 2870 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1040 0 0 {name=MDUR
+C {devices/lab_pin.sym} 3520 1010 0 1 {name=l_MSWR_S lab=VG}
+C {devices/lab_pin.sym} 3480 1040 0 0 {name=l_MSWR_G lab=SB}
+C {devices/lab_pin.sym} 3520 1070 0 1 {name=l_MSWR_D lab=G2}
+C {devices/lab_pin.sym} 3520 1040 0 1 {name=l_MSWR_B lab=VG}
+T {settle switch, 2 fingers of 0.42/0.35, well on VG (no junction bias on the gate); on for SETTLE_DET high, Ron of tens of kohm} 3570 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MSMR
 L=0.35
 W=0.42
 nf=1
@@ -500,12 +519,31 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3520 1010 0 1 {name=l_MDUR_S lab=G2}
-C {devices/lab_pin.sym} 3480 1040 0 0 {name=l_MDUR_G lab=S}
-C {devices/lab_pin.sym} 3520 1070 0 1 {name=l_MDUR_D lab=G2}
-C {devices/lab_pin.sym} 3520 1040 0 1 {name=l_MDUR_B lab=VG}
-T {dummy: one finger = half the switch, source and drain on the gate, driven in antiphase to take back the channel charge} 3570 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=M1R
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l_MSMR_S lab=VG}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l_MSMR_G lab=SB}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l_MSMR_D lab=MR}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l_MSMR_B lab=VG}
+T {middle-node reset: ties the pseudo-resistor middle to VG while SETTLE_DET is high, so both halves start from zero bias; minimum size} 70 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1300 0 0 {name=MDUR
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 1270 0 1 {name=l_MDUR_S lab=G2}
+C {devices/lab_pin.sym} 680 1300 0 0 {name=l_MDUR_G lab=S}
+C {devices/lab_pin.sym} 720 1330 0 1 {name=l_MDUR_D lab=G2}
+C {devices/lab_pin.sym} 720 1300 0 1 {name=l_MDUR_B lab=VG}
+T {dummy: one finger = half the switch, source and drain on the gate, driven in antiphase to take back the channel charge} 770 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1300 0 0 {name=M1R
 L=0.35
 W=16
 nf=2
@@ -519,17 +557,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l_M1R_D lab=VDDA}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l_M1R_G lab=G2}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l_M1R_S lab=REP_OUT}
-C {devices/lab_pin.sym} 20 1300 0 1 {name=l_M1R_B lab=REP_OUT}
-T {replica follower M1: W=16 L=0.35 at 0.385 uA, IC 0.02..0.035 (<= 0.05) over corners; body on source in its own deep-n-well p-well} 70 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1300 0 0 {name=CHR model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X
+C {devices/lab_pin.sym} 1420 1270 0 1 {name=l_M1R_D lab=VDDA}
+C {devices/lab_pin.sym} 1380 1300 0 0 {name=l_M1R_G lab=G2}
+C {devices/lab_pin.sym} 1420 1330 0 1 {name=l_M1R_S lab=REP_OUT}
+C {devices/lab_pin.sym} 1420 1300 0 1 {name=l_M1R_B lab=REP_OUT}
+T {replica follower M1: W=16 L=0.35 at 0.385 uA, IC 0.02..0.035 (<= 0.05) over corners; body on source in its own deep-n-well p-well} 1470 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1300 0 0 {name=CHR model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 1270 0 1 {name=l_CHR_c0 lab=REP_OUT}
-C {devices/lab_pin.sym} 700 1330 0 1 {name=l_CHR_c1 lab=VSSA}
-T {hold capacitor about 3 pF MIM: with the bbamp Cin1 (about 2 pF) the output pole gm1/(2 pi C) sits near 300..400 kHz} 770 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1300 0 0 {name=MCR
+C {devices/lab_pin.sym} 2100 1270 0 1 {name=l_CHR_c0 lab=REP_OUT}
+C {devices/lab_pin.sym} 2100 1330 0 1 {name=l_CHR_c1 lab=VSSA}
+T {hold capacitor about 3 pF MIM: with the bbamp Cin1 (about 2 pF) the output pole gm1/(2 pi C) sits near 300..400 kHz} 2170 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1300 0 0 {name=MCR
 L=1
 W=8
 nf=8
@@ -543,12 +581,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 1270 0 1 {name=l_MCR_D lab=REP_OUT}
-C {devices/lab_pin.sym} 1380 1300 0 0 {name=l_MCR_G lab=IBDET}
-C {devices/lab_pin.sym} 1420 1330 0 1 {name=l_MCR_S lab=KR}
-C {devices/lab_pin.sym} 1420 1300 0 1 {name=l_MCR_B lab=VSSA}
-T {sink cascode (self-cascode top): wide lvt in weak inversion keeps MS at Vds - Vdsat >= 80 mV} 1470 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1300 0 0 {name=MSR
+C {devices/lab_pin.sym} 2820 1270 0 1 {name=l_MCR_D lab=REP_OUT}
+C {devices/lab_pin.sym} 2780 1300 0 0 {name=l_MCR_G lab=IBDET}
+C {devices/lab_pin.sym} 2820 1330 0 1 {name=l_MCR_S lab=KR}
+C {devices/lab_pin.sym} 2820 1300 0 1 {name=l_MCR_B lab=VSSA}
+T {sink cascode (self-cascode top): wide lvt in weak inversion keeps MS at Vds - Vdsat >= 80 mV} 2870 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1300 0 0 {name=MSR
 L=8
 W=0.42
 nf=1
@@ -562,26 +600,26 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1270 0 1 {name=l_MSR_D lab=KR}
-C {devices/lab_pin.sym} 2080 1300 0 0 {name=l_MSR_G lab=IBDET}
-C {devices/lab_pin.sym} 2120 1330 0 1 {name=l_MSR_S lab=VSSA}
-C {devices/lab_pin.sym} 2120 1300 0 1 {name=l_MSR_B lab=VSSA}
-T {sink: W=0.42 L=8 in strong inversion (gm/Id about 7), gm_sink about gm1/4, quieter than M1} 2170 1340 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2800 1300 0 0 {name=CWR1
+C {devices/lab_pin.sym} 3520 1270 0 1 {name=l_MSR_D lab=KR}
+C {devices/lab_pin.sym} 3480 1300 0 0 {name=l_MSR_G lab=IBDET}
+C {devices/lab_pin.sym} 3520 1330 0 1 {name=l_MSR_S lab=VSSA}
+C {devices/lab_pin.sym} 3520 1300 0 1 {name=l_MSR_B lab=VSSA}
+T {sink: W=0.42 L=8 in strong inversion (gm/Id about 7), gm_sink about gm1/4, quieter than M1} 3570 1340 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 1560 0 0 {name=CWR1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 }
-C {devices/lab_pin.sym} 2800 1270 0 1 {name=l_CWR1_p lab=G2}
-C {devices/lab_pin.sym} 2800 1330 0 1 {name=l_CWR1_m lab=VSSA}
-T {estimated wire load} 2870 1340 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3500 1300 0 0 {name=CWR2
+C {devices/lab_pin.sym} 0 1530 0 1 {name=l_CWR1_p lab=G2}
+C {devices/lab_pin.sym} 0 1590 0 1 {name=l_CWR1_m lab=VSSA}
+T {estimated wire load} 70 1600 0 0 0.15 0.15 {}
+C {devices/capa.sym} 700 1560 0 0 {name=CWR2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 }
-C {devices/lab_pin.sym} 3500 1270 0 1 {name=l_CWR2_p lab=REP_OUT}
-C {devices/lab_pin.sym} 3500 1330 0 1 {name=l_CWR2_m lab=VSSA}
-T {estimated wire load} 3570 1340 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 700 1530 0 1 {name=l_CWR2_p lab=REP_OUT}
+C {devices/lab_pin.sym} 700 1590 0 1 {name=l_CWR2_m lab=VSSA}
+T {estimated wire load} 770 1600 0 0 0.15 0.15 {}

@@ -24,9 +24,12 @@ Vw rfs rfm dc 0 sin(0 0 433.92e6 20n)
 Vbl rfm 0 dc 0 sin(0 0 435.92e6 20n)
 Rs rfs rfin 300
 Xd vdda 0 rfin vg ibdet set det_out rep_out lw_detpair
-* stand-in load for lw_bbamp (see the header)
-XLD det_out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
-XLR rep_out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+* The load: lw_bbamp itself (fast mode, SETTLE_1 held closed, so its inputs are a virtual ground behind
+* Cin1), itself loaded by lw_gain2 (SETTLE_2 held closed).
+vs1 s1 0 {vdd}
+vsf sf 0 {vdd}
+Xbb vdda 0 det_out rep_out out1 vcm1 vbn vbnc vbp vbpc s1 sf lw_bbamp
+Xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc s1 lw_gain2
 
 .control
 set num_threads=1

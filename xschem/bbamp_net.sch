@@ -199,3 +199,41 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l43 sig_type=std_logic lab=INP_O}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l44 sig_type=std_logic lab=VSSA}
 T {estimated wire load} 660 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 600 0 0 {name=MRSN
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 630 0 1 {name=MRSN_s sig_type=std_logic lab=rn}
+C {devices/lab_pin.sym} 3380 600 0 0 {name=MRSN_g sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 3420 570 0 1 {name=MRSN_d sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3420 600 0 1 {name=MRSN_b sig_type=std_logic lab=OUT}
+T {middle-node reset: ties the pseudo-resistor's floating middle node to OUT while SETTLE_1 is high, so the operating point and the start of every settle are defined (minimum lvt PMOS, n-well on the driven side)} 3460 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 600 0 0 {name=MRSP
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4220 630 0 1 {name=MRSP_s sig_type=std_logic lab=rp}
+C {devices/lab_pin.sym} 4180 600 0 0 {name=MRSP_g sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 4220 570 0 1 {name=MRSP_d sig_type=std_logic lab=VCM1}
+C {devices/lab_pin.sym} 4220 600 0 1 {name=MRSP_b sig_type=std_logic lab=VCM1}
+T {middle-node reset: ties the pseudo-resistor's floating middle node to VCM1 while SETTLE_1 is high, so the operating point and the start of every settle are defined (minimum lvt PMOS, n-well on the driven side)} 4260 640 0 0 0.15 0.15 {}

@@ -1,100 +1,0 @@
-det_blocker: conversion gain of lw_detpair at 6 mV peak with and without a 36 mV peak CW blocker 2 MHz away (R3)
-* Wanted 433.92 MHz and blocker 435.92 MHz in series behind 300 ohm, EMF twice the peak into a matched
-* load (12 mV and 72 mV). lw_bias makes every bias line from the 100 nA IBIAS source.
-* Load: each output drives a 2 pF kit MIM to VSSA, a stand-in for the Cin1 of lw_bbamp (about 2 pF into its
-* virtual ground). With lw_bbamp itself as the load the DC solution at reltol 1e-5 and 1e-6 fails at tt and
-* slow_cold even with SETTLE_DET and SETTLE_1 high (ngspice falls back to a transient operating point with
-* DET_OUT near 0), so these transients cannot run on it yet.
-* Four 5 us transients from the operating point: nothing, wanted, blocker, blocker + wanted. DET_OUT - REP_OUT
-* is averaged over 4..5 us (two periods of the 2 MHz beat). Conversion gain G = vd(wanted) - vd(none) and
-* Gb = vd(blocker + wanted) - vd(blocker); gain_change_db = 20 log10(Gb/G).
-* Solver: tmax = T/40 of the carrier and reltol = 1e-6 in the transients. The detector gates sit on
-* pseudo-resistors (about 1e12 ohm and above), so the Newton error of reltol = 1e-4 (up to 0.1 mV a step on
-* a 1 V node) accumulates on them as charge. det_blocker_fine repeats this with the step halved, reltol/10
-* and gmin x10 (DR-10).
-
-Vdd vdd 0 {vdd}
-Rdd vdd vdda 10
-Ib vdda ibias 100n
-Xb vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
-* SETTLE_DET: low for .op and .noise (dc 0); in each transient it starts high, so the DC solution has
-* every pseudo-resistor node tied to VG (with it low the solution fails at reltol 1e-6); released at 5..7 ns.
-Vset set 0 dc 0 pwl(0 {vdd} 5n {vdd} 7n 0)
-Vw rfs rfm dc 0 sin(0 0 433.92e6 20n)
-Vbl rfm 0 dc 0 sin(0 0 435.92e6 20n)
-Rs rfs rfin 300
-Xd vdda 0 rfin vg ibdet set det_out rep_out lw_detpair
-* The load: lw_bbamp itself (fast mode, SETTLE_1 held closed, so its inputs are a virtual ground behind
-* Cin1), itself loaded by lw_gain2 (SETTLE_2 held closed).
-vs1 s1 0 {vdd}
-vsf sf 0 {vdd}
-Xbb vdda 0 det_out rep_out out1 vcm1 vbn vbnc vbp vbpc s1 sf lw_bbamp
-Xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc s1 lw_gain2
-
-.control
-set num_threads=1
-op
-let vdet = v(det_out)
-if vdet < 0.3
-  echo "det_blocker: the operating point failed (DET_OUT = $&vdet V)"
-  quit 1
-end
-option reltol=1e-6
-* 1: nothing
-tran 0.2n 5u 0 0.0576n
-let vd = v(det_out)-v(rep_out)
-meas tran a0 avg vd from=4u to=5u
-meas tran ok0 avg v(det_out) from=4u to=5u
-* 2: wanted alone
-alter @vw[sin] = [ 0 12m 433.92e6 20n ]
-tran 0.2n 5u 0 0.0576n
-let vd = v(det_out)-v(rep_out)
-meas tran a1 avg vd from=4u to=5u
-meas tran ok1 avg v(det_out) from=4u to=5u
-* 3: blocker alone
-alter @vw[sin] = [ 0 0 433.92e6 20n ]
-alter @vbl[sin] = [ 0 72m 435.92e6 20n ]
-tran 0.2n 5u 0 0.0576n
-let vd = v(det_out)-v(rep_out)
-meas tran a2 avg vd from=4u to=5u
-meas tran ok2 avg v(det_out) from=4u to=5u
-* 4: blocker and wanted
-alter @vw[sin] = [ 0 12m 433.92e6 20n ]
-tran 0.2n 5u 0 0.0576n
-let vd = v(det_out)-v(rep_out)
-meas tran a3 avg vd from=4u to=5u
-meas tran ok3 avg v(det_out) from=4u to=5u
-let g0 = tran2.a1 - tran1.a0
-let gb = tran4.a3 - tran3.a2
-let gain_uv = g0*1e6
-let gain_blocked_uv = gb*1e6
-let blocker_lift_mv = (tran3.a2-tran1.a0)*1e3
-echo "gain_uv = $&gain_uv"
-echo "gain_blocked_uv = $&gain_blocked_uv"
-echo "blocker_lift_mv = $&blocker_lift_mv"
-let okmin = tran1.ok0
-if tran2.ok1 < okmin
-  let okmin = tran2.ok1
-end
-if tran3.ok2 < okmin
-  let okmin = tran3.ok2
-end
-if tran4.ok3 < okmin
-  let okmin = tran4.ok3
-end
-if okmin < 0.3
-  echo "det_blocker: a transient left the operating point (DET_OUT = $&okmin V)"
-  quit 1
-end
-if g0 > 1e-6
-  if gb > 1e-6
-    let gain_change_db = 20*log10(gb/g0)
-    echo "gain_change_db = $&gain_change_db"
-  else
-    echo "det_blocker: no conversion gain under the blocker"
-  end
-else
-  echo "det_blocker: no conversion gain"
-end
-.endc
-.end

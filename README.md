@@ -1,0 +1,71 @@
+# leanwake
+
+leanwake is a 433.92 MHz OOK wake-up receiver macro for SKY130 (sky130A). It listens continuously on
+less than 12 uW and turns signals down to 5 mV peak at its 300 ohm pin into a Manchester chip stream for
+the main radio, with a CW blocker present. Its detector is a constant-current subthreshold source
+follower with an identical replica: because Id0 * I0(Vb/V0) = Ibias, the output noise stays fixed and a
+blocker lowers the conversion gain only by 1 - (I1/I0)^2 ("Envelope detector sensitivity and blocking
+characteristics", sections II and II-A; "Sensitivity analysis for AM detectors", sections II and III).
+
+Status: a first cut of the whole receiver in transistors, with the calibration logic in co-simulation.
+The sign-off verdict is SIGNOFF OPEN: the rows not yet met or not yet built stand in signoff/pending,
+which CI prints.
+
+## Block diagram
+
+```
+RFIN ─┬─ 300 Ω kit poly ─ VSSA
+      └─ Cc (MIM) ─ M1 (NMOS follower, weak inversion, body = source) ─ det_out ─ Chold (MIM)
+                     │ pseudo-R from VG (shorted while SETTLE_DET)   │ 0.4 uA cascoded sink
+   replica: the same with Cc to VSSA ───────────────────────────────── rep_out
+   det_out, rep_out ─ Cin1 ─► lw_bbamp (x40, 100 kHz | 10 kHz by SPEED, ref VCM1) ─ out1
+   out1 ─ Cin2 ─► lw_gain2 (x10, ref VCM2) ─ out2
+   out2, VCM2 ─ matched R-MIM ─► lw_slicer (StrongARM, SR latch, 6-bit MOS-cap trim, 800 kHz CLK) ─ decision
+   decision ─► lw_cal (SystemVerilog) ─► TRIM[5:0], SETTLE_DET/1/2, SPEED to the load bank, READY, DOUT
+   IBIAS (100 nA in) ─► lw_bias ─► mirror gates, VG, VCM1, VCM2, the detector's reference
+```
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| RFIN | in | 433.92 MHz OOK, 300 ohm to VSSA on chip |
+| IBIAS | in | 100 nA reference current sunk by the macro |
+| SPEED | in | 1: fast (100 kHz baseband, 50 kb/s Manchester); 0: slow (10 kHz, 5 kb/s); synchronised |
+| CLK | in | 800 kHz slicer and logic clock |
+| RST_N | in | active low; held low until the supplies and IBIAS are valid |
+| MARGIN[5:0] | in | threshold margin above the null, in trim codes |
+| DOUT | out | one slicer decision per CLK (the chip stream); 0 while READY is low |
+| READY, CAL_FAIL, OVERLOAD | out | listening; null at a trim rail; re-settled since READY |
+| NULL[5:0] | out | the null code found |
+| VDDA/VSSA, VDDD/VSSD | supply | 1.62 to 1.98 V |
+
+## Results
+
+@RESULTS@
+
+## Building and testing
+
+The project needs `signoff`, the sign-off tool installed on this kind of machine, and ngspice,
+xschem, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+- `make check` is the test command: it builds the netlists (xschem) and the logic (Icarus), runs the
+  Python tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending.
+  `.ci/run` installs what the project uses and calls it.
+- `make demo` runs decode_6mv at tt and prints the bits sent and decoded.
+- `make logic-bench` runs the calibration logic's self-checking bench.
+- `make rf-slice` times a 5 us slice of RF through the whole macro at each corner (DR-7).
+- `signoff sim signoff/leanwake.toml BENCH --corner tt` runs one bench at one corner.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| xschem/ | the leaf cells (lw_bias, lw_detpair, lw_bbamp, lw_gain2, lw_slicer), with their parts |
+| spice/leanwake.spice | the macro, hand-written, pin for pin |
+| rtl/lw_cal.sv | the calibration and supervision logic; sim/ its d_cosim wrapper; tb/ its bench |
+| benches/ | ngspice decks; benches/lib/harness.sp feeds the whole macro |
+| leanwake/ | the project's measurements (decoder, start-up, null bench), each with tests in tests/ |
+| signoff/ | the configuration, the locked limits copy, and the pending list |
+| docs/ | the review table, design failures, the slicer's page |

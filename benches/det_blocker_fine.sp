@@ -1,10 +1,9 @@
 det_blocker_fine: det_blocker with the step halved and gmin x10 (DR-10); conversion gain of lw_detpair at 6 mV peak with and without a 36 mV peak CW blocker 2 MHz away (R3)
 * Wanted 433.92 MHz and blocker 435.92 MHz in series behind 300 ohm, EMF twice the peak into a matched
 * load (12 mV and 72 mV). lw_bias makes every bias line from the 100 nA IBIAS source.
-* Load: each output drives a 2 pF kit MIM to VSSA, a stand-in for the Cin1 of lw_bbamp (about 2 pF into its
-* virtual ground). With lw_bbamp itself as the load the DC solution at reltol 1e-5 and 1e-6 fails at tt and
-* slow_cold even with SETTLE_DET and SETTLE_1 high (ngspice falls back to a transient operating point with
-* DET_OUT near 0), so these transients cannot run on it yet.
+* Load: lw_bbamp itself (SETTLE_1 held closed, so Cin1 sees a virtual ground), loaded by lw_gain2;
+* the bbamp's pseudo-resistor middle nodes are reset while SETTLE_1 is high, so the DC solution holds
+* at reltol 1e-6.
 * Four 5 us transients from the operating point: nothing, wanted, blocker, blocker + wanted. DET_OUT - REP_OUT
 * is averaged over 4..5 us (two periods of the 2 MHz beat). Conversion gain G = vd(wanted) - vd(none) and
 * Gb = vd(blocker + wanted) - vd(blocker); gain_change_db = 20 log10(Gb/G).

@@ -12,6 +12,6 @@ set num_threads=1
 tran 0.25u 5u
 let rf_points = length(time)
 print rf_points
-rusage totaltime
+rusage all
 .endc
 .end

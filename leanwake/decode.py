@@ -14,9 +14,10 @@ A missing, empty, garbled or non-monotonic file is an error (exit status 2), nev
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from leanwake import wrdata
 
 
 class DecodeError(Exception):
@@ -25,31 +26,11 @@ class DecodeError(Exception):
 
 def read_wrdata(path):
     """(time, dout, ready) arrays from an ngspice wrdata file of two vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise DecodeError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise DecodeError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != 4:
-            raise DecodeError(f"{path}:{number}: {len(values)} columns, expected 4 (time, dout, time, ready)")
-        rows.append(values)
-    if len(rows) < 2:
-        raise DecodeError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise DecodeError(f"{path}: a value is not finite")
-    if not np.array_equal(data[:, 0], data[:, 2]):
-        raise DecodeError(f"{path}: the two vectors have different time points")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise DecodeError(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1], data[:, 3]
+    try:
+        time, (dout, ready) = wrdata.read(path, 2)
+    except wrdata.WrdataError as error:
+        raise DecodeError(str(error)) from None
+    return time, dout, ready
 
 
 def manchester_chips(bits):

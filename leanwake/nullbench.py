@@ -52,7 +52,17 @@ def logic_waits(path=ROOT / "rtl/lw_cal.sv"):
     return waits
 
 
+def set_code(name):
+    """Control lines that drive the six TRIM sources with the code held in the vector `name`."""
+    lines = []
+    for bit in range(5, -1, -1):
+        lines.append(f"  let b{bit} = floor({name} / {2 ** bit}) - 2 * floor({name} / {2 ** (bit + 1)})")
+    lines += [f"  alter vt{bit} dc = $&b{bit} * $&vdd" for bit in range(5, -1, -1)]
+    return "\n".join(lines) + "\n"
+
+
 def deck(header, netlist, vdd, waits):
+    apply_trial, apply_c = set_code("trial"), set_code("c")
     t_sdet = 20e-6
     t_s1 = t_sdet + waits["T_DET"] * TCLK
     t_s2 = t_s1 + waits["T_1"] * TCLK
@@ -102,19 +112,7 @@ let code = 0
 let bit = 32
 while bit >= 1
   let trial = code + bit
-  let b5 = floor(trial / 32) - 2 * floor(trial / 64)
-  let b4 = floor(trial / 16) - 2 * floor(trial / 32)
-  let b3 = floor(trial / 8) - 2 * floor(trial / 16)
-  let b2 = floor(trial / 4) - 2 * floor(trial / 8)
-  let b1 = floor(trial / 2) - 2 * floor(trial / 4)
-  let b0 = trial - 2 * floor(trial / 2)
-  alter vt5 dc = $&b5 * $&vdd
-  alter vt4 dc = $&b4 * $&vdd
-  alter vt3 dc = $&b3 * $&vdd
-  alter vt2 dc = $&b2 * $&vdd
-  alter vt1 dc = $&b1 * $&vdd
-  alter vt0 dc = $&b0 * $&vdd
-  let t = t + 2 * tclk
+{apply_trial}  let t = t + 2 * tclk
   stop when time > $&t
   resume
   delete all
@@ -139,19 +137,7 @@ while k < 3
   if k eq 1
     let c = stepcode
   end
-  let b5 = floor(c / 32) - 2 * floor(c / 64)
-  let b4 = floor(c / 16) - 2 * floor(c / 32)
-  let b3 = floor(c / 8) - 2 * floor(c / 16)
-  let b2 = floor(c / 4) - 2 * floor(c / 8)
-  let b1 = floor(c / 2) - 2 * floor(c / 4)
-  let b0 = c - 2 * floor(c / 2)
-  alter vt5 dc = $&b5 * $&vdd
-  alter vt4 dc = $&b4 * $&vdd
-  alter vt3 dc = $&b3 * $&vdd
-  alter vt2 dc = $&b2 * $&vdd
-  alter vt1 dc = $&b1 * $&vdd
-  alter vt0 dc = $&b0 * $&vdd
-  if k eq 2
+{apply_c}  if k eq 2
     alter vclk_en dc = 0
     let t = t + 450u
     stop when time > $&t

@@ -20,9 +20,10 @@ error (exit status 2).
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from leanwake import wrdata
 
 
 class SettleError(Exception):
@@ -31,29 +32,10 @@ class SettleError(Exception):
 
 def read_columns(path, vectors):
     """(time, [vector arrays]) from a wrdata file of `vectors` vectors (time, value pairs)."""
-    path = Path(path)
-    if not path.is_file():
-        raise SettleError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise SettleError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != 2 * vectors:
-            raise SettleError(f"{path}:{number}: {len(values)} columns, expected {2 * vectors}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise SettleError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SettleError(f"{path}: a value is not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise SettleError(f"{path}: time does not increase")
-    return time, [data[:, 2 * k + 1] for k in range(vectors)]
+    try:
+        return wrdata.read(path, vectors)
+    except wrdata.WrdataError as error:
+        raise SettleError(str(error)) from None
 
 
 def settling_time(time, signal, tolerance):

@@ -3,8 +3,12 @@ slicer_trim: lw_slicer threshold against the trim code, supply current, decision
 * five clock cycles from the operating point with IN held at one level and reads the fifth decision.
 * Sources: supplies through 10 ohm; CLK 800 kHz with 2 ns edges through 50 ohm; REF about 0.9 V
 * from a high-impedance bias node (1 Mohm, 2 pF kit MIM, as VCM2); IN from a Thevenin model of
-* lw_gain2's output (500 kohm, 150 fF kit MIM); D loaded by a kit-transistor inverter (the logic input).
+* lw_gain2's closed-loop output (2 Mohm, 25 fF kit MIM: its output impedance from .ac, 2.0 Mohm flat to
+* 1 MHz and 0.64 Mohm at 10 MHz); D loaded by a kit-transistor inverter (the logic input).
 * TRIM pins from DC levels (0 / vdd).
+* Memory: hyst_mv is the threshold met by a rising staircase (0.04 mV a clock) minus the threshold met by
+* the falling staircase that follows it; thr_after1_mv / thr_after0_mv are the thresholds of a decision
+* that follows 12 decisions of 1 (IN 4 mV above) or of 0 (4 mV below), each found by bisection.
 
 VDD vdds 0 {vdd}
 RDD vdds vddd 10
@@ -16,11 +20,40 @@ VREF refx 0 0.9
 RREFS refx ref 1meg
 XCREFS ref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
-* IN: lw_gain2 output-like node; VSTEP adds a step or a square wave to the DC level
+* IN: lw_gain2 output-like node; VSTEP adds a step or a square wave to the DC level; ERAMP adds the
+* staircase of VRAMPS when its gain is 1 (the hysteresis run only)
 VIN inx 0 0.9
 VSTEP iny inx pwl(0 0 1u 0)
-RINS iny in 500k
-XCINS in 0 sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3 MF=1 m=1
+ERAMP iny2 iny rampn 0 0
+RINS iny2 in 2meg
+XCINS in 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+* the staircase: 4 clocks at -0.8 mV, 40 steps of +0.04 mV, 40 steps of -0.04 mV (84 decisions)
+VRAMPS rampn 0 pwl(0 -0.80m 600n -0.80m 601n -0.80m 1850n -0.80m 1851n -0.80m 3100n -0.80m
++ 3101n -0.80m 4350n -0.80m 4351n -0.76m 5600n -0.76m 5601n -0.72m 6850n -0.72m 6851n -0.68m
++ 8100n -0.68m 8101n -0.64m 9350n -0.64m 9351n -0.60m 10600n -0.60m 10601n -0.56m 11850n -0.56m
++ 11851n -0.52m 13100n -0.52m 13101n -0.48m 14350n -0.48m 14351n -0.44m 15600n -0.44m 15601n -0.40m
++ 16850n -0.40m 16851n -0.36m 18100n -0.36m 18101n -0.32m 19350n -0.32m 19351n -0.28m 20600n -0.28m
++ 20601n -0.24m 21850n -0.24m 21851n -0.20m 23100n -0.20m 23101n -0.16m 24350n -0.16m 24351n -0.12m
++ 25600n -0.12m 25601n -0.08m 26850n -0.08m 26851n -0.04m 28100n -0.04m 28101n 0.00m 29350n 0.00m
++ 29351n 0.04m 30600n 0.04m 30601n 0.08m 31850n 0.08m 31851n 0.12m 33100n 0.12m 33101n 0.16m
++ 34350n 0.16m 34351n 0.20m 35600n 0.20m 35601n 0.24m 36850n 0.24m 36851n 0.28m 38100n 0.28m
++ 38101n 0.32m 39350n 0.32m 39351n 0.36m 40600n 0.36m 40601n 0.40m 41850n 0.40m 41851n 0.44m
++ 43100n 0.44m 43101n 0.48m 44350n 0.48m 44351n 0.52m 45600n 0.52m 45601n 0.56m 46850n 0.56m
++ 46851n 0.60m 48100n 0.60m 48101n 0.64m 49350n 0.64m 49351n 0.68m 50600n 0.68m 50601n 0.72m
++ 51850n 0.72m 51851n 0.76m 53100n 0.76m 53101n 0.80m 54350n 0.80m 54351n 0.76m 55600n 0.76m
++ 55601n 0.72m 56850n 0.72m 56851n 0.68m 58100n 0.68m 58101n 0.64m 59350n 0.64m 59351n 0.60m
++ 60600n 0.60m 60601n 0.56m 61850n 0.56m 61851n 0.52m 63100n 0.52m 63101n 0.48m 64350n 0.48m
++ 64351n 0.44m 65600n 0.44m 65601n 0.40m 66850n 0.40m 66851n 0.36m 68100n 0.36m 68101n 0.32m
++ 69350n 0.32m 69351n 0.28m 70600n 0.28m 70601n 0.24m 71850n 0.24m 71851n 0.20m 73100n 0.20m
++ 73101n 0.16m 74350n 0.16m 74351n 0.12m 75600n 0.12m 75601n 0.08m 76850n 0.08m 76851n 0.04m
++ 78100n 0.04m 78101n 0.00m 79350n 0.00m 79351n -0.04m 80600n -0.04m 80601n -0.08m 81850n -0.08m
++ 81851n -0.12m 83100n -0.12m 83101n -0.16m 84350n -0.16m 84351n -0.20m 85600n -0.20m 85601n -0.24m
++ 86850n -0.24m 86851n -0.28m 88100n -0.28m 88101n -0.32m 89350n -0.32m 89351n -0.36m 90600n -0.36m
++ 90601n -0.40m 91850n -0.40m 91851n -0.44m 93100n -0.44m 93101n -0.48m 94350n -0.48m 94351n -0.52m
++ 95600n -0.52m 95601n -0.56m 96850n -0.56m 96851n -0.60m 98100n -0.60m 98101n -0.64m 99350n -0.64m
++ 99351n -0.68m 100600n -0.68m 100601n -0.72m 101850n -0.72m 101851n -0.76m 103100n -0.76m
++ 103101n -0.80m)
+RRAMPS rampn 0 1meg
 
 VT5 trim5 0 0
 VT4 trim4 0 0
@@ -31,101 +64,11 @@ VT0 trim0 0 0
 
 XDUT vddd 0 in ref clk trim5 trim4 trim3 trim2 trim1 trim0 d lw_slicer
 
-* Time-step control: the corners of this dummy source force 0.2 ns steps from 1 ns before to 40 ns
-* after each rising CLK edge, where the decision and most of the kickback happen. With larger steps
-* the decision near the threshold followed truncation error rather than the input.
-VBRK brk 0 pwl(0 0 499.0n 0 499.2n 0 499.4n 0 499.6n 0 499.8n 0 500.0n 0 500.2n 0 500.4n 0 500.6n 0 500.8n 0
-+ 501.0n 0 501.2n 0 501.4n 0 501.6n 0 501.8n 0 502.0n 0 502.2n 0 502.4n 0 502.6n 0 502.8n 0 503.0n 0 503.2n 0
-+ 503.4n 0 503.6n 0 503.8n 0 504.0n 0 504.2n 0 504.4n 0 504.6n 0 504.8n 0 505.0n 0 505.2n 0 505.4n 0 505.6n 0
-+ 505.8n 0 506.0n 0 506.2n 0 506.4n 0 506.6n 0 506.8n 0 507.0n 0 507.2n 0 507.4n 0 507.6n 0 507.8n 0 508.0n 0
-+ 508.2n 0 508.4n 0 508.6n 0 508.8n 0 509.0n 0 509.2n 0 509.4n 0 509.6n 0 509.8n 0 510.0n 0 510.2n 0 510.4n 0
-+ 510.6n 0 510.8n 0 511.0n 0 511.2n 0 511.4n 0 511.6n 0 511.8n 0 512.0n 0 512.2n 0 512.4n 0 512.6n 0 512.8n 0
-+ 513.0n 0 513.2n 0 513.4n 0 513.6n 0 513.8n 0 514.0n 0 514.2n 0 514.4n 0 514.6n 0 514.8n 0 515.0n 0 515.2n 0
-+ 515.4n 0 515.6n 0 515.8n 0 516.0n 0 516.2n 0 516.4n 0 516.6n 0 516.8n 0 517.0n 0 517.2n 0 517.4n 0 517.6n 0
-+ 517.8n 0 518.0n 0 518.2n 0 518.4n 0 518.6n 0 518.8n 0 519.0n 0 519.2n 0 519.4n 0 519.6n 0 519.8n 0 520.0n 0
-+ 520.2n 0 520.4n 0 520.6n 0 520.8n 0 521.0n 0 521.2n 0 521.4n 0 521.6n 0 521.8n 0 522.0n 0 522.2n 0 522.4n 0
-+ 522.6n 0 522.8n 0 523.0n 0 523.2n 0 523.4n 0 523.6n 0 523.8n 0 524.0n 0 524.2n 0 524.4n 0 524.6n 0 524.8n 0
-+ 525.0n 0 525.2n 0 525.4n 0 525.6n 0 525.8n 0 526.0n 0 526.2n 0 526.4n 0 526.6n 0 526.8n 0 527.0n 0 527.2n 0
-+ 527.4n 0 527.6n 0 527.8n 0 528.0n 0 528.2n 0 528.4n 0 528.6n 0 528.8n 0 529.0n 0 529.2n 0 529.4n 0 529.6n 0
-+ 529.8n 0 530.0n 0 530.2n 0 530.4n 0 530.6n 0 530.8n 0 531.0n 0 531.2n 0 531.4n 0 531.6n 0 531.8n 0 532.0n 0
-+ 532.2n 0 532.4n 0 532.6n 0 532.8n 0 533.0n 0 533.2n 0 533.4n 0 533.6n 0 533.8n 0 534.0n 0 534.2n 0 534.4n 0
-+ 534.6n 0 534.8n 0 535.0n 0 535.2n 0 535.4n 0 535.6n 0 535.8n 0 536.0n 0 536.2n 0 536.4n 0 536.6n 0 536.8n 0
-+ 537.0n 0 537.2n 0 537.4n 0 537.6n 0 537.8n 0 538.0n 0 538.2n 0 538.4n 0 538.6n 0 538.8n 0 539.0n 0 539.2n 0
-+ 539.4n 0 539.6n 0 539.8n 0 1749.0n 0 1749.2n 0 1749.4n 0 1749.6n 0 1749.8n 0 1750.0n 0 1750.2n 0 1750.4n 0
-+ 1750.6n 0 1750.8n 0 1751.0n 0 1751.2n 0 1751.4n 0 1751.6n 0 1751.8n 0 1752.0n 0 1752.2n 0 1752.4n 0 1752.6n 0
-+ 1752.8n 0 1753.0n 0 1753.2n 0 1753.4n 0 1753.6n 0 1753.8n 0 1754.0n 0 1754.2n 0 1754.4n 0 1754.6n 0 1754.8n 0
-+ 1755.0n 0 1755.2n 0 1755.4n 0 1755.6n 0 1755.8n 0 1756.0n 0 1756.2n 0 1756.4n 0 1756.6n 0 1756.8n 0 1757.0n 0
-+ 1757.2n 0 1757.4n 0 1757.6n 0 1757.8n 0 1758.0n 0 1758.2n 0 1758.4n 0 1758.6n 0 1758.8n 0 1759.0n 0 1759.2n 0
-+ 1759.4n 0 1759.6n 0 1759.8n 0 1760.0n 0 1760.2n 0 1760.4n 0 1760.6n 0 1760.8n 0 1761.0n 0 1761.2n 0 1761.4n 0
-+ 1761.6n 0 1761.8n 0 1762.0n 0 1762.2n 0 1762.4n 0 1762.6n 0 1762.8n 0 1763.0n 0 1763.2n 0 1763.4n 0 1763.6n 0
-+ 1763.8n 0 1764.0n 0 1764.2n 0 1764.4n 0 1764.6n 0 1764.8n 0 1765.0n 0 1765.2n 0 1765.4n 0 1765.6n 0 1765.8n 0
-+ 1766.0n 0 1766.2n 0 1766.4n 0 1766.6n 0 1766.8n 0 1767.0n 0 1767.2n 0 1767.4n 0 1767.6n 0 1767.8n 0 1768.0n 0
-+ 1768.2n 0 1768.4n 0 1768.6n 0 1768.8n 0 1769.0n 0 1769.2n 0 1769.4n 0 1769.6n 0 1769.8n 0 1770.0n 0 1770.2n 0
-+ 1770.4n 0 1770.6n 0 1770.8n 0 1771.0n 0 1771.2n 0 1771.4n 0 1771.6n 0 1771.8n 0 1772.0n 0 1772.2n 0 1772.4n 0
-+ 1772.6n 0 1772.8n 0 1773.0n 0 1773.2n 0 1773.4n 0 1773.6n 0 1773.8n 0 1774.0n 0 1774.2n 0 1774.4n 0 1774.6n 0
-+ 1774.8n 0 1775.0n 0 1775.2n 0 1775.4n 0 1775.6n 0 1775.8n 0 1776.0n 0 1776.2n 0 1776.4n 0 1776.6n 0 1776.8n 0
-+ 1777.0n 0 1777.2n 0 1777.4n 0 1777.6n 0 1777.8n 0 1778.0n 0 1778.2n 0 1778.4n 0 1778.6n 0 1778.8n 0 1779.0n 0
-+ 1779.2n 0 1779.4n 0 1779.6n 0 1779.8n 0 1780.0n 0 1780.2n 0 1780.4n 0 1780.6n 0 1780.8n 0 1781.0n 0 1781.2n 0
-+ 1781.4n 0 1781.6n 0 1781.8n 0 1782.0n 0 1782.2n 0 1782.4n 0 1782.6n 0 1782.8n 0 1783.0n 0 1783.2n 0 1783.4n 0
-+ 1783.6n 0 1783.8n 0 1784.0n 0 1784.2n 0 1784.4n 0 1784.6n 0 1784.8n 0 1785.0n 0 1785.2n 0 1785.4n 0 1785.6n 0
-+ 1785.8n 0 1786.0n 0 1786.2n 0 1786.4n 0 1786.6n 0 1786.8n 0 1787.0n 0 1787.2n 0 1787.4n 0 1787.6n 0 1787.8n 0
-+ 1788.0n 0 1788.2n 0 1788.4n 0 1788.6n 0 1788.8n 0 1789.0n 0 1789.2n 0 1789.4n 0 1789.6n 0 1789.8n 0 2999.0n 0
-+ 2999.2n 0 2999.4n 0 2999.6n 0 2999.8n 0 3000.0n 0 3000.2n 0 3000.4n 0 3000.6n 0 3000.8n 0 3001.0n 0 3001.2n 0
-+ 3001.4n 0 3001.6n 0 3001.8n 0 3002.0n 0 3002.2n 0 3002.4n 0 3002.6n 0 3002.8n 0 3003.0n 0 3003.2n 0 3003.4n 0
-+ 3003.6n 0 3003.8n 0 3004.0n 0 3004.2n 0 3004.4n 0 3004.6n 0 3004.8n 0 3005.0n 0 3005.2n 0 3005.4n 0 3005.6n 0
-+ 3005.8n 0 3006.0n 0 3006.2n 0 3006.4n 0 3006.6n 0 3006.8n 0 3007.0n 0 3007.2n 0 3007.4n 0 3007.6n 0 3007.8n 0
-+ 3008.0n 0 3008.2n 0 3008.4n 0 3008.6n 0 3008.8n 0 3009.0n 0 3009.2n 0 3009.4n 0 3009.6n 0 3009.8n 0 3010.0n 0
-+ 3010.2n 0 3010.4n 0 3010.6n 0 3010.8n 0 3011.0n 0 3011.2n 0 3011.4n 0 3011.6n 0 3011.8n 0 3012.0n 0 3012.2n 0
-+ 3012.4n 0 3012.6n 0 3012.8n 0 3013.0n 0 3013.2n 0 3013.4n 0 3013.6n 0 3013.8n 0 3014.0n 0 3014.2n 0 3014.4n 0
-+ 3014.6n 0 3014.8n 0 3015.0n 0 3015.2n 0 3015.4n 0 3015.6n 0 3015.8n 0 3016.0n 0 3016.2n 0 3016.4n 0 3016.6n 0
-+ 3016.8n 0 3017.0n 0 3017.2n 0 3017.4n 0 3017.6n 0 3017.8n 0 3018.0n 0 3018.2n 0 3018.4n 0 3018.6n 0 3018.8n 0
-+ 3019.0n 0 3019.2n 0 3019.4n 0 3019.6n 0 3019.8n 0 3020.0n 0 3020.2n 0 3020.4n 0 3020.6n 0 3020.8n 0 3021.0n 0
-+ 3021.2n 0 3021.4n 0 3021.6n 0 3021.8n 0 3022.0n 0 3022.2n 0 3022.4n 0 3022.6n 0 3022.8n 0 3023.0n 0 3023.2n 0
-+ 3023.4n 0 3023.6n 0 3023.8n 0 3024.0n 0 3024.2n 0 3024.4n 0 3024.6n 0 3024.8n 0 3025.0n 0 3025.2n 0 3025.4n 0
-+ 3025.6n 0 3025.8n 0 3026.0n 0 3026.2n 0 3026.4n 0 3026.6n 0 3026.8n 0 3027.0n 0 3027.2n 0 3027.4n 0 3027.6n 0
-+ 3027.8n 0 3028.0n 0 3028.2n 0 3028.4n 0 3028.6n 0 3028.8n 0 3029.0n 0 3029.2n 0 3029.4n 0 3029.6n 0 3029.8n 0
-+ 3030.0n 0 3030.2n 0 3030.4n 0 3030.6n 0 3030.8n 0 3031.0n 0 3031.2n 0 3031.4n 0 3031.6n 0 3031.8n 0 3032.0n 0
-+ 3032.2n 0 3032.4n 0 3032.6n 0 3032.8n 0 3033.0n 0 3033.2n 0 3033.4n 0 3033.6n 0 3033.8n 0 3034.0n 0 3034.2n 0
-+ 3034.4n 0 3034.6n 0 3034.8n 0 3035.0n 0 3035.2n 0 3035.4n 0 3035.6n 0 3035.8n 0 3036.0n 0 3036.2n 0 3036.4n 0
-+ 3036.6n 0 3036.8n 0 3037.0n 0 3037.2n 0 3037.4n 0 3037.6n 0 3037.8n 0 3038.0n 0 3038.2n 0 3038.4n 0 3038.6n 0
-+ 3038.8n 0 3039.0n 0 3039.2n 0 3039.4n 0 3039.6n 0 3039.8n 0 4249.0n 0 4249.2n 0 4249.4n 0 4249.6n 0 4249.8n 0
-+ 4250.0n 0 4250.2n 0 4250.4n 0 4250.6n 0 4250.8n 0 4251.0n 0 4251.2n 0 4251.4n 0 4251.6n 0 4251.8n 0 4252.0n 0
-+ 4252.2n 0 4252.4n 0 4252.6n 0 4252.8n 0 4253.0n 0 4253.2n 0 4253.4n 0 4253.6n 0 4253.8n 0 4254.0n 0 4254.2n 0
-+ 4254.4n 0 4254.6n 0 4254.8n 0 4255.0n 0 4255.2n 0 4255.4n 0 4255.6n 0 4255.8n 0 4256.0n 0 4256.2n 0 4256.4n 0
-+ 4256.6n 0 4256.8n 0 4257.0n 0 4257.2n 0 4257.4n 0 4257.6n 0 4257.8n 0 4258.0n 0 4258.2n 0 4258.4n 0 4258.6n 0
-+ 4258.8n 0 4259.0n 0 4259.2n 0 4259.4n 0 4259.6n 0 4259.8n 0 4260.0n 0 4260.2n 0 4260.4n 0 4260.6n 0 4260.8n 0
-+ 4261.0n 0 4261.2n 0 4261.4n 0 4261.6n 0 4261.8n 0 4262.0n 0 4262.2n 0 4262.4n 0 4262.6n 0 4262.8n 0 4263.0n 0
-+ 4263.2n 0 4263.4n 0 4263.6n 0 4263.8n 0 4264.0n 0 4264.2n 0 4264.4n 0 4264.6n 0 4264.8n 0 4265.0n 0 4265.2n 0
-+ 4265.4n 0 4265.6n 0 4265.8n 0 4266.0n 0 4266.2n 0 4266.4n 0 4266.6n 0 4266.8n 0 4267.0n 0 4267.2n 0 4267.4n 0
-+ 4267.6n 0 4267.8n 0 4268.0n 0 4268.2n 0 4268.4n 0 4268.6n 0 4268.8n 0 4269.0n 0 4269.2n 0 4269.4n 0 4269.6n 0
-+ 4269.8n 0 4270.0n 0 4270.2n 0 4270.4n 0 4270.6n 0 4270.8n 0 4271.0n 0 4271.2n 0 4271.4n 0 4271.6n 0 4271.8n 0
-+ 4272.0n 0 4272.2n 0 4272.4n 0 4272.6n 0 4272.8n 0 4273.0n 0 4273.2n 0 4273.4n 0 4273.6n 0 4273.8n 0 4274.0n 0
-+ 4274.2n 0 4274.4n 0 4274.6n 0 4274.8n 0 4275.0n 0 4275.2n 0 4275.4n 0 4275.6n 0 4275.8n 0 4276.0n 0 4276.2n 0
-+ 4276.4n 0 4276.6n 0 4276.8n 0 4277.0n 0 4277.2n 0 4277.4n 0 4277.6n 0 4277.8n 0 4278.0n 0 4278.2n 0 4278.4n 0
-+ 4278.6n 0 4278.8n 0 4279.0n 0 4279.2n 0 4279.4n 0 4279.6n 0 4279.8n 0 4280.0n 0 4280.2n 0 4280.4n 0 4280.6n 0
-+ 4280.8n 0 4281.0n 0 4281.2n 0 4281.4n 0 4281.6n 0 4281.8n 0 4282.0n 0 4282.2n 0 4282.4n 0 4282.6n 0 4282.8n 0
-+ 4283.0n 0 4283.2n 0 4283.4n 0 4283.6n 0 4283.8n 0 4284.0n 0 4284.2n 0 4284.4n 0 4284.6n 0 4284.8n 0 4285.0n 0
-+ 4285.2n 0 4285.4n 0 4285.6n 0 4285.8n 0 4286.0n 0 4286.2n 0 4286.4n 0 4286.6n 0 4286.8n 0 4287.0n 0 4287.2n 0
-+ 4287.4n 0 4287.6n 0 4287.8n 0 4288.0n 0 4288.2n 0 4288.4n 0 4288.6n 0 4288.8n 0 4289.0n 0 4289.2n 0 4289.4n 0
-+ 4289.6n 0 4289.8n 0 5499.0n 0 5499.2n 0 5499.4n 0 5499.6n 0 5499.8n 0 5500.0n 0 5500.2n 0 5500.4n 0 5500.6n 0
-+ 5500.8n 0 5501.0n 0 5501.2n 0 5501.4n 0 5501.6n 0 5501.8n 0 5502.0n 0 5502.2n 0 5502.4n 0 5502.6n 0 5502.8n 0
-+ 5503.0n 0 5503.2n 0 5503.4n 0 5503.6n 0 5503.8n 0 5504.0n 0 5504.2n 0 5504.4n 0 5504.6n 0 5504.8n 0 5505.0n 0
-+ 5505.2n 0 5505.4n 0 5505.6n 0 5505.8n 0 5506.0n 0 5506.2n 0 5506.4n 0 5506.6n 0 5506.8n 0 5507.0n 0 5507.2n 0
-+ 5507.4n 0 5507.6n 0 5507.8n 0 5508.0n 0 5508.2n 0 5508.4n 0 5508.6n 0 5508.8n 0 5509.0n 0 5509.2n 0 5509.4n 0
-+ 5509.6n 0 5509.8n 0 5510.0n 0 5510.2n 0 5510.4n 0 5510.6n 0 5510.8n 0 5511.0n 0 5511.2n 0 5511.4n 0 5511.6n 0
-+ 5511.8n 0 5512.0n 0 5512.2n 0 5512.4n 0 5512.6n 0 5512.8n 0 5513.0n 0 5513.2n 0 5513.4n 0 5513.6n 0 5513.8n 0
-+ 5514.0n 0 5514.2n 0 5514.4n 0 5514.6n 0 5514.8n 0 5515.0n 0 5515.2n 0 5515.4n 0 5515.6n 0 5515.8n 0 5516.0n 0
-+ 5516.2n 0 5516.4n 0 5516.6n 0 5516.8n 0 5517.0n 0 5517.2n 0 5517.4n 0 5517.6n 0 5517.8n 0 5518.0n 0 5518.2n 0
-+ 5518.4n 0 5518.6n 0 5518.8n 0 5519.0n 0 5519.2n 0 5519.4n 0 5519.6n 0 5519.8n 0 5520.0n 0 5520.2n 0 5520.4n 0
-+ 5520.6n 0 5520.8n 0 5521.0n 0 5521.2n 0 5521.4n 0 5521.6n 0 5521.8n 0 5522.0n 0 5522.2n 0 5522.4n 0 5522.6n 0
-+ 5522.8n 0 5523.0n 0 5523.2n 0 5523.4n 0 5523.6n 0 5523.8n 0 5524.0n 0 5524.2n 0 5524.4n 0 5524.6n 0 5524.8n 0
-+ 5525.0n 0 5525.2n 0 5525.4n 0 5525.6n 0 5525.8n 0 5526.0n 0 5526.2n 0 5526.4n 0 5526.6n 0 5526.8n 0 5527.0n 0
-+ 5527.2n 0 5527.4n 0 5527.6n 0 5527.8n 0 5528.0n 0 5528.2n 0 5528.4n 0 5528.6n 0 5528.8n 0 5529.0n 0 5529.2n 0
-+ 5529.4n 0 5529.6n 0 5529.8n 0 5530.0n 0 5530.2n 0 5530.4n 0 5530.6n 0 5530.8n 0 5531.0n 0 5531.2n 0 5531.4n 0
-+ 5531.6n 0 5531.8n 0 5532.0n 0 5532.2n 0 5532.4n 0 5532.6n 0 5532.8n 0 5533.0n 0 5533.2n 0 5533.4n 0 5533.6n 0
-+ 5533.8n 0 5534.0n 0 5534.2n 0 5534.4n 0 5534.6n 0 5534.8n 0 5535.0n 0 5535.2n 0 5535.4n 0 5535.6n 0 5535.8n 0
-+ 5536.0n 0 5536.2n 0 5536.4n 0 5536.6n 0 5536.8n 0 5537.0n 0 5537.2n 0 5537.4n 0 5537.6n 0 5537.8n 0 5538.0n 0
-+ 5538.2n 0 5538.4n 0 5538.6n 0 5538.8n 0 5539.0n 0 5539.2n 0 5539.4n 0 5539.6n 0 5539.8n 0 5.9u 0)
+* Time-step guard: the corners of this dummy source put 1 ns steps from 1 ns before to 16 ns after every
+* rising CLK edge (the pattern repeats each 1.25 us clock), so the regeneration is never crossed in one
+* long step. At code 18 this gives the threshold of 0.02 ns steps over 40 ns to within 0.01 mV at all three
+* corners; with no guard (5 ns maximum step) the threshold moved by up to 0.9 mV (fast_hot).
+VBRK brk 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 1250n 0) r=0 td=499n
 RBRK brk 0 1meg
 
 * next stage: the logic's input inverter
@@ -390,6 +333,98 @@ if ($s2 < half) | ($s3 > half) | ($s3 < -0.5)
   set nbad = 1
 end
 
+* ---- memory, code 18 (TRIM still at code 18): a staircase about the code-18 threshold, up then down
+alter @vstep[pwl] = [ 0 0 1u 0 ]
+let vin = vrefv + t18
+alter vin dc = $&vin
+alter @eramp[gain] = 1
+tran 5n 105.6u
+let k = 0
+let kup = -1
+let kdn = -1
+let nlow = 0
+while k < 84
+  let tk = 0.59u + k * 1.25u
+  let dd = -1
+  meas tran dd find v(d) at=$&tk
+  if dd < -0.5
+    echo "slicer_trim: staircase decision not read"
+    set nbad = 1
+  end
+  if (k < 4) & (dd > half)
+    let nlow = nlow + 1
+  end
+  if (k >= 4) & (k < 44) & (kup < 0) & (dd > half)
+    let kup = k
+  end
+  if (k >= 44) & (kdn < 0) & (dd < half)
+    let kdn = k
+  end
+  let k = k + 1
+end
+set s1 = "$&kup"
+set s2 = "$&kdn"
+set s3 = "$&nlow"
+setplot const
+destroy all
+alter @eramp[gain] = 0
+let kup = $s1
+let kdn = $s2
+if (kup < 5) | (kdn < 45) | ($s3 > 0)
+  echo "slicer_trim: the staircase did not cross the threshold inside its span"
+  set nbad = 1
+end
+* staircase level of decision k: -0.8 mV for k < 4, then +0.04 mV a step up to k = 43, then down
+let thup = -0.8m + 0.04m * (kup - 3) - 0.02m
+let thdn = 0.8m - 0.04m * (kdn - 43) + 0.02m
+let hyst = (thup - thdn) * 1000
+
+* ---- history: the threshold of a decision that follows 12 decisions of 1 (IN 4 mV above the code-18
+* threshold) or of 0 (4 mV below); IN moves to the trial level 30 ns after the twelfth decision.
+* IN is driven stiffly here (RINS 10 ohm): behind the 2 Mohm source the input network settles with
+* about 0.6 us, so a 4 mV step keeps about 0.4 mV after one clock; that is the chain's bandwidth, which
+* this figure leaves out; with RINS 10 ohm the slicer's own network leaves about 0.02 mV.
+alter rins = 10
+foreach hs 1 -1
+  let lo = t18 - 1m
+  let hi = t18 + 1m
+  let it = 0
+  while it < 7
+    let mid = (lo + hi) / 2
+    let vin = vrefv + mid
+    alter vin dc = $&vin
+    let hv = $hs * 4m + t18 - mid
+    alter @vstep[pwl] = [ 0 $&hv 14.28u $&hv 14.281u 0 ]
+    tran 5n 15.6u
+    let dval = -1
+    meas tran dval find v(d) at=15.59u
+    set dvs = "$&dval"
+    setplot const
+    destroy all
+    let dval = $dvs
+    if dval < -0.5
+      echo "slicer_trim: decision after a history not read"
+      set nbad = 1
+    end
+    if dval > half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let it = it + 1
+  end
+  let thh = (lo + hi) / 2
+  if (thh - (t18 - 1m) < 0.05m) | ((t18 + 1m) - thh < 0.05m)
+    echo "slicer_trim: threshold after a history at the end of its bracket"
+    set nbad = 1
+  end
+  set thh$hs = "$&thh"
+end
+alter rins = 2meg
+let tha1 = $thh1 * 1000
+let tha0 = $thh-1 * 1000
+let hist = tha1 - tha0
+
 if $nbad = 0
   let v0 = t0 * 1000
   let v18 = t18 * 1000
@@ -406,6 +441,10 @@ if $nbad = 0
   echo "kick_in_mv = $&kickin"
   echo "kick_ref_mv = $&kickref"
   echo "kick_mv = $&kick"
+  echo "hyst_mv = $&hyst"
+  echo "thr_after1_mv = $&tha1"
+  echo "thr_after0_mv = $&tha0"
+  echo "hist_mv = $&hist"
 else
   echo "slicer_trim: figures withheld, see the messages above"
 end

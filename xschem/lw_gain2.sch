@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {lw_gain2: capacitively coupled folded-cascode amplifier, OUT = VCM2 - 10 (IN - its DC level) in band; VCM2 on the non-inverting input. VBP and VBPC are not used: the folding sources are self-biased.} 0 -300 0 0 0.4 0.4 {}
+T {Bandwidth: the stage alone reaches 3.2 MHz closed-loop (gain2_loop with no slicer); its load is lw_slicer's IN network. A 0.98 pF network held it to 70 kHz. More gm is not on offer: the pair already runs in weak inversion with 500 nA of the 0.71 uA, and 300 kHz with that load would need about four times the current. The network capacitance was cut instead (in lw_slicer: 77 fF behind 1.5 Mohm, with kick neutralisers so that the smaller capacitance does not let the kick through): 370..414 kHz over the corners (gain2_loop).} 0 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -800 0 0 0 {name=p0 lab=VDDA}
 C {devices/iopin.sym} -800 40 0 0 {name=p1 lab=VSSA}
 C {devices/ipin.sym} -800 80 0 0 {name=p2 lab=IN}

@@ -1,7 +1,7 @@
 # lw_slicer — clocked slicer with 6-bit capacitive threshold trim
 
 Schematic: `xschem/lw_slicer.sch` (symbol `xschem/lw_slicer.sym`). Bench: `benches/slicer_trim.sp`
-(threshold against code, supply current, decision time, kickback); `benches/slicer_noise.sp`
+(threshold against code, supply current, decision time, kickback, memory); `benches/slicer_noise.sp`
 (input-referred noise estimate from `.noise`).
 
 ## Ports
@@ -14,71 +14,116 @@ Schematic: `xschem/lw_slicer.sch` (symbol `xschem/lw_slicer.sym`). Bench: `bench
 | REF | reference, VCM2 (about 0.9 V) |
 | CLK | 800 kHz; evaluates while high, resets while low |
 | TRIM5..TRIM0 | threshold code, TRIM5 = MSB, 0 / VDDD levels; the threshold rises with the code |
-| D | 1 when IN − REF is above the threshold; set about 8 ns after the CLK rising edge, held until the next decision |
+| D | 1 when IN − REF is above the threshold; set 6–9 ns after the CLK rising edge, held until the next decision |
 
 ## Circuit
 - Clock buffer: two inverters from CLK.
-- Input networks: IN and REF each through a 298 kΩ kit poly resistor (res_high_po_0p35, L = 270 µm)
-  to a 0.98 pF kit MIM to VSSD (τ ≈ 0.29 µs). The two networks are identical, so the input pair's gate
-  kick lands as a common-mode step on the two MIMs.
-- StrongARM: NMOS pair W/L = 1.5/2 µm (about 9 µA a side at tt, Vgs − Vth = 0.23 V at ss, 0 °C with the
-  gates at 0.85 V), switch tail, NMOS/PMOS cross-coupled latch, four reset PMOS on P, Q, X, Y.
+- Input networks: IN and REF each through a 1.5 MΩ kit poly resistor (res_high_po_0p35, L = 1350 µm)
+  to a 77 fF kit MIM (6 × 6 µm) to VSSD. With the pair's gate and the neutraliser the pole is about
+  0.2 µs from a stiff source. The two networks are identical, so the gate kick lands as a common-mode
+  step on the two gate nodes during the decision.
+- Kick neutralisers: on each gate node an nfet (W = 1.5 µm as the pair, L = 1.8 µm) with source and drain
+  on the buffered clock. Its channel empties at the rising edge while the pair's channel fills, and fills at
+  the falling edge while the pair's empties, so little net charge is drawn through the network resistors
+  from lw_gain2's output.
+- StrongARM: NMOS pair W/L = 1.5/2 µm, switch tail, NMOS/PMOS cross-coupled latch, four reset PMOS on P,
+  Q, X, Y.
 - Trim: MOS-capacitor units (nfet_01v8 W = 0.42 µm L = 0.15 µm, gate on the integration node; 0.63 fF with
   the channel held at 0 V, 0.31 fF with it at VDDD). Bit k has 2^k units on P (on when TRIMk = 1) and 2^k
   on Q (on when TRIMk = 0), so the code moves load from Q to P while the total stays fixed; 27 units
   always on at P and 27 always off at Q put the zero imbalance near code 18. Each bit has two static
   inverter drivers, sized with the bit (bits 2..5) so that each bit's R_on·C is the same.
-- NAND SR latch on X/Y, two-inverter output buffer on D, a dummy inverter on the other latch output.
+- Output: X and Y each drive one identical minimum inverter; the inverters set a NOR SR latch; a
+  two-inverter buffer drives D, with a dummy inverter on the other latch output. X and Y are high at every
+  reset, so the two buffers are always in the same state when a decision starts and X and Y carry equal
+  loads whatever the previous decision was.
 
 ## Figures (schematic with estimated wire loads; `slicer_trim`)
-Sources: REF 0.9 V behind 1 MΩ and a 2 pF kit MIM; IN behind 500 kΩ and a 150 fF kit MIM; CLK with 2 ns
-edges through 50 Ω; supply through 10 Ω; D loaded by a kit-transistor inverter.
+Sources: REF 0.9 V behind 1 MΩ and a 2 pF kit MIM (as VCM2); IN behind 2 MΩ and a 25 fF kit MIM (lw_gain2's
+closed-loop output impedance: 2.0 MΩ flat to 1 MHz, from `.ac`); CLK with 2 ns edges through 50 Ω; supply
+through 10 Ω; D loaded by a kit-transistor inverter. Time-step guard as in "Simulation note" below.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| thr_c0_mv (code 0) | −38.1 | −30.7 | −44.7 |
-| thr_c18_mv (code 18) | −0.75 | −0.69 | −0.69 |
-| thr_c63_mv (code 63) | +116.2 | +90.7 | +139.8 |
-| lsb_mv (mean step, codes 16..48) | 2.42 | 1.91 | 2.89 |
-| local step at codes 17..19 (mV) | 2.18 | 1.75 | 2.58 |
-| dnl_max_lsb (steps 7→8, 15→19, 31→32, 47→48) | 0.14 | 0.13 | 0.17 |
-| zero_code | 18.34 | 18.39 | 18.26 |
-| idd_ua (800 kHz, D toggling every cycle) | 0.196 | 0.165 | 0.499 |
-| tdec_ns (CLK pin to D, 1 mV overdrive) | 8.1 | 9.5 | 7.1 |
-| kick_in_mv (at the IN pin) | 3.15 | 2.39 | 4.32 |
-| kick_ref_mv (at the REF pin) | 1.79 | 1.46 | 2.23 |
-| kick_mv (peak of the difference) | 3.71 | 2.86 | 4.92 |
+| thr_c0_mv (code 0) | −38.49 | −30.87 | −45.85 |
+| thr_c18_mv (code 18) | −0.30 | −0.21 | −0.43 |
+| thr_c63_mv (code 63) | +119.06 | +92.16 | +143.79 |
+| lsb_mv (mean step, codes 16..48) | 2.467 | 1.933 | 2.965 |
+| dnl_max_lsb (steps 7→8, 15→19, 31→32, 47→48) | 0.139 | 0.122 | 0.154 |
+| zero_code | 18.13 | 18.12 | 18.16 |
+| idd_ua (800 kHz, D toggling every cycle) | 0.224 | 0.190 | 0.549 |
+| tdec_ns (CLK pin to D, 1 mV overdrive) | 7.05 | 8.49 | 6.10 |
+| kick_in_mv (at the IN pin) | 3.06 | 2.10 | 4.77 |
+| kick_ref_mv (at the REF pin) | 0.15 | 0.13 | 0.18 |
+| kick_mv (peak of the difference) | 3.00 | 2.08 | 4.64 |
+| hyst_mv (staircase up minus staircase down, code 18) | 0.00 | 0.00 | 0.00 |
+| thr_after1_mv (after 12 ones, stiff IN) | +0.017 | −0.034 | +0.063 |
+| thr_after0_mv (after 12 zeros, stiff IN) | +0.017 | −0.002 | +0.063 |
+| hist_mv (after ones minus after zeros) | 0.000 | −0.031 | 0.000 |
+
+Resolution of the memory figures: hyst_mv 0.04 mV (the staircase step), thr_after 0.016 mV (seven
+bisection steps over ±1 mV). The threshold after a history is found with IN driven stiffly: behind the
+2 MΩ source the network settles with about 0.6 µs, so a 4 mV step keeps about 0.4 mV after one clock;
+that is the chain's bandwidth, not memory in the slicer. thr_after and thr_c18 differ by a few tenths of a
+mV because the kick residue at IN depends on the source impedance.
 
 The threshold rises with the code at every corner and grows faster at high codes (the curve is
-convex: the step at 47→48 is 20–30 % larger than the step at 15→16). `docs/lw_slicer_trim.png` plots the
-measured codes (slicer_trim, schematic, all three corners).
+convex). `docs/lw_slicer_trim.png` plots the measured codes (slicer_trim, schematic, all three corners).
 
-Kickback: the peaks are the ripple at the pins outside the networks while the slicer runs (IN 2 mV
-above threshold). The kick is the same charge on both inputs; the two pins differ because their
-source impedances differ. The offset that the ripple leaves at the decision instant is inside the
-measured thresholds (the search runs with these sources) and is trimmed with the rest.
+Kickback: kick_in_mv and kick_ref_mv are the peaks of the ripple at the pins outside the networks while
+the slicer runs (IN 2 mV above threshold). With lw_gain2 itself driving IN (lw_bias, lw_gain2 and the
+slicer clocked, by hand) the ripple at lw_gain2's output is 4.9 mV peak to peak a clock at tt and
+7.6 mV at fast_hot; the same run at tt with the 77 fF networks and no neutralisers gave 54.7 mV, and
+with the former 0.98 pF networks 12.2 mV. The ripple is the same every clock, whatever the decision.
 
-## Mismatch (by hand, tt_mm, 16 seeds)
-Threshold at code 18 with the bench sources: mean +1.1 mV, σ = 3.8 mV (seeds 1..16, `.option seed`,
-tt section with mismatch). The span leaves, at slow_cold, 30.7 mV below zero and 90.7 mV above
-(budget: 5 mV systematic + 4σ below; the same plus a 41 mV margin above).
+## Memory (the former NAND latch) — before and after
+The former cell drove a NAND SR latch from X and Y directly. A NAND input's gate capacitance depends on
+the latch state (the series NMOS below it is on or off, so its channel is or is not tied to VSSD), so X
+and Y were loaded unequally according to the previous decision. Measured by a staircase at code 18 (tt,
+bench sources, 0.25 mV steps) the former cell turned to 1 between −0.25 and 0 mV going up and back to 0
+between −1.75 and −2.0 mV going down: about 1.75 mV of hysteresis (the identical run with ideal sources
+gave 1.75 mV too, and 0.02 ns steps did not change it). With X and Y buffered by identical inverters the
+same staircase shows none within its 0.25 mV step, and slicer_trim's 0.04 mV staircase shows none at any
+corner. The former cell in the present slicer_trim withholds its figures: its staircase (±0.8 mV) does
+not come back down across the threshold, its thresholds after a history sit at the ±1 mV ends of the
+bisection bracket, and behind the 2 MΩ source the former 0.98 pF networks (about 2.3 µs) did not follow a
+±10 mV square wave at one clock per level.
+
+## Mismatch
+Not rerun for this cell: the pair is unchanged (3.8 mV σ at code 18 with the former cell, tt_mm, 16
+seeds). The neutralisers add about C·ΔVth/C_node ≈ 25 fF · 3 mV / 0.15 pF ≈ 0.5 mV σ at each gate node
+(an estimate), trimmed with the rest.
 
 ## Noise (estimate)
 ngspice has no periodic noise analysis; this is an estimate. `.noise` of the input pair at its
 evaluation bias point (tt: 9.4 µA a side, drains at 1.4 V) gives 37 nV/√Hz input-referred (white,
 100 MHz; 41 nV/√Hz at 10 MHz). Over the integration phase's noise bandwidth 1/(2·10 ns) = 50 MHz this
-is about 0.26 mV rms at the slicer input (about 0.65 µV detector-referred); the latch adds a little
-after the phase-1 gain. A noisy input therefore sees a threshold smeared by about 0.3 mV rms, against
-about 12 mV rms of chain noise at the slicer input.
+is about 0.26 mV rms at the slicer input. Each network adds kT/C on its gate node: about 0.17 mV rms
+with about 0.15 pF there, 0.23 mV rms differential. Together about 0.35 mV rms (about 0.9 µV
+detector-referred), against about 12 mV rms of chain noise at the slicer input.
 
 ## Settling
-The slicer has no SETTLE line. A step at IN settles through the input network with τ ≈ 0.29 µs (plus
-the source's own): two clock periods bring a 100 mV step within 0.1 mV.
+The slicer has no SETTLE line. A 100 mV step at IN, fed from the 2 MΩ source model, is within 0.8 mV of
+its final value at the second decision after it (2.4 µs), 0.06 mV at the third (3.65 µs) and 0.002 mV at
+the fourth (transient, tt, by hand). Allow three clocks after lw_gain2 has settled.
 
 ## Simulation note
-Near the threshold the decision is sensitive to the transient's time step. With 5 ns maximum steps the
-decision followed truncation error over a band of tens of mV; the bench forces 0.2 ns steps through the
-first 40 ns after each rising CLK edge (a dummy PWL source). Different step schemes (0.2 ns around the
-last edge only, around every edge, 0.05 ns everywhere) moved one threshold by up to 1 mV (tt, code 8),
-so single thresholds carry about ±0.5 mV of numerical uncertainty; steps between neighbouring codes
-agree better (DNL ≤ 0.17 LSB).
+Without a guard the decision near the threshold depends on the transient's step. For this cell (code 18,
+IN behind 500 kΩ and 150 fF, 5-clock bisection runs, by hand) the threshold with 5 ns maximum steps was
+0.00 mV (tt), 0.02 mV (slow_cold) and 0.88 mV (fast_hot) away from the one found with 0.02 ns steps over
+the first 40 ns after each edge. The cell with the memory fixed but the former networks showed 0.29 mV
+(tt), 0.16 mV (fast_hot) and 0.98 mV (slow_cold), so the step sensitivity was not the memory; the
+former cell, memory included, showed 0.62 mV at tt. The cheapest guard found that holds the threshold to within 0.01 mV
+of the reference at all three corners (for both cells) is one point a nanosecond from 1 ns before to
+16 ns after each rising edge, 18 points a clock (about 50 extra time points a clock), as one repeating
+source:
+
+```
+VBRK brk 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 1250n 0) r=0 td=499n
+RBRK brk 0 1meg
+```
+
+`td` is the first rising CLK edge minus 1 ns (499n for an edge at 0.5 µs); the pattern repeats every
+1.25 µs. A guard over only 5 ns after the edge is not enough (0.39 mV off at tt, memory-free cell with
+the former networks); 2 ns points over 20 ns gave 0.005 mV. The former guard (0.2 ns over 40 ns, about
+200 points a clock) is not needed.

@@ -13,8 +13,8 @@ detector's output. One transient, stopped and resumed from the deck's control sc
      the counting phase picks it with the chain's noise as dither. The logic's own search, votes and
      counting phase are checked in the logic bench, not here.
   3. Thresholds: at NULL and at NULL + 4, the test voltage at which the decision turns is found by a
-     bisection of vtap over +-100 uV (8 steps of 7 clocks, for the chain to settle; 0.8 uV
-     resolution), in uV at the detector output.
+     bisection of vtap over +-64 uV (7 steps of 7 clocks, for the chain to settle; 1 uV
+     resolution), in uV at the detector output. The time step is guarded around each clock edge.
   4. Drift (DR-4): the clock stops for 450 us (the chain's pseudo-resistors go on relaxing), runs again
      for 12 clocks, and the threshold at NULL is found again, about 530 us after the first.
 
@@ -86,6 +86,9 @@ vclk_raw clk_raw 0 pulse(0 {vdd} 0.3125u 2n 2n 0.623u 1.25u)
 vclk_en clk_en 0 pwl(0 0 {{t_clk}} 0 {{t_clk+1n}} 1)
 bclk clk_s 0 V = v(clk_en) * v(clk_raw)
 rclk clk_s clk 50
+* Time-step guard: points every 1 ns around each rising CLK edge (docs/failures.md).
+vbrk brk 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 18n 0 1250n 0) r=0 td=311.5n
+rbrk brk 0 1meg
 vt5 trim5 0 {vdd}
 vt4 trim4 0 0
 vt3 trim3 0 0
@@ -149,10 +152,10 @@ while k < 3
     resume
     delete all
   end
-  let lo = -100e-6
-  let hi = 100e-6
+  let lo = -64e-6
+  let hi = 64e-6
   let s = 0
-  while s < 8
+  while s < 7
     let mid = (lo + hi) / 2
     alter vtap dc = $&mid
     let t = t + 7 * tclk
@@ -203,7 +206,7 @@ def parse(text):
     return found
 
 
-def figures(raw, bound=100.0):
+def figures(raw, bound=64.0):
     """The figures from the thresholds. A threshold at the edge of the bisection's range is outside it."""
     for name in ("threshold_null_uv", "threshold_step_uv", "threshold_late_uv"):
         if abs(raw[name]) > bound * 0.98:

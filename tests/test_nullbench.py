@@ -37,7 +37,7 @@ def test_the_search_code_stays_when_nearer_zero():
 
 def test_threshold_at_the_edge_of_the_range_fails():
     with pytest.raises(nullbench.BenchError):
-        nullbench.figures(nullbench.parse(OUT.replace("threshold_step_uv = 18.0", "threshold_step_uv = 99.6")))
+        nullbench.figures(nullbench.parse(OUT.replace("threshold_step_uv = 18.0", "threshold_step_uv = 63.5")))
 
 
 def test_step_at_the_top_code_fails():

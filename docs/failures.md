@@ -24,3 +24,69 @@ Each entry: what failed, its cause, its fix. Newest last.
   logic's order and waits, then searches the trim and bisects a detector-referred test source from the
   deck's own control script (stop, alter, resume), about 330 clocks in all; the logic's own search is
   checked by the logic bench.
+
+## Bias mirrors: fingers are not units (lw_bias, lw_bbamp, lw_slicer)
+- What failed: mirror copies drawn as one device with nf = k gave 67 nA (PMOS lvt, W 36 um, nf 18) or
+  112 nA (NMOS, W 20 um, nf 10) per finger against the 100 nA unit; trim units with nf stopped ngspice on
+  a negative u0, or drew 0.87 mA where eight separate units drew 1.39 mA (.op and transients, tt).
+- Cause: the kit's models pick their parameter bin from the total width, then apply it to the fingers.
+- Fix: copies are separate W = 2 um units (the contract's unit) with the kit's mult, or series stacks of
+  the unit for fractional currents; the trim units are W = 0.42 um devices with mult.
+
+## Floating nodes and the operating point (lw_detpair, lw_bias, lw_bbamp)
+- What failed: at slow_cold the .op fell back silently to a transient operating point with DET_OUT near
+  0 V; lw_bias found a dead state; the detector loaded by lw_bbamp found no DC point at reltol 1e-5 or 1e-6.
+- Cause: pseudo-resistor wells on their floating middle nodes (about 1e15 ohm to anything), the IBIAS pin
+  and VBN left as two unjoined ports, and the bbamp's pseudo-resistor middle nodes floating.
+- Fix: the pseudo-resistor wells on VG; a 10 kohm poly link and a start-up device in lw_bias; a reset
+  switch on every pseudo-resistor middle node, closed with its SETTLE line (detector and bbamp), so the
+  DC point exists with the SETTLE lines high, as the logic holds them at reset.
+
+## Pseudo-resistor and switch choices (lw_bbamp, lw_gain2)
+- What failed: NMOS settle switches leaked into the 1e14 ohm input nodes and moved them 0.1 to 0.25 V;
+  an lvt pseudo-resistor spanned 7e8 to 4e13 ohm (a 4.5 kHz high-pass corner at ff, 70 C); a regular PMOS
+  one at L = 1 um gave negative resistance at ss, 0 C.
+- Cause: biased junctions on the input nodes; the lvt device's leakage; a model region at long L.
+- Fix: lvt PMOS switches with their n-well on the driven side; regular PMOS pseudo-resistors at L = 0.35 um
+  (2.4e11 to 9e14 ohm). The corner still reaches 17 Hz at fast_hot (listed against SR-3).
+
+## bbamp noise and gain
+- What failed: folding sinks of W 1 / L 6 um gave 84 nV/rtHz at tt, mostly their flicker; lvt cascodes
+  sent the output cascode into triode at ff, 70 C, and the gain fell to 27 dB (bbamp_loop).
+- Fix: sinks of W 2 / L 20 um in strong inversion (60 nV/rtHz at tt, still 67 at fast_hot: listed); regular
+  NMOS cascodes.
+
+## Names that differ only in case (lw_bbamp, lw_slicer)
+- What failed: Cin1 on the + input was shorted, and in a hand test the slicer's D stuck at 1.
+- Cause: internal nets inp/inm merged with the port INP, and a latch net q with the StrongARM's Q:
+  SPICE ignores case.
+- Fix: nets renamed (gn/gp, sq/sqb).
+
+## Slicer memory (lw_slicer)
+- What failed: the threshold at code 18 depended on the last decisions: about 1.75 mV of hysteresis at tt,
+  the same with 0.02 ns steps (slicer_trim and hand staircases, schematic).
+- Cause: the NAND SR latch loaded X and Y unequally: each NAND input's gate capacitance depends on whether
+  the device below it is on, that is, on the last decision.
+- Fix: identical inverters on X and Y, both high at every reset, then a NOR latch: hyst_mv 0.00 mV at every
+  corner (0.04 mV resolution).
+
+## Slicer decisions and the time step (all clocked benches)
+- What failed: thresholds moved by up to 1 mV (0.88 mV at fast_hot) with ngspice's own step control, and
+  by 30 mV with a 5 ns largest step.
+- Cause: one long step across the StrongARM's regeneration.
+- Fix: a bench-only guard source whose breakpoints put a time point every 1 ns from 1 ns before to 17 ns
+  after each rising CLK edge; within 0.01 mV of 0.02 ns steps at every corner (about 50 points a clock).
+
+## Second stage bandwidth (lw_gain2 with lw_slicer)
+- What failed: gain2 reached 70 kHz against 300 kHz (gain2_loop, every corner).
+- Cause: the slicer's input networks, 0.98 pF behind 298 kohm, loaded it; more gm would have cost four
+  times the current budget.
+- Fix: 77 fF behind 1.5 Mohm, with clock-driven kick cancellers on the pair's gates (without them the
+  kick left 55 mV of ripple at gain2's output; with them 4.9 to 7.6 mV): 370 to 414 kHz.
+
+## Detector bias details (lw_bias, lw_detpair)
+- What failed: narrow single devices for fractional currents gave 43 nA, a 50 nA PMOS reference put every
+  PMOS line 5 % high, the PMOS reference cascode went into triode at ff, 70 C, the sink drew 0.5 uA, and
+  two geometries failed the models' parameter checks.
+- Fix: series stacks of the exact unit; a full-unit reference; a stronger VBPC generator (2 x W 1.5 / L 20);
+  seven series sink units; those geometries avoided.

@@ -43,20 +43,21 @@ RFIN ─┬─ 300 Ω kit poly ─ VSSA
 ## Results
 
 Figures from the schematic (transistors with junction areas and estimated wire loads; no layout is
-drawn yet, so nothing here is from an extracted core), each from `signoff sim` of the named bench on
-2026-12-23, with the logic in d_cosim where the whole macro runs. CI's `signoff run` prints the same rows
-at every corner; signoff/pending lists every row not met and every part not built.
+drawn yet, so nothing here is from an extracted core), from `signoff run` of .ci/run on a clean clone on
+2026-12-23 unless a line names another run, with the logic in d_cosim where the whole macro runs.
+"Worst corner" is the worst of tt, slow_cold and fast_hot. signoff/pending lists every row not met and
+every part not built.
 
 | # | row | limit | figure (run) | status |
 |---|---|---|---|---|
-| R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors, 1001 decoded; READY at 701 us, NULL 36 (decode_6mv, tt) | met on the schematic; the extracted core is not built |
+| R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors, 1001 decoded (decode_6mv, tt) | met on the schematic; the extracted core is not built |
 | R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | not measured in CI: about 75 min a corner (rf_slice) | pending |
-| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.30 dB with lw_bbamp as the load (det_blocker, tt); -0.13 / -0.17 / -0.10 dB at tt / slow_cold / fast_hot with a 2 pF stand-in load | met at tt |
+| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.30 dB at tt and -0.29 dB at fast_hot with lw_bbamp as the load (det_blocker); at slow_cold that deck finds no DC point; -0.17 dB there with a 2 pF stand-in load (by hand) | pending at slow_cold |
 | R4 | sensitivity, fast mode | at most 5.0 mV | model not built | pending |
-| R5 | residual null error after trim | at most 10 uV | 2.5 uV, untrimmed 8.3 uV, code step 5.75 uV (null, tt, nominal devices) | 20 seeds at each corner in CI |
+| R5 | residual null error after trim | at most 10 uV | at most 2.5 / 6.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 29 / 59 / 36 uV; NULL 15 to 28 (null) | met on the schematic |
 | R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt) | met; the logic's share is pending |
 | R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | model not built | pending |
-| - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 102.4 / 91.5 / 78.6 deg, worst corner (bbamp_loop) | met |
+| - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 98.2 / 91.4 / 78.9 deg, worst corner (bbamp_loop) | met |
 | - | gain2 phase margin and bandwidth | 55 deg, 300 kHz | 98.4 deg, 370 kHz, worst corner (gain2_loop) | met |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 82 cases, 0 unknown outputs (logic, Icarus) | met |

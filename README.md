@@ -52,7 +52,7 @@ every part not built.
 |---|---|---|---|---|
 | R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors, 1001 decoded (decode_6mv, tt) | met on the schematic; the extracted core is not built |
 | R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | not measured in CI: about 75 min a corner (rf_slice) | pending |
-| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.30 dB at tt and -0.29 dB at fast_hot with lw_bbamp as the load (det_blocker); at slow_cold that deck finds no DC point; -0.17 dB there with a 2 pF stand-in load (by hand) | pending at slow_cold |
+| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.30 dB at tt and -0.29 dB at fast_hot with lw_bbamp as the load (det_blocker); at slow_cold that deck finds no DC point; -0.17 dB there in an earlier det_blocker run with a 2 pF stand-in load | pending at slow_cold |
 | R4 | sensitivity, fast mode | at most 5.0 mV | model not built | pending |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 6.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 29 / 59 / 36 uV; NULL 15 to 28 (null) | met on the schematic |
 | R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt) | met; the logic's share is pending |
@@ -63,7 +63,8 @@ every part not built.
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 82 cases, 0 unknown outputs (logic, Icarus) | met |
 | - | OpenROAD flow of the logic | routed, no negative slack | not built | pending |
 
-Bench CPU time at tt (one ngspice thread, this machine): decode_6mv 33 min; listen 6.6 min; startup
+Bench CPU time at tt (one ngspice thread, this machine, runs before the time-step guard around the clock
+edges was added, which adds about 50 points a clock): decode_6mv 33 min; listen 6.6 min; startup
 about 8 min; null 3.3 min a sample; det_blocker 5 min; speed_toggle 15 min; rf_slice 2.2 min; logic a few
 seconds. decode_blocker would take about 75 min a corner.
 

@@ -63,10 +63,10 @@ every part not built.
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 82 cases, 0 unknown outputs (logic, Icarus) | met |
 | - | OpenROAD flow of the logic | routed, no negative slack | not built | pending |
 
-Bench CPU time at tt (one ngspice thread, this machine, runs before the time-step guard around the clock
-edges was added, which adds about 50 points a clock): decode_6mv 33 min; listen 6.6 min; startup
-about 8 min; null 3.3 min a sample; det_blocker 5 min; speed_toggle 15 min; rf_slice 2.2 min; logic a few
-seconds. decode_blocker would take about 75 min a corner.
+Bench CPU time at tt (one ngspice thread, this machine): decode_6mv 33 min, listen 6.6 min, startup about
+8 min, det_blocker 5 min and speed_toggle 15 min, all measured before the time-step guard around the clock
+edges (about 50 more points a clock) was added; null 3.3 min a sample with it; rf_slice 2.2 min; logic a
+few seconds. decode_blocker would take about 75 min a corner.
 
 ## Building and testing
 

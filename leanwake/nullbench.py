@@ -61,8 +61,16 @@ def set_code(name):
     return "\n".join(lines) + "\n"
 
 
+def run_and_read(clocks, indent):
+    """Control lines that run the transient `clocks` clocks on and read the last decision into d."""
+    lines = [f"let t = t + {clocks} * tclk", "stop when time > $&t", "resume", "delete all",
+             "let n = length(time)", "let d = v(dec)[n - 1]"]
+    return "".join(f"{indent}{line}\n" for line in lines)
+
+
 def deck(header, netlist, vdd, waits):
     apply_trial, apply_c = set_code("trial"), set_code("c")
+    decide_2, decide_7 = run_and_read(2, "  "), run_and_read(7, "    ")
     t_sdet = 20e-6
     t_s1 = t_sdet + waits["T_DET"] * TCLK
     t_s2 = t_s1 + waits["T_1"] * TCLK
@@ -115,13 +123,7 @@ let code = 0
 let bit = 32
 while bit >= 1
   let trial = code + bit
-{apply_trial}  let t = t + 2 * tclk
-  stop when time > $&t
-  resume
-  delete all
-  let n = length(time)
-  let d = v(dec)[n - 1]
-  if d > vdd / 2
+{apply_trial}{decide_2}  if d > vdd / 2
     let code = trial
   end
   let bit = floor(bit / 2)
@@ -158,13 +160,7 @@ while k < 3
   while s < 7
     let mid = (lo + hi) / 2
     alter vtap dc = $&mid
-    let t = t + 7 * tclk
-    stop when time > $&t
-    resume
-    delete all
-    let n = length(time)
-    let d = v(dec)[n - 1]
-    if d > vdd / 2
+{decide_7}    if d > vdd / 2
       let hi = mid
     else
       let lo = mid

@@ -66,7 +66,8 @@ every part not built.
 Bench CPU time at tt (one ngspice thread, this machine): decode_6mv 33 min, listen 6.6 min, startup about
 8 min, det_blocker 5 min and speed_toggle 15 min, all measured before the time-step guard around the clock
 edges (about 50 more points a clock) was added; null 3.3 min a sample with it; rf_slice 2.2 min; logic a
-few seconds. decode_blocker would take about 75 min a corner.
+few seconds. decode_blocker would take about 75 min a corner. In CI, on 8 cores, decode_6mv took 31 min and
+the whole of .ci/run 2868 s.
 
 ## Building and testing
 

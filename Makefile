@@ -2,15 +2,18 @@
 # `make check` runs what CI runs; `make demo` decodes the 6 mV pattern at tt.
 SHELL := /bin/bash
 PDK ?= sky130A
+PDK_ROOT ?= /opt/pdk
 export PDK
 PYTHON ?= python3
 XHOME := $(if $(HOME),$(HOME),/tmp/leanwake-home)
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/lw_*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lw_*.tcl))
 
-.PHONY: all netlists rtl check demo logic-bench rf-slice clean
+
+.PHONY: all netlists layouts rtl check demo logic-bench rf-slice clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-all: netlists rtl
+all: netlists layouts rtl
 
 netlists: $(NETLISTS)
 
@@ -23,6 +26,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(PARTS)
 	HOME="$(XHOME)" xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath build/netlist) $< > build/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.log)"; exit 1; }
+
+# One GDS a drawn block, written by its Magic script (run from build/layout, which holds its log).
+layouts: $(LAYOUTS)
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout "$(XHOME)"
+	@rm -f $@
+	cd build/layout && HOME="$(XHOME)" magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 # The logic for ngspice's d_cosim (Icarus).
 rtl: build/rtl/lw_cal_cosim.vvp
@@ -38,7 +50,7 @@ build/rtl/lw_cal_tb.vvp: tb/lw_cal_tb.sv rtl/lw_cal.sv
 	iverilog -g2012 -o $@ tb/lw_cal_tb.sv rtl/lw_cal.sv
 
 # What CI runs: the Python tests, then `signoff run` whole on each configuration; the open list last.
-check: netlists rtl
+check: netlists layouts rtl
 	$(PYTHON) -m pytest -q tests
 	@status=0; for cfg in $(CONFIGS); do signoff run $$cfg || status=1; done; \
 	  echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
@@ -48,7 +60,7 @@ demo: netlists rtl
 	signoff sim signoff/leanwake.toml decode_6mv --corner tt --out build/demo
 	@grep -h "bits sent" -r build/demo --include=post.log
 
-# DR-7: a timed 5 us RF slice of the whole macro at each corner (outside CI; recorded in docs/).
+# DR-7: a timed 5 us RF slice of the whole macro at each corner (outside CI; recorded in doc/).
 rf-slice: netlists rtl
 	signoff sim signoff/leanwake.toml rf_slice --corner tt,slow_cold,fast_hot --out build/rf-slice
 	@grep -h "Total analysis time\|rf_points" -r build/rf-slice --include=run.log

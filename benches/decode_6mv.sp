@@ -2,8 +2,8 @@ leanwake decode_6mv: the 4-bit Manchester pattern 1001 at 50 kb/s and 6 mV peak,
 * Row R1 (transistors, typical). The input is quiet (no carrier) through settling and calibration; the
 * carrier runs only over the burst (DR-7). The decoder (leanwake/decode.py, the bench's post) aligns on the
 * first rising DOUT after the burst starts, samples each chip at its centre and prints bit_errors.
-* reltol = 3e-6: the detector gate sits behind about 1 GOhm and creeps at 1e-4 (docs/failures.md); the
-* carrier's step is then left to ngspice's truncation-error control (no tmax).
+* reltol = 1e-6: Newton's error biases the detector's rectified shift (+11 % at 3e-6, creep at 1e-4;
+* doc/failures.md); the carrier's step is left to the truncation-error control (no tmax).
 .param t_rst=10u speed=1 speed2=1 t_spd=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
 .param t_burst=740u chip=10u vpk=6m
@@ -16,7 +16,7 @@ venv env 0 pwl(0 0 {t_burst} 0 {t_burst+10n} 1 {t_burst+chip} 1 {t_burst+chip+10
 + {t_burst+5*chip} 0 {t_burst+5*chip+10n} 1 {t_burst+7*chip} 1 {t_burst+7*chip+10n} 0)
 brf rf_emf 0 V = {2*vpk} * v(env) * sin(2*3.141592653589793*433.92e6*time)
 
-.option reltol=3e-6
+.option reltol=1e-6 klu
 .save v(dout) v(ready) v(cal_fail) v(null5) v(null4) v(null3) v(null2) v(null1) v(null0) i(vdda_src) i(vddd_src)
 .control
 set num_threads=1

@@ -14,9 +14,9 @@ Vdd vdd 0 {vdd}
 Rdd vdd vdda 10
 Ib vdda ibias 100n
 Xb vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
-* SETTLE_DET: low for .op and .noise (dc 0); in each transient it starts high, so the DC solution has
-* every pseudo-resistor node tied to VG (with it low the solution fails at reltol 1e-6); released at 5..7 ns.
-Vset set 0 dc 0 pwl(0 {vdd} 5n {vdd} 7n 0)
+* SETTLE_DET high for the operating point, as the logic holds it from reset, so that every gate node is
+* tied to VG; each transient releases it at 5..7 ns.
+Vset set 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 7n 0)
 Vw rfs rfm dc 0 sin(0 0 433.92e6 20n)
 Vbl rfm 0 dc 0 sin(0 0 435.92e6 20n)
 Rs rfs rfin 300

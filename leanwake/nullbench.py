@@ -13,8 +13,10 @@ detector's output. One transient, stopped and resumed from the deck's control sc
      the counting phase picks it with the chain's noise as dither. The logic's own search, votes and
      counting phase are checked in the logic bench, not here.
   3. Thresholds: at NULL and at NULL + 4, the test voltage at which the decision turns is found by a
-     bisection of vtap over +-64 uV (7 steps of 7 clocks, for the chain to settle; 1 uV
-     resolution), in uV at the detector output. The time step is guarded around each clock edge.
+     bisection of vtap over +-64 uV (7 steps, 1 uV resolution), in uV at the detector output. Each step
+     waits SETTLE_CLOCKS clocks for the chain (tau up to 2 us) before the decision is read: the wait
+     shrinks with the step's size, so that the unsettled part of any step stays under 0.8 uV. The time
+     step is guarded around each clock edge.
   4. Drift (DR-4): the clock stops for 450 us (the chain's pseudo-resistors go on relaxing), runs again
      for 12 clocks, and the threshold at NULL is found again, about 530 us after the first.
 
@@ -34,6 +36,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TCLK = 1.25e-6
 ZERO_IMBALANCE = 18
 STEP_CODES = 4
+SETTLE_CLOCKS = (6, 5, 4, 4, 3, 3, 3)
 
 
 class BenchError(Exception):
@@ -62,7 +65,8 @@ def set_code(name):
 
 
 def run_and_read(clocks, indent):
-    """Control lines that run the transient `clocks` clocks on and read the last decision into d."""
+    """Control lines that run the transient `clocks` clocks on (a number or a control expression) and read
+    the last decision into d."""
     lines = [f"let t = t + {clocks} * tclk", "stop when time > $&t", "resume", "delete all",
              "let n = length(time)", "let d = v(dec)[n - 1]"]
     return "".join(f"{indent}{line}\n" for line in lines)
@@ -70,7 +74,7 @@ def run_and_read(clocks, indent):
 
 def deck(header, netlist, vdd, waits):
     apply_trial, apply_c = set_code("trial"), set_code("c")
-    decide_2, decide_7 = run_and_read(2, "  "), run_and_read(7, "    ")
+    decide_2, decide_step = run_and_read(2, "  "), run_and_read("settle[s]", "    ")
     t_sdet = 20e-6
     t_s1 = t_sdet + waits["T_DET"] * TCLK
     t_s2 = t_s1 + waits["T_1"] * TCLK
@@ -114,6 +118,7 @@ xsl vddd 0 out2 vcm2 clk trim5 trim4 trim3 trim2 trim1 trim0 dec lw_slicer
 set num_threads=1
 let vdd = {vdd}
 let tclk = {TCLK}
+compose settle values {" ".join(str(n) for n in SETTLE_CLOCKS)}
 let t = {t_search} + 0.9 * tclk
 * Decide: apply the code and the test voltage now, read the decision of the last of n clocks.
 stop when time > $&t
@@ -157,10 +162,10 @@ while k < 3
   let lo = -64e-6
   let hi = 64e-6
   let s = 0
-  while s < 7
+  while s < {len(SETTLE_CLOCKS)}
     let mid = (lo + hi) / 2
     alter vtap dc = $&mid
-{decide_7}    if d > vdd / 2
+{decide_step}    if d > vdd / 2
       let hi = mid
     else
       let lo = mid

@@ -5,7 +5,7 @@
 * -> lw_slicer (StrongARM, 6-bit trim) -> lw_cal (logic) -> DOUT.
 * lw_cal runs in ngspice's d_cosim (Icarus, build/rtl/lw_cal_cosim.vvp from `make rtl`). Its
 * adc_bridges read the slicer's decision and the macro's digital inputs at half the supply; its
-* dac_bridges (0 V to the corner's vdd, 2 ns edges, an unknown state at 0 V) drive the analog
+* dac_bridges (0 V to the corner's vdd, 2 ns edges) drive the analog
 * blocks' own input inverters and the macro's digital outputs. d_cosim draws no supply current,
 * so the logic's power is not in this netlist (DR-9).
 .subckt leanwake RFIN IBIAS SPEED CLK RST_N MARGIN5 MARGIN4 MARGIN3 MARGIN2 MARGIN1 MARGIN0
@@ -30,12 +30,16 @@ xsl VDDD VSSD out2 vcm2 CLK trim5 trim4 trim3 trim2 trim1 trim0 dec lw_slicer
 acal_in [CLK RST_N SPEED MARGIN5 MARGIN4 MARGIN3 MARGIN2 MARGIN1 MARGIN0 dec]
 + [d_clk d_rst d_spd d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_dec] lw_cal_in
 acal [d_clk d_rst d_spd d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_dec]
-+ [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sdet d_s1 d_s2 d_sf d_rdy d_cf d_ovl d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_dout] lw_cal_logic
-acal_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sdet d_s1 d_s2 d_sf d_rdy d_cf d_ovl d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_dout]
-+ [trim5 trim4 trim3 trim2 trim1 trim0 settle_det settle_1 settle_2 speed_f READY CAL_FAIL OVERLOAD
-+ NULL5 NULL4 NULL3 NULL2 NULL1 NULL0 DOUT] lw_cal_out
++ [d_t5_n d_t4_n d_t3_n d_t2_n d_t1_n d_t0_n d_sdet_n d_s1_n d_s2_n d_sf_n d_rdy d_cf d_ovl d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_dout] lw_cal_logic
+* The lines whose reset level is high come inverted from the logic's glue and are inverted back here
+* (out_low at vdd), so that the DC point, taken before the logic has run, is the macro in reset.
+acal_hi [d_t5_n d_t4_n d_t3_n d_t2_n d_t1_n d_t0_n d_sdet_n d_s1_n d_s2_n d_sf_n]
++ [trim5 trim4 trim3 trim2 trim1 trim0 settle_det settle_1 settle_2 speed_f] lw_cal_out_hi
+acal_lo [d_rdy d_cf d_ovl d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 d_dout]
++ [READY CAL_FAIL OVERLOAD NULL5 NULL4 NULL3 NULL2 NULL1 NULL0 DOUT] lw_cal_out_lo
 .ends leanwake
 
 .model lw_cal_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10)
 .model lw_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lw_cal_cosim.vvp"] delay=1e-9
-.model lw_cal_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1e-12 t_rise=2e-9 t_fall=2e-9)
+.model lw_cal_out_hi dac_bridge(out_low={vdd} out_high=0 out_undef={vdd} input_load=1e-12 t_rise=2e-9 t_fall=2e-9)
+.model lw_cal_out_lo dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1e-12 t_rise=2e-9 t_fall=2e-9)

@@ -65,3 +65,9 @@ def test_deck_opens_the_settle_lines_in_order():
     params = dict(word.split("=") for word in text.split(".param ", 1)[1].split("\n", 1)[0].split())
     assert float(params["t_sdet"]) < float(params["t_s1"]) < float(params["t_s2"])
     assert float(params["t_s2"]) - float(params["t_s1"]) == pytest.approx(16 * 1.25e-6)
+
+
+def test_deck_waits_less_as_the_bisection_narrows():
+    text = nullbench.deck("h.spice", "n.spice", 1.8, {"T_DET": 16, "T_1": 16, "T_2": 8})
+    assert "compose settle values 6 5 4 4 3 3 3" in text and "while s < 7" in text
+    assert list(nullbench.SETTLE_CLOCKS) == sorted(nullbench.SETTLE_CLOCKS, reverse=True)

@@ -90,3 +90,43 @@ Each entry: what failed, its cause, its fix. Newest last.
   two geometries failed the models' parameter checks.
 - Fix: series stacks of the exact unit; a full-unit reference; a stronger VBPC generator (2 x W 1.5 / L 20);
   seven series sink units; those geometries avoided.
+
+## Whole-macro RF transients: twice the time points of the analog chain alone (simulation set-up)
+- What failed: a slice of 6 mV carrier through the whole macro took 10.0k accepted points and 22 s of CPU a
+  microsecond; the same deck with the logic's outputs held by sources took 5.4k points and 11 s (2 us
+  slices at tt, schematic, loaded machine).
+- Cause: not lw_cal or d_cosim. Any XSPICE device in the deck (one adc_bridge on a static line was
+  enough) makes ngspice cut trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the
+  truncation-error control takes steps about half as long everywhere.
+- Fix: `set xtrtol=7` for every simulation ([spice] init in signoff/leanwake.toml), the value that every
+  analog-only deck runs with. The analog blocks and the logic are unchanged.
+
+## RF transients: reltol 3e-6 overstated the detector's conversion (simulation set-up)
+- What failed: det_blocker's conversion gain at tt (schematic, lw_bbamp as the load) was 217.7 uV with its
+  own settings (reltol 1e-6, tmax T/40) but 243.2 uV with the decode benches' settings (reltol 3e-6, no
+  tmax) and 228.9 uV at reltol 3e-6 with tmax T/40; at 2e-6 it read 205.3 uV. The decode benches had
+  run on a detector shift 5 to 12 % too large.
+- Cause: the error is Newton's, not the step's. The follower's current converges from one side, and the
+  gate's 1e12 ohm and the hold capacitor integrate the residual as charge, by an amount that moves
+  erratically with reltol.
+- Fix: every RF bench runs at reltol 1e-6. At 1e-6 the figure held within 1 % whatever the step: 216.6 uV
+  with no tmax, 217.1 at T/20, 215.5 at T/12, 217.7 at T/40 (tmax left to ngspice in the decode benches).
+
+## The whole macro's DC point (lw_cal's bridges)
+- What failed: every whole-macro deck fell back to ngspice's transient operating point, which starts
+  from the supplies ramping and can leave the slicer's latch undecided.
+- Cause, first part: d_cosim drives every output at 0 until the logic has run, so at DC every SETTLE line
+  was open, TRIM was 0 and the pseudo-resistor nodes floated (the dac_bridges' out_undef never applied).
+  Fix: the lines whose reset level is high leave the simulation glue inverted and their dac_bridges
+  invert them back, so the DC point has the reset levels.
+- Cause, second part, not fixed: with the reset levels right, the same netlist with the logic's lines
+  driven by sources converges by gmin stepping, but with any XSPICE device present ngspice's event-driven
+  operating point (EVTop) still fails gmin and source stepping and falls back to the transient point,
+  now from the reset state. Listed in signoff/pending.
+
+## det_blocker at slow_cold: no DC point (bench)
+- What failed: det_blocker stopped at slow_cold with DET_OUT near 0 V.
+- Cause: the bench took its operating point with SETTLE_DET low, every gate node floating, where the
+  logic holds SETTLE_DET high from reset.
+- Fix: SETTLE_DET high for the operating point (det_blocker and det_blocker_fine), released in each
+  transient as before.

@@ -244,30 +244,6 @@ C {devices/lab_pin.sym} 2980 300 0 0 {name=l46 sig_type=std_logic lab=nl}
 C {devices/lab_pin.sym} 3020 330 0 1 {name=l47 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 3020 300 0 1 {name=l48 sig_type=std_logic lab=VSSA}
 T {folding sink, output side: matches MN1} 3060 340 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 600 0 0 {name=CW1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l49 sig_type=std_logic lab=nl}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l50 sig_type=std_logic lab=VSSA}
-T {estimated wire load} 60 640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 600 0 0 {name=CW2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 570 0 1 {name=l51 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 600 630 0 1 {name=l52 sig_type=std_logic lab=VSSA}
-T {estimated wire load} 660 640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 600 0 0 {name=CW3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 570 0 1 {name=l53 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1200 630 0 1 {name=l54 sig_type=std_logic lab=VSSA}
-T {estimated wire load} 1260 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MI1P
 L=0.15
 W=0.42

@@ -183,22 +183,6 @@ C {devices/lab_pin.sym} 2980 300 0 0 {name=l38 sig_type=std_logic lab=SET}
 C {devices/lab_pin.sym} 3020 270 0 1 {name=l39 sig_type=std_logic lab=INP_O}
 C {devices/lab_pin.sym} 3020 300 0 1 {name=l40 sig_type=std_logic lab=VCM1}
 T {dummy: half the switch, source and drain on the input node, driven in antiphase, takes up the channel charge} 3060 340 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 600 0 0 {name=CW1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l41 sig_type=std_logic lab=INM_O}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l42 sig_type=std_logic lab=VSSA}
-T {estimated wire load} 60 640 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 600 0 0 {name=CW2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 570 0 1 {name=l43 sig_type=std_logic lab=INP_O}
-C {devices/lab_pin.sym} 600 630 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-T {estimated wire load} 660 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 600 0 0 {name=MRSN
 L=0.35
 W=0.42

@@ -128,6 +128,10 @@ proc gate {g net} {
         rect m1 [expr {$x0 - $half}] [expr {$y - 0.115}] [expr {$cx + ($nf / 2.0 - 0.5) * $p + $half}] [expr {$y + 0.115}]
     }
     stub [gv $g row] $net $x0 $y
+    if {$nf == 1 && $l < 0.5} {
+        if {[gv $g row] eq "P"} { set y [expr {$cy + $w / 2.0 + [gv $g gtpc]}] } else { set y [expr {$cy - $w / 2.0 - [gv $g gtpc]}] }
+        rect m1 [expr {$cx - 0.19}] [expr {$y - 0.115}] [expr {$cx + 0.19}] [expr {$y + 0.115}]
+    }
 }
 
 # n-well tie from the guard ring's top side up to channel B
@@ -204,8 +208,13 @@ foreach yc [list $yc1 $yc2] regions {
         rect m2 [tcl::mathfunc::min {*}$xs] [expr {$ys - 0.2}] [tcl::mathfunc::max {*}$xs] [expr {$ys + 0.2}]
         via 2 $col($net) $ys
         via 3 $col($net) $ys
+        rect m3 [expr {$col($net) - 0.25}] [expr {$ys - 0.25}] [expr {$col($net) + 0.25}] [expr {$ys + 0.25}]
     }
     via 1 [expr {$xc - $hx}] [expr {$yc + 0.3 * $w}]
+}
+foreach side {-1 1} {
+    set xs [expr {$xc + $side * $hx}]
+    rect m1 [expr {$xs - 0.115}] [expr {$yc2 + $hy - 0.5}] [expr {$xs + 0.115}] [expr {$yc2 + $hy + 0.5}]
 }
 # gate rows: gn above and below, gp in the middle; dummies tied to the tail
 set ytop [expr {$yc1 + $yg}]

@@ -141,20 +141,8 @@ proc body {g net} {
 
 proc inv {g d gt s} { sd $g 0 $d; gate $g $gt; sd $g 1 $s }
 
-# pmos row
-set x 22.0
-set devp {}
-foreach {name d g s} {
-    MI1P sb0 SETTLE_1 VDDA  MI2P set sb0 VDDA  MI3P setb set VDDA  MI4P spdb SPEED_F VDDA
-    MI5P spd spdb VDDA  MG1P slow setb VDDA  MG2P slow spd VDDA
-} {
-    lassign [dict get $size logicp] type w l nf
-    set m [mos $type $w $l $nf $x P]
-    inv $m $d $g $s
-    body $m VDDA
-    set x [expr {[gv $m right] + 1.4}]
-}
-
+# pmos row, left of the riser zone: tail, pair and loads
+set x 2.0
 # tail source and cascode: 18 unit fingers each
 lassign [dict get $size tail] type w l nf
 set m [mos $type $w $l $nf $x P]
@@ -169,6 +157,8 @@ for {set k 0} {$k <= $nf} {incr k} { sd $m $k [expr {$k % 2 ? "tail" : "t1"}] }
 gate $m VBPC
 body $m VDDA
 set x [expr {[gv $m right] + 1.4}]
+
+set xnmos [expr {$x - 12.0}]
 
 # input pair: two rows of ten fingers, ABBA over BAAB, one dummy at each end, n-well on the tail
 lassign [dict get $size pair] type wpair lpair fingers
@@ -265,6 +255,17 @@ inv $m a2 VBPC OUT
 body $m VDDA
 set x [expr {[gv $m right] + 1.4}]
 
+# riser zone: m4 risers join the channels of each net that uses more than one
+set risers {}
+foreach net {VSSA nl OUT slow spd spdb setb set sb0 SPEED_F SETTLE_1 bot VDDA gn gp rn rp VCM1 g1} {
+    set n 0
+    foreach c {N P B} { if {[info exists track($c,$net)]} { incr n } }
+    if {$n > 1} { lappend risers $net }
+}
+set zone $x
+set x [expr {$zone + [llength $risers] * 1.0 + 1.0}]
+set zoneend $x
+
 # input network: pseudo-resistors, settle switches, dummies, middle-node resets
 foreach {name kind d g s b} {
     MRN1 pseudo OUT rn rn rn  MRN2 pseudo gn rn rn rn  MSN settle gn setb OUT OUT
@@ -278,25 +279,22 @@ foreach {name kind d g s b} {
     body $m $b
     set x [expr {[gv $m right] + 1.4}]
 }
-set xpend $x
 
-# nmos row
-set x 22.0
-set nlist {}
+# control inverters and the slow-load gate
 foreach {name d g s} {
-    MI1N sb0 SETTLE_1 VSSA  MI2N set sb0 VSSA  MI3N setb set VSSA  MI4N spdb SPEED_F VSSA
-    MI5N spd spdb VSSA  MG2N VSSA spd g1  MG1N g1 setb slow
+    MI1P sb0 SETTLE_1 VDDA  MI2P set sb0 VDDA  MI3P setb set VDDA  MI4P spdb SPEED_F VDDA
+    MI5P spd spdb VDDA  MG1P slow setb VDDA  MG2P slow spd VDDA
 } {
-    lassign [dict get $size logicn] type w l nf
-    set m [mos $type $w $l $nf $x N]
+    lassign [dict get $size logicp] type w l nf
+    set m [mos $type $w $l $nf $x P]
     inv $m $d $g $s
-    lappend nlist $m
+    body $m VDDA
     set x [expr {[gv $m right] + 1.4}]
 }
-lassign [dict get $size slowsw] type w l nf
-set m [mos $type $w $l $nf $x N]
-inv $m VSSA slow bot
-set x [expr {[gv $m right] + 1.4}]
+
+# nmos row: folding sinks under the pair, control logic past the riser zone
+set x $xnmos
+set xnstart $x
 
 # folding sinks: one two-finger device on a shared VSSA source, self-biased cascodes beside it
 lassign [dict get $size ncas] type w l nf
@@ -311,11 +309,25 @@ set x [expr {[gv $m right] + 1.4}]
 lassign [dict get $size ncas] type w l nf
 set m [mos $type $w $l $nf $x N]
 inv $m fr nl OUT
+
+set x $zoneend
+foreach {name d g s} {
+    MI1N sb0 SETTLE_1 VSSA  MI2N set sb0 VSSA  MI3N setb set VSSA  MI4N spdb SPEED_F VSSA
+    MI5N spd spdb VSSA  MG2N VSSA spd g1  MG1N g1 setb slow
+} {
+    lassign [dict get $size logicn] type w l nf
+    set m [mos $type $w $l $nf $x N]
+    inv $m $d $g $s
+    set x [expr {[gv $m right] + 1.4}]
+}
+lassign [dict get $size slowsw] type w l nf
+set m [mos $type $w $l $nf $x N]
+inv $m VSSA slow bot
 set xnend [expr {[gv $m right]}]
 
 # substrate rail under the nmos ring bottoms, tied to its track
-rect m1 20.5 -0.115 $xnend 0.115
-stub N VSSA 21.0 0.0
+rect m1 [expr {$xnstart - 1.5}] -0.115 $xnend 0.115
+stub N VSSA [expr {$xnstart - 1.0}] 0.0
 
 # capacitors above channel B: unit columns of Cin1 interleaved N P P N, Cf1 at both ends
 lassign [dict get $size cunit] cw cl
@@ -347,19 +359,19 @@ proc capcol {cell x ybottom w l n top bottom} {
     return [expr {$x + $half3}]
 }
 
-set xcap [expr {26.0 + $half3}]
+set xcap [expr {$zone - 1.0 - $half3 - 13 * $cpitch}]
 set midrow [expr {$ycap + ($rows - 1) / 2 * $dy}]
-capcol $single $xcap $midrow $cw $cl 1 gn OUT
+capcol $single $xcap $midrow $cw $cl 1 gp VCM1
 set xcap [expr {$xcap + $cpitch}]
 foreach side {N P P N N P P N N P P N} {
     if {$side eq "N"} { capcol $column $xcap $ycap $cw $cl $rows INN gn } else { capcol $column $xcap $ycap $cw $cl $rows INP gp }
     set xcap [expr {$xcap + $cpitch}]
 }
-set xend [capcol $single $xcap $midrow $cw $cl 1 gp VCM1]
+capcol $single $xcap $midrow $cw $cl 1 gn OUT
 
 # load bank: the slow load in columns of up to three units, then the fast load
 lassign [dict get $size cslow] sw sl scount
-set xcap [expr {$xend + 2.0}]
+set xcap [expr {$zoneend + 1.0}]
 set left $scount
 while {$left > 0} {
     set n [expr {min($left, 3)}]
@@ -375,13 +387,12 @@ set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $fw l $fl
 load lw_bbamp
 capcol $cell [expr {$xcap + ($fw + 1.86) / 2.0}] $ycap $fw $fl 1 OUT VSSA
 
-# risers on m4 join the channels of each net that uses more than one
+# risers
 set i 0
-foreach net {VSSA nl OUT slow spd spdb setb set sb0 SPEED_F SETTLE_1 bot VDDA gn gp rn rp VCM1 g1} {
+foreach net $risers {
     set ys {}
     foreach c {N P B} { if {[info exists track($c,$net)]} { lappend ys [tracky $c $net] } }
-    if {[llength $ys] < 2} continue
-    set xr [expr {1.0 + $i * 1.0}]
+    set xr [expr {$zone + 0.5 + $i * 1.0}]
     rect m4 [expr {$xr - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$xr + 0.2}] [tcl::mathfunc::max {*}$ys]
     foreach c {N P B} {
         if {[info exists track($c,$net)]} { via 3 $xr [tracky $c $net]; reach $c $net $xr }
@@ -389,21 +400,21 @@ foreach net {VSSA nl OUT slow spd spdb setb set sb0 SPEED_F SETTLE_1 bot VDDA gn
     incr i
 }
 
-# pins on their tracks, the unused bias inputs on pads of their own
-foreach {c net} {P VDDA N VSSA B INN B INP P OUT P VCM1 P VBP P VBPC P SETTLE_1 P SPEED_F} { reach $c $net 20.0 }
+# tracks, pins labelled on their own track, the unused bias inputs on pads of their own
 foreach name [array names extent] {
     lassign [split $name ,] c net
     set y [tracky $c $net]
-    rect m3 [expr {[tcl::mathfunc::min {*}$extent($name)] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$extent($name)] + 0.3}] [expr {$y + 0.2}]
+    set x1 [expr {[tcl::mathfunc::min {*}$extent($name)] - 0.3}]
+    rect m3 $x1 [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$extent($name)] + 0.3}] [expr {$y + 0.2}]
+    set start($c,$net) [expr {$x1 + 0.2}]
 }
 foreach {c net} {P VDDA N VSSA B INN B INP P OUT P VCM1 P VBP P VBPC P SETTLE_1 P SPEED_F} {
-    set y [tracky $c $net]
-    box values [u 20.0] [u $y] [u 20.0] [u $y]
+    box values [u $start($c,$net)] [u [tracky $c $net]] [u $start($c,$net)] [u [tracky $c $net]]
     label $net c metal3
 }
-foreach net {VBN VBNC} y {9.0 11.0} {
-    rect m3 19.0 [expr {$y - 0.3}] 21.0 [expr {$y + 0.3}]
-    box values [u 20.0] [u $y] [u 20.0] [u $y]
+foreach net {VBN VBNC} x {2.0 5.0} {
+    rect m3 $x 2.0 [expr {$x + 2.0}] 3.0
+    box values [u [expr {$x + 1.0}]] [u 2.5] [u [expr {$x + 1.0}]] [u 2.5]
     label $net c metal3
 }
 

@@ -44,9 +44,10 @@ proc place {cell x y} {
 }
 
 # routing channels: m3 tracks (pitch 0.8) under m2 stubs and m4 risers
-set chan(N) {VSSA fl fr nl OUT g1 bot slow spd spdb setb set sb0 SPEED_F SETTLE_1}
-set chan(P) {SETTLE_1 SPEED_F sb0 set setb spdb spd slow nl OUT a1 a2 t1 tail VBP VBPC VDDA gn gp rn rp VCM1}
-set chan(B) {VDDA rn rp OUT VCM1 gn gp INN INP bot VSSA}
+# the high-impedance nets (gn gp rn rp fl fr) lie between quiet ones: VSSA, VDDA, VCM1 and the bias lines
+set chan(N) {fl VSSA fr nl OUT g1 bot slow spd spdb setb set sb0 SPEED_F SETTLE_1}
+set chan(P) {SETTLE_1 SPEED_F sb0 set setb spdb spd slow nl OUT a1 a2 t1 tail VBPC VDDA gn VSSA gp VCM1 rn VBP rp}
+set chan(B) {VCM1 bot OUT VDDA INN gn VSSA gp INP}
 set base(N) 13.0
 set base(P) 25.0
 set pitch 0.8
@@ -140,6 +141,13 @@ proc body {g net} {
 }
 
 proc inv {g d gt s} { sd $g 0 $d; gate $g $gt; sd $g 1 $s }
+
+# pseudo-resistor halves: gate, source and n-well joined inside the ring, so the middle node stays small
+proc tie {g} {
+    set cx [gv $g cx]; set cy [gv $g cy]; set w [gv $g w]; set l [gv $g l]; set hx [gv $g hx]; set hy [gv $g hy]
+    rect locali [expr {$cx + $l / 2.0 + 0.06}] [expr {$cy - 0.085}] [expr {$cx + $hx + 0.085}] [expr {$cy + 0.085}]
+    rect m1 [expr {$cx - 0.145}] [expr {$cy + $w / 2.0 + [gv $g gtpc] - 0.115}] [expr {$cx + 0.145}] [expr {$cy + $hy + 0.115}]
+}
 
 # pmos row, left of the riser zone: tail, pair and loads
 set x 2.0
@@ -257,7 +265,7 @@ set x [expr {[gv $m right] + 1.4}]
 
 # riser zone: m4 risers join the channels of each net that uses more than one
 set risers {}
-foreach net {VSSA nl OUT slow spd spdb setb set sb0 SPEED_F SETTLE_1 bot VDDA gn gp rn rp VCM1 g1} {
+foreach net {nl OUT slow spd spdb setb set sb0 SPEED_F SETTLE_1 bot VSSA gn VDDA gp VCM1} {
     set n 0
     foreach c {N P B} { if {[info exists track($c,$net)]} { incr n } }
     if {$n > 1} { lappend risers $net }
@@ -266,21 +274,23 @@ set zone $x
 set x [expr {$zone + [llength $risers] * 1.0 + 1.0}]
 set zoneend $x
 
-# input network: pseudo-resistors, settle switches, dummies, middle-node resets
-foreach {name kind d g s b} {
+# input network, inverting side: pseudo-resistor, settle switch, its dummy, middle-node reset
+proc network {list} {
+    global size x
+    foreach {name kind d g s b} $list {
+        lassign [dict get $size $kind] type w l nf
+        set m [mos $type $w $l $nf $x P]
+        inv $m $d $g $s
+        if {$kind eq "pseudo"} { tie $m } else { body $m $b }
+        set x [expr {[gv $m right] + 1.4}]
+    }
+}
+network {
     MRN1 pseudo OUT rn rn rn  MRN2 pseudo gn rn rn rn  MSN settle gn setb OUT OUT
     MDN dummy gn set gn OUT  MRSN reset rn setb OUT OUT
-    MRSP reset rp setb VCM1 VCM1  MDP dummy gp set gp VCM1  MSP settle gp setb VCM1 VCM1
-    MRP2 pseudo gp rp rp rp  MRP1 pseudo VCM1 rp rp rp
-} {
-    lassign [dict get $size $kind] type w l nf
-    set m [mos $type $w $l $nf $x P]
-    inv $m $d $g $s
-    body $m $b
-    set x [expr {[gv $m right] + 1.4}]
 }
 
-# control inverters and the slow-load gate
+# control inverters and the slow-load gate keep the two sides' networks apart
 foreach {name d g s} {
     MI1P sb0 SETTLE_1 VDDA  MI2P set sb0 VDDA  MI3P setb set VDDA  MI4P spdb SPEED_F VDDA
     MI5P spd spdb VDDA  MG1P slow setb VDDA  MG2P slow spd VDDA
@@ -290,6 +300,12 @@ foreach {name d g s} {
     inv $m $d $g $s
     body $m VDDA
     set x [expr {[gv $m right] + 1.4}]
+}
+
+# input network, non-inverting side
+network {
+    MRSP reset rp setb VCM1 VCM1  MDP dummy gp set gp VCM1  MSP settle gp setb VCM1 VCM1
+    MRP2 pseudo gp rp rp rp  MRP1 pseudo VCM1 rp rp rp
 }
 
 # nmos row: folding sinks under the pair, control logic past the riser zone

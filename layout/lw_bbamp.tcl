@@ -345,7 +345,7 @@ set xnend [expr {[gv $m right]}]
 rect m1 [expr {$xnstart - 1.5}] -0.115 $xnend 0.115
 stub N VSSA [expr {$xnstart - 1.0}] 0.0
 
-# capacitors above channel B: unit columns of Cin1 interleaved N P P N, Cf1 at both ends
+# capacitors above channel B: unit columns of Cin1 interleaved N P P N, Cf1 at both ends, dummies around
 lassign [dict get $size cunit] cw cl
 set cin [dict get $size cin]
 set rows [expr {$cin / 6}]
@@ -375,15 +375,42 @@ proc capcol {cell x ybottom w l n top bottom} {
     return [expr {$x + $half3}]
 }
 
-set xcap [expr {$zone - 1.0 - $half3 - 13 * $cpitch}]
-set midrow [expr {$ycap + ($rows - 1) / 2 * $dy}]
-capcol $single $xcap $midrow $cw $cl 1 gp VCM1
+set x0cap [expr {$zone - 1.0 - $half3 - 15 * $cpitch}]
+set mid [expr {($rows - 1) / 2}]
+set xcap [expr {$x0cap + $cpitch}]
+capcol $single $xcap [expr {$ycap + $mid * $dy}] $cw $cl 1 gp VCM1
 set xcap [expr {$xcap + $cpitch}]
 foreach side {N P P N N P P N N P P N} {
     if {$side eq "N"} { capcol $column $xcap $ycap $cw $cl $rows INN gn } else { capcol $column $xcap $ycap $cw $cl $rows INP gp }
     set xcap [expr {$xcap + $cpitch}]
 }
-capcol $single $xcap $midrow $cw $cl 1 gn OUT
+capcol $single $xcap [expr {$ycap + $mid * $dy}] $cw $cl 1 gn OUT
+
+# dummy units on VSSA: a column at each end, a row along the top, and above each Cf1 unit
+set edge [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cw l $cl nx 1 ny [expr {$rows + 1}]]
+set above [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cw l $cl nx 1 ny [expr {$rows - 1 - $mid}]]
+load lw_bbamp
+capcol $edge $x0cap $ycap $cw $cl [expr {$rows + 1}] VSSA VSSA
+capcol $edge [expr {$x0cap + 15 * $cpitch}] $ycap $cw $cl [expr {$rows + 1}] VSSA VSSA
+set ytop [expr {$ycap + $rows * $dy + $cl / 2.0 + 0.2}]
+for {set c 0} {$c <= 15} {incr c} {
+    set xu [expr {$x0cap + $c * $cpitch}]
+    set xt [expr {$xu - $half3 + 0.2 + $cw / 2.0}]
+    set xb [expr {$xu + $half3 - 0.26}]
+    if {$c > 0 && $c < 15} {
+        place $single $xu $ytop
+    }
+    if {$c == 1 || $c == 14} {
+        set ya [expr {$ycap + ($mid + 1) * $dy}]
+        place $above $xu [expr {$ya + (($rows - 1 - $mid) * $dy - 1.2) / 2.0}]
+        rect m4 [expr {$xt - 0.26}] [expr {$ya}] [expr {$xt + 0.26}] $ytop
+        rect m4 [expr {$xb - 0.24}] [expr {$ya}] [expr {$xb + 0.24}] $ytop
+    }
+    rect m4 [expr {$xb - 0.8}] [expr {$ytop - 1.0}] [expr {$xb + 0.9}] [expr {$ytop + 1.0}]
+    via 4 $xt $ytop
+    via 4 [expr {$xb + 0.05}] $ytop
+}
+rect m5 [expr {$x0cap - 1.5}] [expr {$ytop - 0.8}] [expr {$x0cap + 15 * $cpitch + 4.2}] [expr {$ytop + 0.8}]
 
 # load bank: the slow load in columns of up to three units, then the fast load
 lassign [dict get $size cslow] sw sl scount

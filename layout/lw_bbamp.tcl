@@ -1,4 +1,4 @@
-# device sizes: one line a device (W and L in um; the pair's W is the whole device over its fingers)
+# device sizes: type, W and L in um, and units a device (the pair's W is the whole device, drawn as 8 fingers)
 set size {
     pair    {pfet_01v8_lvt 80 1 8}
     tail    {pfet_01v8_lvt 2 4 18}
@@ -80,7 +80,7 @@ proc drop {c net x y} {
 }
 
 # a kit transistor: row P hangs above channel P, row N stands below channel N
-proc mos {type w l nf x row args} {
+proc mos {type w l nf x row} {
     global ypmos
     set p [expr {$l + 0.29}]
     set corex [expr {($nf - 1) * $p + $l + 0.58}]
@@ -89,10 +89,10 @@ proc mos {type w l nf x row args} {
     set hx [expr {($corex + 0.85) / 2.0}]
     set hy [expr {($fh + 0.69) / 2.0}]
     if {$row eq "P"} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 1 viagt 100 {*}$args]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 1 viagt 100]
         set cy [expr {$ypmos + $hy}]
     } else {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 1 viagb 100 {*}$args]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 1 viagb 100]
         set cy $hy
     }
     set cx [expr {$x + $hx + 0.265}]
@@ -151,6 +151,7 @@ proc tie {g} {
 
 # pmos row, left of the riser zone: tail, pair and loads
 set x 2.0
+
 # tail source and cascode: 18 unit fingers each
 lassign [dict get $size tail] type w l nf
 set m [mos $type $w $l $nf $x P]
@@ -210,10 +211,13 @@ foreach yc [list $yc1 $yc2] regions {
     }
     via 1 [expr {$xc - $hx}] [expr {$yc + 0.3 * $w}]
 }
+
+# ring sides joined across the shared middle bar
 foreach side {-1 1} {
     set xs [expr {$xc + $side * $hx}]
     rect m1 [expr {$xs - 0.115}] [expr {$yc2 + $hy - 0.5}] [expr {$xs + 0.115}] [expr {$yc2 + $hy + 0.5}]
 }
+
 # gate rows: gn above and below, gp in the middle; dummies tied to the tail
 set ytop [expr {$yc1 + $yg}]
 set ymid1 [expr {$yc1 - $yg}]
@@ -229,13 +233,9 @@ rect m3 $col(gp) [expr {$ymid2 - 0.2}] [xg [expr {$nf - 1}]] [expr {$ymid1 + 0.2
 via 3 $col(gn) $ytop
 via 3 $col(gn) $ybot
 via 3 $col(gp) $ymid1
-foreach {f k} [list 0 0 [expr {$nf - 1}] $nf] {
-    rect m1 [expr {[xr $k] - 0.115}] [expr {$yc1 + $w / 2.0 - 0.2}] [xg $f] [expr {$ytop + 0.115}]
-    rect m1 [expr {[xr $k] - 0.115}] [expr {$ybot - 0.115}] [xg $f] [expr {$yc2 - $w / 2.0 + 0.2}]
-    if {$f > 0} {
-        rect m1 [xg $f] [expr {$yc1 + $w / 2.0 - 0.2}] [expr {[xr $k] + 0.115}] [expr {$ytop + 0.115}]
-        rect m1 [xg $f] [expr {$ybot - 0.115}] [expr {[xr $k] + 0.115}] [expr {$yc2 - $w / 2.0 + 0.2}]
-    }
+foreach {f k out} [list 0 0 -0.115 [expr {$nf - 1}] $nf 0.115] {
+    rect m1 [expr {[xr $k] + $out}] [expr {$yc1 + $w / 2.0 - 0.2}] [xg $f] [expr {$ytop + 0.115}]
+    rect m1 [expr {[xr $k] + $out}] [expr {$ybot - 0.115}] [xg $f] [expr {$yc2 - $w / 2.0 + 0.2}]
 }
 drop P tail $col(tail) [expr {$yc1 + 0.3 * $w}]
 drop P gp $col(gp) $ymid1
@@ -274,7 +274,7 @@ set zone $x
 set x [expr {$zone + [llength $risers] * 1.0 + 1.0}]
 set zoneend $x
 
-# input network, inverting side: pseudo-resistor, settle switch, its dummy, middle-node reset
+# one side of the input network: pseudo-resistor halves, settle switch, its dummy, middle-node reset
 proc network {list} {
     global size x
     foreach {name kind d g s b} $list {
@@ -285,6 +285,8 @@ proc network {list} {
         set x [expr {[gv $m right] + 1.4}]
     }
 }
+
+# input network, inverting side
 network {
     MRN1 pseudo OUT rn rn rn  MRN2 pseudo gn rn rn rn  MSN settle gn setb OUT OUT
     MDN dummy gn set gn OUT  MRSN reset rn setb OUT OUT
@@ -403,8 +405,8 @@ for {set c 0} {$c <= 15} {incr c} {
     if {$c == 1 || $c == 14} {
         set ya [expr {$ycap + ($mid + 1) * $dy}]
         place $above $xu [expr {$ya + (($rows - 1 - $mid) * $dy - 1.2) / 2.0}]
-        rect m4 [expr {$xt - 0.26}] [expr {$ya}] [expr {$xt + 0.26}] $ytop
-        rect m4 [expr {$xb - 0.24}] [expr {$ya}] [expr {$xb + 0.24}] $ytop
+        rect m4 [expr {$xt - 0.26}] $ya [expr {$xt + 0.26}] $ytop
+        rect m4 [expr {$xb - 0.24}] $ya [expr {$xb + 0.24}] $ytop
     }
     rect m4 [expr {$xb - 0.8}] [expr {$ytop - 1.0}] [expr {$xb + 0.9}] [expr {$ytop + 1.0}]
     via 4 $xt $ytop

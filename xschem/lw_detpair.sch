@@ -254,15 +254,6 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l_MRSG_G lab=IBDET}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l_MRSG_S lab=VSSA}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l_MRSG_B lab=VSSA}
 T {series unit 7 of 7 of MRS} 70 560 0 0 0.15 0.15 {}
-C {devices/capa.sym} 700 520 0 0 {name=CW1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 700 490 0 1 {name=l_CW1_p lab=IBDET}
-C {devices/lab_pin.sym} 700 550 0 1 {name=l_CW1_m lab=VSSA}
-T {estimated wire load} 770 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 520 0 0 {name=CCD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1400 490 0 1 {name=l_CCD_c0 lab=G1}
@@ -425,24 +416,6 @@ C {devices/lab_pin.sym} 3480 780 0 0 {name=l_MSD_G lab=IBDET}
 C {devices/lab_pin.sym} 3520 810 0 1 {name=l_MSD_S lab=VSSA}
 C {devices/lab_pin.sym} 3520 780 0 1 {name=l_MSD_B lab=VSSA}
 T {sink: W=0.42 L=8 in strong inversion (gm/Id about 7), gm_sink about gm1/4, quieter than M1} 3570 820 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 1040 0 0 {name=CWD1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 0 1010 0 1 {name=l_CWD1_p lab=G1}
-C {devices/lab_pin.sym} 0 1070 0 1 {name=l_CWD1_m lab=VSSA}
-T {estimated wire load} 70 1080 0 0 0.15 0.15 {}
-C {devices/capa.sym} 700 1040 0 0 {name=CWD2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 700 1010 0 1 {name=l_CWD2_p lab=DET_OUT}
-C {devices/lab_pin.sym} 700 1070 0 1 {name=l_CWD2_m lab=VSSA}
-T {estimated wire load} 770 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1040 0 0 {name=CCR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1400 1010 0 1 {name=l_CCR_c0 lab=G2}
@@ -605,21 +578,3 @@ C {devices/lab_pin.sym} 3480 1300 0 0 {name=l_MSR_G lab=IBDET}
 C {devices/lab_pin.sym} 3520 1330 0 1 {name=l_MSR_S lab=VSSA}
 C {devices/lab_pin.sym} 3520 1300 0 1 {name=l_MSR_B lab=VSSA}
 T {sink: W=0.42 L=8 in strong inversion (gm/Id about 7), gm_sink about gm1/4, quieter than M1} 3570 1340 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 1560 0 0 {name=CWR1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l_CWR1_p lab=G2}
-C {devices/lab_pin.sym} 0 1590 0 1 {name=l_CWR1_m lab=VSSA}
-T {estimated wire load} 70 1600 0 0 0.15 0.15 {}
-C {devices/capa.sym} 700 1560 0 0 {name=CWR2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-}
-C {devices/lab_pin.sym} 700 1530 0 1 {name=l_CWR2_p lab=REP_OUT}
-C {devices/lab_pin.sym} 700 1590 0 1 {name=l_CWR2_m lab=VSSA}
-T {estimated wire load} 770 1600 0 0 0.15 0.15 {}

@@ -1,0 +1,254 @@
+snap internal
+cellname create lw_detpair
+load lw_detpair
+
+proc um {v} { return [expr {round($v * 200.0)}]i }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc at {x y w h} {
+    box [um [expr {$x - $w/2.0}]] [um [expr {$y - $h/2.0}]] [um [expr {$x + $w/2.0}]] [um [expr {$y + $h/2.0}]]
+}
+
+proc dev {name type params x y {orient 0}} {
+    set g [magic::gencell_makecell sky130::$type {*}$params]
+    if {$orient == 0} {
+        getcell $g child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $g $orient child 0 0 parent [um $x] [um $y]
+    }
+    identify $name
+}
+
+# contacts and vias, drawn by the kit's own procedures
+proc mcon {x y} { at $x $y 0.17 0.17; sky130::mcon_draw }
+proc v1 {x y} { at $x $y 0.26 0.26; sky130::via1_draw }
+proc v2 {x y} { at $x $y 0.28 0.28; sky130::via2_draw }
+proc v3 {x y} { at $x $y 0.32 0.32; sky130::via3_draw }
+
+proc wire_h {layer y x1 x2 {w 0.3}} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
+proc wire_v {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
+
+proc pin {text layer x y} {
+    at $x $y 0.1 0.1
+    label $text c $layer
+    port make
+}
+
+# one half: detector (s = -1) or replica (s = 1), mirrored about x = 0
+proc half {s ccbot} {
+    # hold and coupling capacitors, bottom-plate contacts outward
+    set orient [expr {$s < 0 ? "h" : 0}]
+    dev xch$s sky130_fd_pr__cap_mim_m3_1 {w 38 l 38} [expr {$s * 50.93}] 19.2 $orient
+    dev xcc$s sky130_fd_pr__cap_mim_m3_1 {w 22 l 22} [expr {$s * 17.43}] 27.2 $orient
+
+    # gate network: dummy, middle reset, switch, pseudo-resistor pair in one VG well row
+    set yp 13.25
+    set p1 {w 0.42 l 0.35 nf 1 botc 0}
+    dev xdu$s sky130_fd_pr__pfet_01v8_lvt $p1 [expr {$s * 6.9}] $yp
+    dev xsm$s sky130_fd_pr__pfet_01v8_lvt $p1 [expr {$s * 8.68}] $yp
+    dev xsw$s sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.35 nf 2 botc 0} [expr {$s * 10.78}] $yp
+    dev xprb$s sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 botc 0} [expr {$s * 13.205}] $yp
+    dev xpra$s sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 botc 0} [expr {$s * 15.635}] $yp
+
+    # follower in its own p-well inside deep n-well
+    dev xm1$s sky130_fd_pr__nfet_01v8_lvt {w 8 l 0.35 nf 2 botc 0} [expr {$s * 26.4}] 7.0
+    box [um [expr {min($s*23.775, $s*29.025)}]] [um 0.955] [um [expr {max($s*23.775, $s*29.025)}]] [um 13.045]
+    sky130::deep_nwell_draw
+
+    # self-cascode sink
+    dev xmc$s sky130_fd_pr__nfet_01v8_lvt {w 1 l 1 nf 8 botc 0} [expr {$s * 12.0}] 8.4
+    dev xms$s sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 botc 0} [expr {$s * 12.0}] 5.2
+
+    # pmos stripes down to their tracks: VG 11.9, G1 11.3, MD 10.7
+    foreach {u y} {6.58 11.3 7.22 11.3 8.36 11.9 9.0 10.7 10.14 11.9 10.78 11.3 11.42 11.9 12.56 11.9 13.85 10.7 16.28 11.3} {
+        wire_v m1 [expr {$s * $u}] $y 13.0 0.23
+        v1 [expr {$s * $u}] $y
+    }
+    # VG well ring
+    mcon [expr {$s * 11.99}] 12.385
+    wire_v m1 [expr {$s * 11.99}] 11.9 12.385 0.29
+    v1 [expr {$s * 11.99}] 11.9
+    wire_h m2 11.9 [expr {$s * 5.7}] [expr {$s * 12.7}]
+    wire_h m2 11.3 [expr {$s * 6.45}] [expr {$s * 26.55}]
+    wire_h m2 10.7 [expr {$s * 8.85}] [expr {$s * 14.0}]
+    v2 [expr {$s * 5.7}] 11.9
+
+    # pmos gates: SB bar, MD bar and diode links, S riser
+    rect m1 [expr {$s * 8.525}] 13.485 [expr {$s * 11.255}] 13.715
+    wire_v m1 [expr {$s * 8.68}] 13.6 14.5 0.29
+    v1 [expr {$s * 8.68}] 14.5
+    rect m1 [expr {$s * 12.725}] 13.485 [expr {$s * 16.115}] 13.715
+    rect m1 [expr {$s * 13.735}] 13.2 [expr {$s * 13.965}] 13.6
+    rect m1 [expr {$s * 14.875}] 13.2 [expr {$s * 15.105}] 13.6
+    wire_v m1 [expr {$s * 6.9}] 13.6 15.3 0.29
+    v1 [expr {$s * 6.9}] 15.3
+
+    # follower: gate from G1, sources and body to the output, drain to VDDA
+    rect m1 [expr {$s * 26.22}] 11.005 [expr {$s * 26.58}] 11.43
+    v1 [expr {$s * 26.4}] 11.3
+    foreach u {25.76 27.04} { v1 [expr {$s * $u}] 10.1 }
+    foreach {u w} {25.19 25.76 27.61 27.04} {
+        mcon [expr {$s * $u}] 10.1
+        wire_h m1 10.1 [expr {$s * $u}] [expr {$s * $w}] 0.29
+    }
+    wire_v m1 [expr {$s * 26.4}] -0.5 3.0 0.23
+    v1 [expr {$s * 26.4}] -0.5
+    mcon [expr {$s * 24.5}] 0.925
+    wire_v m1 [expr {$s * 24.5}] -0.5 0.925 0.29
+    v1 [expr {$s * 24.5}] -0.5
+
+    # sink: sources to KD, drains to the output, gates to IBDET
+    for {set i 0} {$i <= 8} {incr i} {
+        set u [expr {12.0 + ($i - 4) * 1.29}]
+        if {$i % 2 == 0} {
+            v1 [expr {$s * $u}] 8.0
+            wire_v m2 [expr {$s * $u}] 6.9 8.0
+        } else {
+            v1 [expr {$s * $u}] 8.5
+            wire_v m2 [expr {$s * $u}] 8.5 10.1
+        }
+    }
+    wire_h m2 10.1 [expr {$s * 8.0}] [expr {$s * 29.4}]
+    wire_h m2 6.9 [expr {$s * 6.7}] [expr {$s * 17.3}]
+    rect m1 [expr {$s * 6.15}] 8.905 [expr {$s * 16.995}] 9.135
+    wire_v m1 [expr {$s * 6.3}] -2.7 9.135
+    wire_v m1 [expr {$s * 12.645}] 5.415 9.0
+    v1 [expr {$s * 7.855}] 5.045
+    wire_v m2 [expr {$s * 7.855}] 5.045 6.9
+    wire_h m1 5.045 [expr {$s * 16.145}] [expr {$s * 17.73}] 0.29
+    mcon [expr {$s * 16.715}] 5.045
+    mcon [expr {$s * 17.73}] 8.4
+    wire_v m1 [expr {$s * 17.73}] -1.2 8.4
+    v1 [expr {$s * 17.73}] -1.2
+
+    # output to the hold capacitor, G1 to the coupling capacitor
+    # stacks keep 1.2 um of metal3 clearance to the plates
+    foreach {u y} {29.4 10.1 20.0 14.5} {
+        v2 [expr {$s * $u}] $y
+        at [expr {$s * $u}] $y 0.6 0.6
+        paint m3
+        v3 [expr {$s * $u}] $y
+    }
+    wire_h m4 10.1 [expr {$s * 29.2}] [expr {$s * 31.7}] 0.4
+    wire_v m2 [expr {$s * 20.0}] 11.3 14.5
+    wire_v m4 [expr {$s * 20.0}] 14.5 16.8 0.4
+
+    # capacitor bottom plates: hold to VSSA, coupling down the side
+    wire_v m3 [expr {$s * 45.0}] -1.2 0.3 0.4
+    v2 [expr {$s * 45.0}] -1.2
+    wire_v m3 [expr {$s * 28.4}] -1.2 16.3
+    if {$ccbot eq "VSSA"} { v2 [expr {$s * 28.4}] -1.2 }
+
+    # supply verticals to the top VDDA track
+    wire_v m2 [expr {$s * 30.7}] -0.5 15.9
+}
+
+half -1 RFIN
+half 1 VSSA
+
+# supply tracks
+wire_h m2 -0.5 -30.85 30.85
+wire_h m2 15.9 -30.85 30.85
+wire_h m2 -1.2 -45.2 45.2
+
+# SETTLE_DET inverters: nmos row below, flipped pmos row above, gates facing
+set yn 10.6
+set yi 13.4
+dev xi1n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} -0.79 $yn
+dev xi2n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} 0.79 $yn
+dev xi1p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} -0.79 $yi v
+dev xi2p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} 0.79 $yi v
+foreach x {-0.79 0.79} { wire_v m1 $x 10.815 12.955 0.29 }
+
+# SB: first inverter's drains, second inverter's gate
+v1 -1.01 10.445
+v1 -1.01 13.6
+wire_v m2 -1.01 10.445 14.5
+v1 0.79 12.3
+wire_h m2 12.3 -1.01 0.79
+
+# S: second inverter's drains around the outside
+rect m1 1.01 10.3 2.05 10.59
+rect m1 1.01 13.45 2.05 13.75
+wire_v m1 1.9 10.3 13.75
+v1 1.9 13.6
+wire_v m2 1.9 13.6 15.3
+
+# rails
+wire_v m1 -0.57 14.0 15.1 0.23
+wire_v m1 0.57 14.0 15.1 0.23
+wire_h m1 15.0 -0.57 0.57 0.2
+mcon 0 14.475
+wire_v m1 0 14.475 15.9 0.29
+v1 0 15.9
+wire_v m1 -0.57 9.76 10.3 0.23
+wire_v m1 0.57 9.76 10.3 0.23
+wire_h m1 9.8 -0.57 0.57 0.2
+mcon 0 9.76
+wire_v m1 0 -1.2 9.76 0.29
+v1 0 -1.2
+
+# center crossings on metal3: SB, S and VG
+wire_h m2 14.5 -8.68 -1.01
+wire_h m2 14.5 2.5 8.68
+v2 -1.01 14.5
+v2 2.5 14.5
+wire_h m3 14.5 -1.01 2.5
+wire_h m2 15.3 -6.9 -1.6
+wire_h m2 15.3 1.9 6.9
+v2 -1.6 15.3
+v2 1.9 15.3
+wire_h m3 15.3 -1.6 1.9
+v2 5.7 11.9
+wire_h m3 11.9 -5.7 5.7
+
+# reference: MRC over seven MRS units in series, one row along the bottom
+set yr -3.0
+for {set j 0} {$j < 7} {incr j} {
+    dev xrs$j sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 botc 0} [expr {($j - 3) * 9.43}] $yr
+}
+dev xrc sky130_fd_pr__nfet_01v8_lvt {w 1 l 1 nf 1 botc 0} -34.9 $yr
+rect m1 -32.27 -2.785 32.27 -2.555
+for {set j 0} {$j < 6} {incr j} {
+    set xa [expr {($j - 3) * 9.43 + 4.145}]
+    rect m1 $xa -3.3 [expr {$xa + 1.14}] -3.0
+}
+for {set k 1} {$k < 8} {incr k} {
+    set xk [expr {-33.005 + 9.43 * $k}]
+    mcon $xk -2.16
+    wire_v m1 $xk -2.16 -1.2 0.29
+    v1 $xk -1.2
+}
+rect m1 32.435 -3.3 33.005 -3.0
+mcon 33.005 -3.155
+rect m1 -34.255 -3.3 -32.435 -3.0
+rect m1 -35.38 -2.495 -31.9 -2.265
+rect m1 -32.45 -2.785 -31.9 -2.265
+rect m1 -35.66 -2.7 -35.38 -2.265
+
+# termination: RFIN from the detector's coupling plate, VSSA from the replica's
+dev xrt sky130_fd_pr__res_high_po_5p73 {l 4.08} 0 33.5
+v1 -1.5 36.6
+v2 -1.5 36.6
+wire_h m3 36.6 -5.7 -1.3 0.6
+v1 1.5 30.4
+v2 1.5 30.4
+wire_h m3 30.4 1.3 5.7 0.6
+
+# pins
+pin VDDA metal2 -10.0 -0.5
+pin VSSA metal2 -10.0 -1.2
+pin RFIN metal3 -3.5 36.6
+pin VG metal3 0 11.9
+pin IBDET metal1 0 -2.67
+pin SETTLE_DET metal1 -0.79 11.9
+pin DET_OUT metal2 -22.0 10.1
+pin REP_OUT metal2 22.0 10.1
+
+save lw_detpair
+gds write lw_detpair.gds
+quit -noprompt

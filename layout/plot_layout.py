@@ -1,0 +1,22 @@
+# writes doc/<cell>_layout.png from build/layout/<cell>.gds with the kit's KLayout layer colours
+import os
+import sys
+
+import klayout.lay as lay
+
+cell = sys.argv[1]
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+gds = os.path.join(root, "build", "layout", cell + ".gds")
+png = os.path.join(root, "doc", cell + "_layout.png")
+props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(props)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1400, 460)
+print(png)

@@ -75,7 +75,7 @@ proc half {s ccbot} {
     wire_h m2 11.9 [expr {$s * 5.7}] [expr {$s * 12.7}]
     wire_h m2 11.3 [expr {$s * 6.45}] [expr {$s * 26.55}]
     wire_h m2 10.7 [expr {$s * 8.85}] [expr {$s * 14.0}]
-    v2 [expr {$s * 5.7}] 11.9
+    v1 [expr {$s * 5.7}] 11.9
 
     # pmos gates: SB bar, MD bar and diode links, S riser
     rect m1 [expr {$s * 8.525}] 13.485 [expr {$s * 11.255}] 13.715
@@ -142,69 +142,61 @@ proc half {s ccbot} {
     v2 [expr {$s * 45.0}] -1.2
     wire_v m3 [expr {$s * 28.4}] -1.2 16.3
     if {$ccbot eq "VSSA"} { v2 [expr {$s * 28.4}] -1.2 }
-
-    # supply verticals to the top VDDA track
-    wire_v m2 [expr {$s * 30.7}] -0.5 15.9
 }
 
 half -1 RFIN
 half 1 VSSA
 
 # supply tracks
-wire_h m2 -0.5 -30.85 30.85
-wire_h m2 15.9 -30.85 30.85
+wire_h m2 -0.5 -26.6 26.6
 wire_h m2 -1.2 -45.2 45.2
 
-# SETTLE_DET inverters: nmos row below, flipped pmos row above, gates facing
-set yn 10.6
-set yi 13.4
+# SETTLE_DET inverters low on the axis, away from the gate nets: nmos row, flipped pmos row above
+set yn 2.6
+set yi 5.4
 dev xi1n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} -0.79 $yn
 dev xi2n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} 0.79 $yn
 dev xi1p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} -0.79 $yi v
 dev xi2p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} 0.79 $yi v
-foreach x {-0.79 0.79} { wire_v m1 $x 10.815 12.955 0.29 }
+foreach x {-0.79 0.79} { wire_v m1 $x 2.815 4.955 0.29 }
 
-# SB: first inverter's drains, second inverter's gate
-v1 -1.01 10.445
-v1 -1.01 13.6
-wire_v m2 -1.01 10.445 14.5
-v1 0.79 12.3
-wire_h m2 12.3 -1.01 0.79
+# SB: first inverter's drains and second inverter's gate, up the axis on metal2
+v1 -1.01 2.445
+v1 -1.01 5.6
+wire_v m2 -1.01 2.445 5.6
+v1 0.79 4.3
+wire_h m2 4.3 -1.01 0.79
+wire_v m2 0 4.3 14.5
 
-# S: second inverter's drains around the outside
-rect m1 1.01 10.3 2.05 10.59
-rect m1 1.01 13.45 2.05 13.75
-wire_v m1 1.9 10.3 13.75
-v1 1.9 13.6
-wire_v m2 1.9 13.6 15.3
+# S: second inverter's drains around the outside, up the axis on metal3
+rect m1 1.01 2.3 2.05 2.59
+rect m1 1.01 5.45 2.05 5.75
+wire_v m1 1.9 2.3 5.75
+v1 1.9 5.6
+v2 1.9 5.6
+wire_h m3 5.6 -0.15 1.9
+wire_v m3 0 5.45 15.3
+v2 0 15.3
 
 # rails
-wire_v m1 -0.57 14.0 15.1 0.23
-wire_v m1 0.57 14.0 15.1 0.23
-wire_h m1 15.0 -0.57 0.57 0.2
-mcon 0 14.475
-wire_v m1 0 14.475 15.9 0.29
-v1 0 15.9
-wire_v m1 -0.57 9.76 10.3 0.23
-wire_v m1 0.57 9.76 10.3 0.23
-wire_h m1 9.8 -0.57 0.57 0.2
-mcon 0 9.76
-wire_v m1 0 -1.2 9.76 0.29
+wire_v m1 -0.57 6.0 7.0 0.23
+wire_v m1 0.57 6.0 7.0 0.23
+wire_h m1 6.9 -2.75 0.57 0.2
+mcon 0 6.475
+wire_v m1 0 6.475 6.9 0.29
+wire_v m1 -2.6 -0.5 6.9
+v1 -2.6 -0.5
+wire_v m1 -0.57 1.76 2.3 0.23
+wire_v m1 0.57 1.76 2.3 0.23
+wire_h m1 1.8 -0.57 0.57 0.2
+mcon 0 1.76
+wire_v m1 0 -1.2 1.76 0.29
 v1 0 -1.2
 
-# center crossings on metal3: SB, S and VG
-wire_h m2 14.5 -8.68 -1.01
-wire_h m2 14.5 2.5 8.68
-v2 -1.01 14.5
-v2 2.5 14.5
-wire_h m3 14.5 -1.01 2.5
-wire_h m2 15.3 -6.9 -1.6
-wire_h m2 15.3 1.9 6.9
-v2 -1.6 15.3
-v2 1.9 15.3
-wire_h m3 15.3 -1.6 1.9
-v2 5.7 11.9
-wire_h m3 11.9 -5.7 5.7
+# SB, S and VG lines joined across the axis
+wire_h m2 14.5 -8.68 8.68
+wire_h m2 15.3 -6.9 6.9
+wire_h m1 11.9 -5.7 5.7
 
 # reference: MRC over seven MRS units in series, one row along the bottom
 set yr -3.0
@@ -243,9 +235,9 @@ wire_h m3 30.4 1.3 5.7 0.6
 pin VDDA metal2 -10.0 -0.5
 pin VSSA metal2 -10.0 -1.2
 pin RFIN metal3 -3.5 36.6
-pin VG metal3 0 11.9
+pin VG metal1 0 11.9
 pin IBDET metal1 0 -2.67
-pin SETTLE_DET metal1 -0.79 11.9
+pin SETTLE_DET metal1 -0.79 3.9
 pin DET_OUT metal2 -22.0 10.1
 pin REP_OUT metal2 22.0 10.1
 

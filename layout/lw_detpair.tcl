@@ -9,11 +9,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc at {x y w h} {
+proc box_at {x y w h} {
     box [um [expr {$x - $w/2.0}]] [um [expr {$y - $h/2.0}]] [um [expr {$x + $w/2.0}]] [um [expr {$y + $h/2.0}]]
 }
 
-proc dev {name type params x y {orient 0}} {
+proc device {name type params x y {orient 0}} {
     set g [magic::gencell_makecell sky130::$type {*}$params]
     if {$orient == 0} {
         getcell $g child 0 0 parent [um $x] [um $y]
@@ -23,47 +23,47 @@ proc dev {name type params x y {orient 0}} {
     identify $name
 }
 
-# contacts and vias, drawn by the kit's own procedures
-proc mcon {x y} { at $x $y 0.17 0.17; sky130::mcon_draw }
-proc v1 {x y} { at $x $y 0.26 0.26; sky130::via1_draw }
-proc v2 {x y} { at $x $y 0.28 0.28; sky130::via2_draw }
-proc v3 {x y} { at $x $y 0.32 0.32; sky130::via3_draw }
+# contacts and vias from the kit's procedures
+proc mcon {x y} { box_at $x $y 0.17 0.17; sky130::mcon_draw }
+proc v1 {x y} { box_at $x $y 0.26 0.26; sky130::via1_draw }
+proc v2 {x y} { box_at $x $y 0.28 0.28; sky130::via2_draw }
+proc v3 {x y} { box_at $x $y 0.32 0.32; sky130::via3_draw }
 
 proc wire_h {layer y x1 x2 {w 0.3}} { rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}] }
 proc wire_v {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2 }
 
 proc pin {text layer x y} {
-    at $x $y 0.1 0.1
+    box_at $x $y 0.1 0.1
     label $text c $layer
     port make
 }
 
-# one half: detector (s = -1) or replica (s = 1), mirrored about x = 0
-proc half {s ccbot} {
+# detector half (s = -1) and its mirror image, the replica (s = 1)
+proc half {s coupling_bottom} {
     # hold and coupling capacitors, bottom-plate contacts outward
     set orient [expr {$s < 0 ? "h" : 0}]
-    dev xch$s sky130_fd_pr__cap_mim_m3_1 {w 38 l 38} [expr {$s * 50.93}] 19.2 $orient
-    dev xcc$s sky130_fd_pr__cap_mim_m3_1 {w 22 l 22} [expr {$s * 17.43}] 27.2 $orient
+    device xch$s sky130_fd_pr__cap_mim_m3_1 {w 38 l 38} [expr {$s * 50.93}] 19.2 $orient
+    device xcc$s sky130_fd_pr__cap_mim_m3_1 {w 22 l 22} [expr {$s * 17.43}] 27.2 $orient
 
-    # gate network: dummy, middle reset, switch, pseudo-resistor pair in one VG well row
+    # gate network in one VG well row
     set yp 13.25
-    set p1 {w 0.42 l 0.35 nf 1 botc 0}
-    dev xdu$s sky130_fd_pr__pfet_01v8_lvt $p1 [expr {$s * 6.9}] $yp
-    dev xsm$s sky130_fd_pr__pfet_01v8_lvt $p1 [expr {$s * 8.68}] $yp
-    dev xsw$s sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.35 nf 2 botc 0} [expr {$s * 10.78}] $yp
-    dev xprb$s sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 botc 0} [expr {$s * 13.205}] $yp
-    dev xpra$s sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 botc 0} [expr {$s * 15.635}] $yp
+    set unit {w 0.42 l 0.35 nf 1 botc 0}
+    device xdu$s sky130_fd_pr__pfet_01v8_lvt $unit [expr {$s * 6.9}] $yp
+    device xsm$s sky130_fd_pr__pfet_01v8_lvt $unit [expr {$s * 8.68}] $yp
+    device xsw$s sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.35 nf 2 botc 0} [expr {$s * 10.78}] $yp
+    device xprb$s sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 botc 0} [expr {$s * 13.205}] $yp
+    device xpra$s sky130_fd_pr__pfet_01v8 {w 0.42 l 1 nf 1 botc 0} [expr {$s * 15.635}] $yp
 
     # follower in its own p-well inside deep n-well
-    dev xm1$s sky130_fd_pr__nfet_01v8_lvt {w 8 l 0.35 nf 2 botc 0} [expr {$s * 26.4}] 7.0
+    device xm1$s sky130_fd_pr__nfet_01v8_lvt {w 8 l 0.35 nf 2 botc 0} [expr {$s * 26.4}] 7.0
     box [um [expr {min($s*23.775, $s*29.025)}]] [um 0.955] [um [expr {max($s*23.775, $s*29.025)}]] [um 13.045]
     sky130::deep_nwell_draw
 
     # self-cascode sink
-    dev xmc$s sky130_fd_pr__nfet_01v8_lvt {w 1 l 1 nf 8 botc 0} [expr {$s * 12.0}] 8.4
-    dev xms$s sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 botc 0} [expr {$s * 12.0}] 5.2
+    device xmc$s sky130_fd_pr__nfet_01v8_lvt {w 1 l 1 nf 8 botc 0} [expr {$s * 12.0}] 8.4
+    device xms$s sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 botc 0} [expr {$s * 12.0}] 5.2
 
-    # pmos stripes down to their tracks: VG 11.9, G1 11.3, MD 10.7
+    # pmos sources and drains down to the VG, G1 and MD tracks
     foreach {u y} {6.58 11.3 7.22 11.3 8.36 11.9 9.0 10.7 10.14 11.9 10.78 11.3 11.42 11.9 12.56 11.9 13.85 10.7 16.28 11.3} {
         wire_v m1 [expr {$s * $u}] $y 13.0 0.23
         v1 [expr {$s * $u}] $y
@@ -77,7 +77,7 @@ proc half {s ccbot} {
     wire_h m2 10.7 [expr {$s * 8.85}] [expr {$s * 14.0}]
     v1 [expr {$s * 5.7}] 11.9
 
-    # pmos gates: SB bar, MD bar and diode links, S riser
+    # pmos gates
     rect m1 [expr {$s * 8.525}] 13.485 [expr {$s * 11.255}] 13.715
     wire_v m1 [expr {$s * 8.68}] 13.6 14.5 0.29
     v1 [expr {$s * 8.68}] 14.5
@@ -87,7 +87,7 @@ proc half {s ccbot} {
     wire_v m1 [expr {$s * 6.9}] 13.6 15.3 0.29
     v1 [expr {$s * 6.9}] 15.3
 
-    # follower: gate from G1, sources and body to the output, drain to VDDA
+    # follower gate, sources with body, drain
     rect m1 [expr {$s * 26.22}] 11.005 [expr {$s * 26.58}] 11.43
     v1 [expr {$s * 26.4}] 11.3
     foreach u {25.76 27.04} { v1 [expr {$s * $u}] 10.1 }
@@ -101,7 +101,7 @@ proc half {s ccbot} {
     wire_v m1 [expr {$s * 24.5}] -0.5 0.925 0.29
     v1 [expr {$s * 24.5}] -0.5
 
-    # sink: sources to KD, drains to the output, gates to IBDET
+    # sink wiring
     for {set i 0} {$i <= 8} {incr i} {
         set u [expr {12.0 + ($i - 4) * 1.29}]
         if {$i % 2 == 0} {
@@ -125,11 +125,11 @@ proc half {s ccbot} {
     wire_v m1 [expr {$s * 17.73}] -1.2 8.4
     v1 [expr {$s * 17.73}] -1.2
 
-    # output to the hold capacitor, G1 to the coupling capacitor
-    # stacks keep 1.2 um of metal3 clearance to the plates
+    # output and gate up to the capacitor top plates
+    # The via stacks keep 1.2 um of metal3 clearance to the plates (capm.2b).
     foreach {u y} {29.4 10.1 20.0 14.5} {
         v2 [expr {$s * $u}] $y
-        at [expr {$s * $u}] $y 0.6 0.6
+        box_at [expr {$s * $u}] $y 0.6 0.6
         paint m3
         v3 [expr {$s * $u}] $y
     }
@@ -137,11 +137,13 @@ proc half {s ccbot} {
     wire_v m2 [expr {$s * 20.0}] 11.3 14.5
     wire_v m4 [expr {$s * 20.0}] 14.5 16.8 0.4
 
-    # capacitor bottom plates: hold to VSSA, coupling down the side
+    # capacitor bottom plates
+    # The coupling plate's metal3 leg is drawn on both sides, so both outputs cross the same metal;
+    # only the replica's reaches VSSA.
     wire_v m3 [expr {$s * 45.0}] -1.2 0.3 0.4
     v2 [expr {$s * 45.0}] -1.2
     wire_v m3 [expr {$s * 28.4}] -1.2 16.3
-    if {$ccbot eq "VSSA"} { v2 [expr {$s * 28.4}] -1.2 }
+    if {$coupling_bottom eq "VSSA"} { v2 [expr {$s * 28.4}] -1.2 }
 }
 
 half -1 RFIN
@@ -151,16 +153,18 @@ half 1 VSSA
 wire_h m2 -0.5 -26.6 26.6
 wire_h m2 -1.2 -45.2 45.2
 
-# SETTLE_DET inverters low on the axis, away from the gate nets: nmos row, flipped pmos row above
+# settle inverters
+# The inverters sit low on the axis and SB and S run up the axis, so both gate nodes see the same
+# coupling from the settle lines and keep the same charge after release.
 set yn 2.6
 set yi 5.4
-dev xi1n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} -0.79 $yn
-dev xi2n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} 0.79 $yn
-dev xi1p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} -0.79 $yi v
-dev xi2p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} 0.79 $yi v
+device xi1n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} -0.79 $yn
+device xi2n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 botc 0} 0.79 $yn
+device xi1p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} -0.79 $yi v
+device xi2p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 botc 0} 0.79 $yi v
 foreach x {-0.79 0.79} { wire_v m1 $x 2.815 4.955 0.29 }
 
-# SB: first inverter's drains and second inverter's gate, up the axis on metal2
+# SB up the axis on metal2
 v1 -1.01 2.445
 v1 -1.01 5.6
 wire_v m2 -1.01 2.445 5.6
@@ -168,7 +172,7 @@ v1 0.79 4.3
 wire_h m2 4.3 -1.01 0.79
 wire_v m2 0 4.3 14.5
 
-# S: second inverter's drains around the outside, up the axis on metal3
+# S up the axis on metal3
 rect m1 1.01 2.3 2.05 2.59
 rect m1 1.01 5.45 2.05 5.75
 wire_v m1 1.9 2.3 5.75
@@ -178,7 +182,7 @@ wire_h m3 5.6 -0.15 1.9
 wire_v m3 0 5.45 15.3
 v2 0 15.3
 
-# rails
+# inverter rails
 wire_v m1 -0.57 6.0 7.0 0.23
 wire_v m1 0.57 6.0 7.0 0.23
 wire_h m1 6.9 -2.75 0.57 0.2
@@ -193,17 +197,17 @@ mcon 0 1.76
 wire_v m1 0 -1.2 1.76 0.29
 v1 0 -1.2
 
-# SB, S and VG lines joined across the axis
+# SB, S and VG across the axis
 wire_h m2 14.5 -8.68 8.68
 wire_h m2 15.3 -6.9 6.9
 wire_h m1 11.9 -5.7 5.7
 
-# reference: MRC over seven MRS units in series, one row along the bottom
+# reference diode along the bottom
 set yr -3.0
 for {set j 0} {$j < 7} {incr j} {
-    dev xrs$j sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 botc 0} [expr {($j - 3) * 9.43}] $yr
+    device xrs$j sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 botc 0} [expr {($j - 3) * 9.43}] $yr
 }
-dev xrc sky130_fd_pr__nfet_01v8_lvt {w 1 l 1 nf 1 botc 0} -34.9 $yr
+device xrc sky130_fd_pr__nfet_01v8_lvt {w 1 l 1 nf 1 botc 0} -34.9 $yr
 rect m1 -32.27 -2.785 32.27 -2.555
 for {set j 0} {$j < 6} {incr j} {
     set xa [expr {($j - 3) * 9.43 + 4.145}]
@@ -222,8 +226,8 @@ rect m1 -35.38 -2.495 -31.9 -2.265
 rect m1 -32.45 -2.785 -31.9 -2.265
 rect m1 -35.66 -2.7 -35.38 -2.265
 
-# termination: RFIN from the detector's coupling plate, VSSA from the replica's
-dev xrt sky130_fd_pr__res_high_po_5p73 {l 4.08} 0 33.5
+# termination between the two coupling plates
+device xrt sky130_fd_pr__res_high_po_5p73 {l 4.08} 0 33.5
 v1 -1.5 36.6
 v2 -1.5 36.6
 wire_h m3 36.6 -5.7 -1.3 0.6

@@ -16,7 +16,7 @@ venv env 0 pwl(0 0 {t_burst} 0 {t_burst+10n} 1 {t_burst+chip} 1 {t_burst+chip+10
 + {t_burst+5*chip} 0 {t_burst+5*chip+10n} 1 {t_burst+7*chip} 1 {t_burst+7*chip+10n} 0)
 brf rf_emf 0 V = {2*vpk} * v(env) * sin(2*3.141592653589793*433.92e6*time)
 
-.option reltol=1e-6 klu
+.option reltol=1e-6
 .save v(dout) v(ready) v(cal_fail) v(null5) v(null4) v(null3) v(null2) v(null1) v(null0) i(vdda_src) i(vddd_src)
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ venvb envb 0 pwl(0 0 {t_blk} 0 {t_blk+1u} 1)
 brf rf_emf 0 V = {2*vpk} * v(env) * sin(2*3.141592653589793*433.92e6*time)
 + + {2*vblk} * v(envb) * sin(2*3.141592653589793*435.92e6*time)
 
-.option reltol=1e-6 klu
+.option reltol=1e-6
 .save v(dout) v(ready) v(overload) i(vdda_src) i(vddd_src)
 .control
 set num_threads=1

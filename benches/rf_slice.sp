@@ -5,7 +5,7 @@ leanwake rf_slice: a timed 5 us slice of 6 mV peak RF through the whole macro (D
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
 .include $ROOT/benches/lib/harness.sp
 brf rf_emf 0 V = 12m * sin(2*3.141592653589793*433.92e6*time)
-.option reltol=1e-6 klu
+.option reltol=1e-6
 .save v(dout) i(vdda_src)
 .control
 set num_threads=1

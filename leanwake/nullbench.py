@@ -98,7 +98,7 @@ vclk_raw clk_raw 0 pulse(0 {vdd} 0.3125u 2n 2n 0.623u 1.25u)
 vclk_en clk_en 0 pwl(0 0 {{t_clk}} 0 {{t_clk+1n}} 1)
 bclk clk_s 0 V = v(clk_en) * v(clk_raw)
 rclk clk_s clk 50
-* Time-step guard: points every 1 ns around each rising CLK edge (docs/failures.md).
+* Time-step guard: points every 1 ns around each rising CLK edge (doc/failures.md).
 vbrk brk 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 18n 0 1250n 0) r=0 td=311.5n
 rbrk brk 0 1meg
 vt5 trim5 0 {vdd}

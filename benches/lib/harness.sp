@@ -29,7 +29,7 @@ rclk clk_s clk 50
 
 * Time-step guard: time points every 1 ns from 1 ns before to 17 ns after each rising CLK edge, so the
 * slicer's regeneration is integrated finely (with one long step across it, a decision near the threshold
-* moved by up to 1 mV; docs/failures.md). A bench device only: it loads nothing.
+* moved by up to 1 mV; doc/failures.md). A bench device only: it loads nothing.
 vbrk brk 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 18n 0 1250n 0) r=0 td=311.5n
 rbrk brk 0 1meg
 

@@ -68,7 +68,7 @@ that is the chain's bandwidth, not memory in the slicer. thr_after and thr_c18 d
 mV because the kick residue at IN depends on the source impedance.
 
 The threshold rises with the code at every corner and grows faster at high codes (the curve is
-convex). `docs/lw_slicer_trim.png` plots the measured codes (slicer_trim, schematic, all three corners).
+convex). `doc/lw_slicer_trim.png` plots the measured codes (slicer_trim, schematic, all three corners).
 
 Kickback: kick_in_mv and kick_ref_mv are the peaks of the ripple at the pins outside the networks while
 the slicer runs (IN 2 mV above threshold). With lw_gain2 itself driving IN (lw_bias, lw_gain2 and the

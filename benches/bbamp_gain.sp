@@ -34,7 +34,7 @@ Rset set1 SET1 1k
 Vspd spd 0 {vdd}
 Rspd spd SPD 1k
 
-XDUT VDDA 0 INN INP OUT VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
+XDUT VDDA 0 INN INP OUT OUT VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
 XCL OUT 0 sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6 MF=1 m=1
 
 .control

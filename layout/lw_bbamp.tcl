@@ -45,9 +45,11 @@ proc place {cell x y} {
 
 # routing channels: m3 tracks (pitch 0.8) under m2 stubs and m4 risers
 # the high-impedance nets (gn gp rn rp fl fr) lie between quiet ones: VSSA, VDDA, VCM1 and the bias lines
+# FB, the feedback network's sense end, takes the outer tracks away from OUT: a coupling between the two
+# would bypass a loop probe placed between them
 set chan(N) {fl VSSA fr nl OUT g1 bot slow spd spdb setb set sb0 SPEED_F SETTLE_1}
-set chan(P) {SETTLE_1 SPEED_F sb0 set setb spdb spd slow nl OUT a1 a2 t1 tail VBPC VDDA gn VSSA gp VCM1 rn VBP rp}
-set chan(B) {VCM1 bot OUT VDDA INN gn VSSA gp INP}
+set chan(P) {FB SETTLE_1 SPEED_F sb0 set setb spdb spd slow nl OUT a1 a2 t1 tail VBPC VDDA gn VSSA gp VCM1 rn VBP rp}
+set chan(B) {FB VCM1 bot OUT VDDA INN gn VSSA gp INP}
 set base(N) 13.0
 set base(P) 25.0
 set pitch 0.8
@@ -265,7 +267,7 @@ set x [expr {[gv $m right] + 1.4}]
 
 # riser zone: m4 risers join the channels of each net that uses more than one
 set risers {}
-foreach net {nl OUT slow spd spdb setb set sb0 SPEED_F SETTLE_1 bot VSSA gn VDDA gp VCM1} {
+foreach net {nl OUT slow spd spdb setb set sb0 SPEED_F SETTLE_1 bot VSSA gn VDDA gp VCM1 FB} {
     set n 0
     foreach c {N P B} { if {[info exists track($c,$net)]} { incr n } }
     if {$n > 1} { lappend risers $net }
@@ -288,8 +290,8 @@ proc network {list} {
 
 # input network, inverting side
 network {
-    MRN1 pseudo OUT rn rn rn  MRN2 pseudo gn rn rn rn  MSN settle gn setb OUT OUT
-    MDN dummy gn set gn OUT  MRSN reset rn setb OUT OUT
+    MRN1 pseudo FB rn rn rn  MRN2 pseudo gn rn rn rn  MSN settle gn setb FB FB
+    MDN dummy gn set gn FB  MRSN reset rn setb FB FB
 }
 
 # control inverters and the slow-load gate keep the two sides' networks apart
@@ -386,7 +388,7 @@ foreach side {N P P N N P P N N P P N} {
     if {$side eq "N"} { capcol $column $xcap $ycap $cw $cl $rows INN gn } else { capcol $column $xcap $ycap $cw $cl $rows INP gp }
     set xcap [expr {$xcap + $cpitch}]
 }
-capcol $single $xcap [expr {$ycap + $mid * $dy}] $cw $cl 1 gn OUT
+capcol $single $xcap [expr {$ycap + $mid * $dy}] $cw $cl 1 gn FB
 
 # dummy units on VSSA: a column at each end, a row along the top, and above each Cf1 unit
 set edge [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cw l $cl nx 1 ny [expr {$rows + 1}]]
@@ -453,7 +455,7 @@ foreach name [array names extent] {
     rect m3 $x1 [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$extent($name)] + 0.3}] [expr {$y + 0.2}]
     set start($c,$net) [expr {$x1 + 0.2}]
 }
-foreach {c net} {P VDDA N VSSA B INN B INP P OUT P VCM1 P VBP P VBPC P SETTLE_1 P SPEED_F} {
+foreach {c net} {P VDDA N VSSA B INN B INP P OUT P FB P VCM1 P VBP P VBPC P SETTLE_1 P SPEED_F} {
     box values [u $start($c,$net)] [u [tracky $c $net]] [u $start($c,$net)] [u [tracky $c $net]]
     label $net c metal3
 }

@@ -18,7 +18,7 @@ xbias VDDA VSSA IBIAS vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
 xdet VDDA VSSA RFIN vg ibdet settle_det det_out rep_out lw_detpair
 
 * Baseband amplifier: out1 = VCM1 - 40 (det_out - rep_out); load bank set by speed_f.
-xbb VDDA VSSA det_out rep_out out1 vcm1 vbn vbnc vbp vbpc settle_1 speed_f lw_bbamp
+xbb VDDA VSSA det_out rep_out out1 out1 vcm1 vbn vbnc vbp vbpc settle_1 speed_f lw_bbamp
 
 * Second stage: out2 = VCM2 - 10 (out1 - its idle level).
 xg2 VDDA VSSA out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 lw_gain2

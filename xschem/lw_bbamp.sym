@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -120 130 -120 {}
-L 4 -130 160 130 160 {}
-L 4 -130 -120 -130 160 {}
-L 4 130 -120 130 160 {}
+L 4 -130 180 130 180 {}
+L 4 -130 -120 -130 180 {}
+L 4 130 -120 130 180 {}
 B 5 -152.5 -102.5 -147.5 -97.5 {name=VDDA dir=inout}
 L 7 -150 -100 -130 -100 {}
 T {VDDA} -125 -104 0 0 0.2 0.2 {}
@@ -26,26 +26,29 @@ T {INP} -125 -44 0 0 0.2 0.2 {}
 B 5 -152.5 -22.5 -147.5 -17.5 {name=OUT dir=out}
 L 7 -150 -20 -130 -20 {}
 T {OUT} -125 -24 0 0 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=VCM1 dir=in}
+B 5 -152.5 -2.5 -147.5 2.5 {name=FB dir=in}
 L 7 -150 0 -130 0 {}
-T {VCM1} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=VBN dir=in}
+T {FB} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=VCM1 dir=in}
 L 7 -150 20 -130 20 {}
-T {VBN} -125 16 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=VBNC dir=in}
+T {VCM1} -125 16 0 0 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=VBN dir=in}
 L 7 -150 40 -130 40 {}
-T {VBNC} -125 36 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=VBP dir=in}
+T {VBN} -125 36 0 0 0.2 0.2 {}
+B 5 -152.5 57.5 -147.5 62.5 {name=VBNC dir=in}
 L 7 -150 60 -130 60 {}
-T {VBP} -125 56 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=VBPC dir=in}
+T {VBNC} -125 56 0 0 0.2 0.2 {}
+B 5 -152.5 77.5 -147.5 82.5 {name=VBP dir=in}
 L 7 -150 80 -130 80 {}
-T {VBPC} -125 76 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=SETTLE_1 dir=in}
+T {VBP} -125 76 0 0 0.2 0.2 {}
+B 5 -152.5 97.5 -147.5 102.5 {name=VBPC dir=in}
 L 7 -150 100 -130 100 {}
-T {SETTLE_1} -125 96 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=SPEED_F dir=in}
+T {VBPC} -125 96 0 0 0.2 0.2 {}
+B 5 -152.5 117.5 -147.5 122.5 {name=SETTLE_1 dir=in}
 L 7 -150 120 -130 120 {}
-T {SPEED_F} -125 116 0 0 0.2 0.2 {}
-T {@symname} -60 170 0 0 0.25 0.25 {}
+T {SETTLE_1} -125 116 0 0 0.2 0.2 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=SPEED_F dir=in}
+L 7 -150 140 -130 140 {}
+T {SPEED_F} -125 136 0 0 0.2 0.2 {}
+T {@symname} -60 190 0 0 0.25 0.25 {}
 T {@name} 60 -140 0 0 0.2 0.2 {}

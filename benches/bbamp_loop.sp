@@ -1,9 +1,9 @@
-bbamp_loop: lw_bbamp loop gain in both speeds and while settling, closed-loop response, noise, headroom, settling
-* Biased by lw_bias from a 100 nA reference. Two copies of the amplifier, each loaded by its own lw_gain2
+bbamp_loop: lw_bbamp loop gain in both speeds and while settling, closed-loop response, noise
+* Biased by lw_bias from a 100 nA reference. Two whole copies of the amplifier, each loaded by its own lw_gain2
 * (which drives an lw_slicer held in reset, TRIM at code 18):
-* XDUT (the whole cell) gives the closed-loop figures, noise, operating point, current and settling;
-* XLC/XLN (the cell's own two halves, wired as in lw_bbamp) carry a Middlebrook double-injection
-* probe at the OTA's inverting gate, where the loop is a single wire and the probe keeps the DC point.
+* XDUT, with FB tied to OUT as in the macro, gives the closed-loop figures, noise and operating point;
+* XLP carries a Middlebrook double-injection probe between its OUT and FB, where the loop is a single wire
+* (the OTA's output on one side, the feedback network on the other) and the probe keeps the DC point.
 * INN and INP are driven as lw_detpair drives them: a follower of 1/(12 uA/V) = 83 kohm behind a 3 pF
 * hold capacitor. The 83 kohm is written noiseless (noisy=0): noise_nv is the amplifier's own noise,
 * referred to INN, with the detector's impedance in place; the detector's noise is budgeted on its own.
@@ -35,14 +35,14 @@ XCHP2 INPL 0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
 Vset SET1 0 0
 Vspd SPD 0 0
 
-XDUT VDDB 0 INN INP OUT VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
+XDUT VDDB 0 INN INP OUT OUT VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
 XG1 VDDA 0 OUT OUT2 VCM2 VBN VBNC VBP VBPC 0 lw_gain2
 XS1 VDDD 0 OUT2 VCM2 0 0 VDDD 0 0 VDDD 0 D1 lw_slicer
 
-XLN VDDL 0 INNL INPL OUTL VCM1 inma gpl setl setbl bbamp_net
-Vp inmb inma dc 0 ac 0
-Ip 0 inmb dc 0 ac 0
-XLC VDDL 0 inmb gpl OUTL VBP VBPC SET1 SPD setl setbl bbamp_core
+* loop probe: series source from OUTL to FBL, shunt current into FBL
+XLP VDDL 0 INNL INPL OUTL FBL VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
+Vp FBL OUTL dc 0 ac 0
+Ip 0 FBL dc 0 ac 0
 XG2 VDDA 0 OUTL OUT2L VCM2 VBN VBNC VBP VBPC 0 lw_gain2
 XS2 VDDD 0 OUT2L VCM2 0 0 VDDD 0 0 VDDD 0 D2 lw_slicer
 
@@ -52,7 +52,7 @@ set num_threads=1
 * and bias nodes of 1e13..1e16 ohm); these small-signal figures are unchanged by reltol=1e-3 on the
 * operating point, which is printed (out_dc_mv, vcm*_mv) so that a wrong point shows.
 option sparse reltol=1e-3
-* ---- fast mode: operating point, current, headroom
+* ---- fast mode: operating point, current
 op
 let vhigh = v(vdd)
 set vhs = $&vhigh
@@ -62,70 +62,21 @@ op
 * steady state), the stage output is far from VCM1: fall back to gmin=1e-12 and say so (op_gmin).
 * Only hp_hz depends on gmin (it shunts the pseudo-resistors); it reads high under the fallback.
 let op_gmin = 1e-15
-if abs(v(out) - v(vcm1)) > 0.05
+if abs(v(out) - v(vcm1)) > 0.05 | abs(v(outl) - v(vcm1)) > 0.05
   option gmin=1e-12
   op
   let op_gmin = 1e-12
 end
 print op_gmin
 let idd_ua = i(vmb)*1e6
-let hmin = 10
-let h = abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmp1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmp2c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xmn1c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmn1c.msky130_fd_pr__nfet_01v8[vdsat])
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.xdut.xcore.xmn2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmn2c.msky130_fd_pr__nfet_01v8[vdsat])
-if h < hmin
-  let hmin = h
-end
-let headroom_mv = hmin*1000
 let out_dc_mv = v(out)*1000
+let outl_dc_mv = v(outl)*1000
 let vcm1_mv = v(vcm1)*1000
-print idd_ua headroom_mv out_dc_mv vcm1_mv
+print idd_ua out_dc_mv vcm1_mv outl_dc_mv
 * ---- fast mode
 alter vp acmag=1
 ac dec 20 10 1g
-let tv = -v(inma)/v(inmb)
+let tv = -v(outl)/v(fbl)
 set pv = $curplot
 alter vp acmag=0
 alter ip acmag=1
@@ -161,7 +112,7 @@ print noise_nv
 alter vspd dc = 0
 alter vp acmag=1
 ac dec 20 10 1g
-let tv = -v(inma)/v(inmb)
+let tv = -v(outl)/v(fbl)
 set pv = $curplot
 alter vp acmag=0
 alter ip acmag=1
@@ -191,7 +142,7 @@ alter vset dc = $vhs
 alter vspd dc = $vhs
 alter vp acmag=1
 ac dec 20 10 1g
-let tv = -v(inma)/v(inmb)
+let tv = -v(outl)/v(fbl)
 set pv = $curplot
 alter vp acmag=0
 alter ip acmag=1

@@ -350,6 +350,7 @@ rect m1 [expr {$xnstart - 1.5}] -0.115 $xnend 0.115
 stub N VSSA [expr {$xnstart - 1.0}] 0.0
 
 # capacitors above channel B: unit columns of Cin1 interleaved N P P N, Cf1 at both ends, dummies around
+# Cin1 and Cf1 keep their bottom plates on the driven side (INN, INP, FB, VCM1), off the OTA inputs
 lassign [dict get $size cunit] cw cl
 set cin [dict get $size cin]
 set rows [expr {$cin / 6}]
@@ -385,7 +386,7 @@ set xcap [expr {$x0cap + $cpitch}]
 capcol $single $xcap [expr {$ycap + $mid * $dy}] $cw $cl 1 gp VCM1
 set xcap [expr {$xcap + $cpitch}]
 foreach side {N P P N N P P N N P P N} {
-    if {$side eq "N"} { capcol $column $xcap $ycap $cw $cl $rows INN gn } else { capcol $column $xcap $ycap $cw $cl $rows INP gp }
+    if {$side eq "N"} { capcol $column $xcap $ycap $cw $cl $rows gn INN } else { capcol $column $xcap $ycap $cw $cl $rows gp INP }
     set xcap [expr {$xcap + $cpitch}]
 }
 capcol $single $xcap [expr {$ycap + $mid * $dy}] $cw $cl 1 gn FB

@@ -16,16 +16,16 @@ C {devices/iopin.sym} -800 280 0 0 {name=p7 lab=INP_O}
 C {devices/ipin.sym} -800 320 0 0 {name=p8 lab=SET}
 C {devices/ipin.sym} -800 360 0 0 {name=p9 lab=SETB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CIN1N model=cap_mim_m3_1 W=5 L=5 MF=42 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=INM_O}
-T {Cin1: 42 unit caps of 5 x 5 um (2.26 pF), same units as Cf1; two units over 40 make up the 3 fF of switch and pseudo-resistor capacitance across Cf1 (gain 40.0 at tt)} 60 40 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=INM_O}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=INN}
+T {Cin1: 42 unit caps of 5 x 5 um (2.26 pF), same units as Cf1; two units over 40 make up the 3 fF of switch and pseudo-resistor capacitance across Cf1 (gain 40.0 at tt). Bottom plates on INN, the driven side, so their substrate capacitance stays off the virtual ground, where it would raise the noise gain} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CF1N model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l3 sig_type=std_logic lab=INM_O}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l4 sig_type=std_logic lab=OUT}
 T {Cf1: one 5 x 5 um unit, 54 fF} 660 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CIN1P model=cap_mim_m3_1 W=5 L=5 MF=42 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l5 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1200 30 0 1 {name=l6 sig_type=std_logic lab=INP_O}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l5 sig_type=std_logic lab=INP_O}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l6 sig_type=std_logic lab=INP}
 T {Cin1 on the non-inverting side: matches CIN1N} 1260 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CF1P model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l7 sig_type=std_logic lab=INP_O}

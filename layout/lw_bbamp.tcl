@@ -16,7 +16,7 @@ set size {
     reset   {pfet_01v8_lvt 0.42 0.35 1}
     cunit   {5 5}
     cin     42
-    cfast   {10.4 10.4}
+    cfast   {5 5}
     cslow   {21.4 21.4 5}
 }
 

@@ -510,10 +510,10 @@ C {devices/lab_pin.sym} 2380 1200 0 0 {name=l108 sig_type=std_logic lab=spd}
 C {devices/lab_pin.sym} 2420 1230 0 1 {name=l109 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2420 1200 0 1 {name=l110 sig_type=std_logic lab=VSSA}
 T {NAND: slow load on while SETTLE_1 is high or SPEED_F is low (DR-12)} 2460 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1200 0 0 {name=CFAST model=cap_mim_m3_1 W=10.4 L=10.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1200 0 0 {name=CFAST model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 1170 0 1 {name=l111 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3000 1230 0 1 {name=l112 sig_type=std_logic lab=VSSA}
-T {fast load 0.22 pF: with lw_gain2 input (0.19 pF) sets 100 kHz closed-loop bandwidth at tt; MIM tracks gm over temperature (cap high at 0 C)} 3060 1240 0 0 0.15 0.15 {}
+T {fast load: one 5 x 5 um unit (54 fF), the Cin1 unit. OUT also carries the lw_gain2 input (0.19 pF) and about 0.1 pF of drawn load bank and wiring, mostly the slow load bottom plates seen through CSLOW; with them the extracted block reaches 90 to 102 kHz over the corners} 3060 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CSLOW model=cap_mim_m3_1 W=21.4 L=21.4 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l113 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l114 sig_type=std_logic lab=bot}

@@ -2,7 +2,8 @@ bbamp_gain: lw_bbamp alone, closed-loop gain at 10 kHz and bandwidth in fast mod
 * The bias lines come from bench copies of lw_bias's own generators (kit devices, bench currents):
 * VBP from a cascoded W=2 L=4 unit at 100 nA, VBPC from two W=1.5 L=20 diodes at 25 nA, VCM1 from a
 * W=1 L=20 diode at 50 nA behind its 1 pF MIM. INN and INP see the detector's source impedance
-* (83 kohm behind a 3 pF hold capacitor); OUT drives 0.19 pF of kit MIM, the input of lw_gain2.
+* (83 kohm behind a 3 pF hold capacitor); OUT, with FB tied to it as in the macro, drives 0.19 pF of kit
+* MIM, the input of lw_gain2.
 
 Vsup vdd 0 {vdd}
 Rsa vdd VDDA 10

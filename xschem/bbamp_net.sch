@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bbamp_net: lw_bbamp input and feedback network, gain Cin1/Cf1 = 40. The non-inverting side copies the inverting one (Cf1 to VCM1), so switch charge and leakage reach both inputs alike.} 0 -300 0 0 0.4 0.4 {}
+T {bbamp_net: lw_bbamp input and feedback network, gain Cin1/Cf1 = 40. The non-inverting side copies the inverting one (Cf1 to VCM1), so switch charge and leakage reach both inputs alike. Each input's only DC path is the drain diode of its settle switch at zero bias (n-well on the driven side): the high-pass is 1.4 Hz at ff, 70 C and lower elsewhere.} 0 -300 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -800 0 0 0 {name=p0 lab=VDDA}
 C {devices/iopin.sym} -800 40 0 0 {name=p1 lab=VSSA}
 C {devices/ipin.sym} -800 80 0 0 {name=p2 lab=INN}
@@ -18,7 +18,7 @@ C {devices/ipin.sym} -800 360 0 0 {name=p9 lab=SETB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CIN1N model=cap_mim_m3_1 W=5 L=5 MF=42 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=INM_O}
-T {Cin1: 42 unit caps of 5 x 5 um (2.26 pF), same units as Cf1; two units over 40 make up the 3 fF of switch and pseudo-resistor capacitance across Cf1 (gain 40.0 at tt)} 60 40 0 0 0.15 0.15 {}
+T {Cin1: 42 unit caps of 5 x 5 um (2.26 pF), same units as Cf1; two units over 40 make up the switch capacitance across Cf1 (gain 40.8 at tt)} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CF1N model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l3 sig_type=std_logic lab=INM_O}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l4 sig_type=std_logic lab=OUT}
@@ -31,82 +31,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CF1P model=cap_mim_m3_1 W=5 L
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l7 sig_type=std_logic lab=INP_O}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l8 sig_type=std_logic lab=VCM1}
 T {Cf1 on the non-inverting side, to VCM1: matches CF1N} 1860 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MRN1
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2420 30 0 1 {name=l9 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l10 sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 2420 -30 0 1 {name=l11 sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 2420 0 0 1 {name=l12 sig_type=std_logic lab=rn}
-T {pseudo-resistor half: regular pfet (Vth 1 V) with gate and n-well on the midpoint; 0.35 um: 2.4e11 ohm at ff 70 C (hp 12 Hz), 2.6e13 at tt, 9e14 at ss 0 C; longer L leaves the DC point unsolvable at ss 0 C} 2460 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MRN2
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l13 sig_type=std_logic lab=INM_O}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l14 sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l15 sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l16 sig_type=std_logic lab=rn}
-T {pseudo-resistor half: regular pfet (Vth 1 V) with gate and n-well on the midpoint; 0.35 um: 2.4e11 ohm at ff 70 C (hp 12 Hz), 2.6e13 at tt, 9e14 at ss 0 C; longer L leaves the DC point unsolvable at ss 0 C} 3060 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MRP1
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l17 sig_type=std_logic lab=VCM1}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=rp}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l19 sig_type=std_logic lab=rp}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l20 sig_type=std_logic lab=rp}
-T {pseudo-resistor half: regular pfet (Vth 1 V) with gate and n-well on the midpoint; 0.35 um: 2.4e11 ohm at ff 70 C (hp 12 Hz), 2.6e13 at tt, 9e14 at ss 0 C; longer L leaves the DC point unsolvable at ss 0 C} 60 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MRP2
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 330 0 1 {name=l21 sig_type=std_logic lab=INP_O}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l22 sig_type=std_logic lab=rp}
-C {devices/lab_pin.sym} 620 270 0 1 {name=l23 sig_type=std_logic lab=rp}
-C {devices/lab_pin.sym} 620 300 0 1 {name=l24 sig_type=std_logic lab=rp}
-T {pseudo-resistor half: regular pfet (Vth 1 V) with gate and n-well on the midpoint; 0.35 um: 2.4e11 ohm at ff 70 C (hp 12 Hz), 2.6e13 at tt, 9e14 at ss 0 C; longer L leaves the DC point unsolvable at ss 0 C} 660 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MSN
 L=0.35
 W=0.84
@@ -162,8 +86,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l33 sig_type=std_logic lab=INM_O}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l34 sig_type=std_logic lab=SET}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l35 sig_type=std_logic lab=INM_O}
-C {devices/lab_pin.sym} 2420 300 0 1 {name=l36 sig_type=std_logic lab=OUT}
-T {dummy: half the switch, source and drain on the input node, driven in antiphase, takes up the channel charge} 2460 340 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 300 0 1 {name=l36 sig_type=std_logic lab=VCM1}
+T {dummy: half the switch, source and drain on the input node, driven in antiphase, takes up the channel charge; n-well on VCM1, so its two diodes stay out of the feedback path (with the well on OUT they set a 3.4 Hz high-pass at ff, 70 C)} 2460 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 300 0 0 {name=MDP
 L=0.35
 W=0.42
@@ -199,41 +123,3 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l43 sig_type=std_logic lab=INP_O}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l44 sig_type=std_logic lab=VSSA}
 T {estimated wire load} 660 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 600 0 0 {name=MRSN
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3420 630 0 1 {name=MRSN_s sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 3380 600 0 0 {name=MRSN_g sig_type=std_logic lab=SETB}
-C {devices/lab_pin.sym} 3420 570 0 1 {name=MRSN_d sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 3420 600 0 1 {name=MRSN_b sig_type=std_logic lab=OUT}
-T {middle-node reset: ties the pseudo-resistor's floating middle node to OUT while SETTLE_1 is high, so the operating point and the start of every settle are defined (minimum lvt PMOS, n-well on the driven side)} 3460 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 600 0 0 {name=MRSP
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4220 630 0 1 {name=MRSP_s sig_type=std_logic lab=rp}
-C {devices/lab_pin.sym} 4180 600 0 0 {name=MRSP_g sig_type=std_logic lab=SETB}
-C {devices/lab_pin.sym} 4220 570 0 1 {name=MRSP_d sig_type=std_logic lab=VCM1}
-C {devices/lab_pin.sym} 4220 600 0 1 {name=MRSP_b sig_type=std_logic lab=VCM1}
-T {middle-node reset: ties the pseudo-resistor's floating middle node to VCM1 while SETTLE_1 is high, so the operating point and the start of every settle are defined (minimum lvt PMOS, n-well on the driven side)} 4260 640 0 0 0.15 0.15 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gain2_net: lw_gain2 input and feedback network, gain Cin2/Cf2 = 10} 0 -300 0 0 0.4 0.4 {}
+T {gain2_net: lw_gain2 input and feedback network, gain Cin2/Cf2 = 10. The input's only DC path is the drain diodes of the settle switch and its dummy at zero bias (n-wells on OUT).} 0 -300 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -800 0 0 0 {name=p0 lab=VDDA}
 C {devices/iopin.sym} -800 40 0 0 {name=p1 lab=VSSA}
 C {devices/ipin.sym} -800 80 0 0 {name=p2 lab=IN}
@@ -15,49 +15,11 @@ C {devices/ipin.sym} -800 240 0 0 {name=p6 lab=SETB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CIN2 model=cap_mim_m3_1 W=2.75 L=2.75 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=INM_O}
-T {Cin2: 11 units of 2.75 x 2.75 um (0.19 pF, under the 0.2 pF that the bbamp fast load allows); one unit over 10 makes up the 1.5 fF of switch and pseudo-resistor capacitance across Cf2} 60 40 0 0 0.15 0.15 {}
+T {Cin2: 11 units of 2.75 x 2.75 um (0.19 pF, under the 0.2 pF that the bbamp fast load allows); one unit over 10 makes up the switch capacitance across Cf2} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CF2 model=cap_mim_m3_1 W=2.75 L=2.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l3 sig_type=std_logic lab=INM_O}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l4 sig_type=std_logic lab=OUT}
 T {Cf2: one unit, 17 fF} 660 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MR1
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l5 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l6 sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l7 sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l8 sig_type=std_logic lab=rn}
-T {pseudo-resistor half: regular pfet with gate and n-well on the midpoint; 0.35 um: 2.4e11 ohm at ff 70 C, 9e14 at ss 0 C} 1260 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MR2
-L=0.35
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l9 sig_type=std_logic lab=INM_O}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l10 sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l11 sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l12 sig_type=std_logic lab=rn}
-T {pseudo-resistor half: regular pfet with gate and n-well on the midpoint; 0.35 um: 2.4e11 ohm at ff 70 C, 9e14 at ss 0 C} 1860 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MS
 L=0.35
 W=0.84
@@ -76,7 +38,7 @@ C {devices/lab_pin.sym} 2420 30 0 1 {name=l13 sig_type=std_logic lab=INM_O}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l14 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l15 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l16 sig_type=std_logic lab=OUT}
-T {settle switch: lvt PMOS, n-well on OUT so the input node has no biased junction} 2460 40 0 0 0.15 0.15 {}
+T {settle switch: lvt PMOS, n-well on OUT so the input node has no biased junction; with the dummy its drain diodes are about 1e12 ohm at ff, 70 C (high-pass 10.6 Hz)} 2460 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MD
 L=0.35
 W=0.42

@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 1820 300 0 1 {name=l40 sig_type=std_logic lab=VSSA}
 T {output cascode: matches MN1C} 1860 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MN1
 L=20
-W=2
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,10 +224,10 @@ C {devices/lab_pin.sym} 2420 270 0 1 {name=l41 sig_type=std_logic lab=fl}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l42 sig_type=std_logic lab=nl}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l43 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-T {folding sink and mirror (1 uA): long and narrow, strong inversion, so its noise current is a third of a weak-inversion sink; 40 um2 for flicker} 2460 340 0 0 0.15 0.15 {}
+T {folding sink and mirror (1 uA): W=0.7 L=20, deep in strong inversion, so its gm and channel noise are low (at W=2 the sinks gave 55 % of the noise power); flicker falls as 1/L^2 at this current} 2460 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MN2
 L=20
-W=2
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -595,9 +595,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 1270 0 1 {name=l_MF2_D lab=VCM1}
 C {devices/lab_pin.sym} 1380 1300 0 0 {name=l_MF2_G lab=VCM1}
-C {devices/lab_pin.sym} 1420 1330 0 1 {name=l_MF2_S lab=VSSA}
+C {devices/lab_pin.sym} 1420 1330 0 1 {name=l_MF2_S lab=mf2_1}
 C {devices/lab_pin.sym} 1420 1300 0 1 {name=l_MF2_B lab=VSSA}
-T {VCM1 diode W=1 L=20 at 50 nA, strong inversion near its zero-tempco point: 0.58..0.66 V over corners} 1470 1340 0 0 0.15 0.15 {}
+T {VCM1 diode: 3 units of W=1 L=20 in series at 50 nA, strong inversion: 0.68..0.74 V over corners, high enough that the bbamp output cascode keeps 60 mV over narrow (quiet) folding sinks} 1470 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1300 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2100 1270 0 1 {name=l_C1_c0 lab=VG}
@@ -1031,3 +1031,41 @@ C {devices/lab_pin.sym} 2080 2340 0 0 {name=l_MPC6_G lab=VBPC}
 C {devices/lab_pin.sym} 2120 2370 0 1 {name=l_MPC6_D lab=IBDET}
 C {devices/lab_pin.sym} 2120 2340 0 1 {name=l_MPC6_B lab=VDDA}
 T {unit cascode of the IBDET source; IBDET sits near 0.8 V} 2170 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MF2B
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l_MF2B_D lab=mf2_1}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l_MF2B_G lab=VCM1}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l_MF2B_S lab=mf2_2}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l_MF2B_B lab=VSSA}
+T {series unit 2 of 3 of MF2} 70 2640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2600 0 0 {name=MF2C
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 2570 0 1 {name=l_MF2C_D lab=mf2_2}
+C {devices/lab_pin.sym} 680 2600 0 0 {name=l_MF2C_G lab=VCM1}
+C {devices/lab_pin.sym} 720 2630 0 1 {name=l_MF2C_S lab=VSSA}
+C {devices/lab_pin.sym} 720 2600 0 1 {name=l_MF2C_B lab=VSSA}
+T {series unit 3 of 3 of MF2} 770 2640 0 0 0.15 0.15 {}

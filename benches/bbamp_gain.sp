@@ -1,7 +1,7 @@
 bbamp_gain: lw_bbamp alone, closed-loop gain at 10 kHz and bandwidth in fast mode
 * The bias lines come from bench copies of lw_bias's own generators (kit devices, bench currents):
 * VBP from a cascoded W=2 L=4 unit at 100 nA, VBPC from two W=1.5 L=20 diodes at 25 nA, VCM1 from a
-* W=1 L=20 diode at 50 nA behind its 1 pF MIM. INN and INP see the detector's source impedance
+* stack of three W=1 L=20 diodes at 50 nA behind its 1 pF MIM. INN and INP see the detector's source impedance
 * (83 kohm behind a 3 pF hold capacitor); OUT, with FB tied to it as in the macro, drives 0.19 pF of kit
 * MIM, the input of lw_gain2.
 
@@ -16,7 +16,9 @@ XPR p1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd
 XPRC VBP VBPC p1 VDDA sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ipb VBP 0 100n
 Icm VDDA VCM1 50n
-XCM VCM1 VCM1 0 0 sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCM VCM1 VCM1 cm1 0 sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCMB cm1 VCM1 cm2 0 sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCMC cm2 VCM1 0 0 sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCV VCM1 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 Rbn VBN 0 1meg
 Rbnc VBNC 0 1meg

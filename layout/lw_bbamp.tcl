@@ -5,15 +5,13 @@ set size {
     tailc   {pfet_01v8_lvt 2 1 18}
     load    {pfet_01v8_lvt 2 4 1}
     loadc   {pfet_01v8_lvt 2 1 1}
-    sink    {nfet_01v8 2 20 1}
+    sink    {nfet_01v8 0.7 20 1}
     ncas    {nfet_01v8 10 0.5 1}
     logicp  {pfet_01v8 0.42 0.15 1}
     logicn  {nfet_01v8 0.42 0.15 1}
     slowsw  {nfet_01v8 2 0.15 1}
-    pseudo  {pfet_01v8 0.42 0.35 1}
     settle  {pfet_01v8_lvt 0.84 0.35 1}
     dummy   {pfet_01v8_lvt 0.42 0.35 1}
-    reset   {pfet_01v8_lvt 0.42 0.35 1}
     cunit   {5 5}
     cin     42
     cfast   {5 5}
@@ -276,22 +274,21 @@ set zone $x
 set x [expr {$zone + [llength $risers] * 1.0 + 1.0}]
 set zoneend $x
 
-# one side of the input network: pseudo-resistor halves, settle switch, its dummy, middle-node reset
+# one side of the input network: settle switch and its dummy
 proc network {list} {
     global size x
     foreach {name kind d g s b} $list {
         lassign [dict get $size $kind] type w l nf
         set m [mos $type $w $l $nf $x P]
         inv $m $d $g $s
-        if {$kind eq "pseudo"} { tie $m } else { body $m $b }
+        body $m $b
         set x [expr {[gv $m right] + 1.4}]
     }
 }
 
 # input network, inverting side
 network {
-    MRN1 pseudo FB rn rn rn  MRN2 pseudo gn rn rn rn  MSN settle gn setb FB FB
-    MDN dummy gn set gn FB  MRSN reset rn setb FB FB
+    MSN settle gn setb FB FB  MDN dummy gn set gn VCM1
 }
 
 # control inverters and the slow-load gate keep the two sides' networks apart
@@ -308,8 +305,7 @@ foreach {name d g s} {
 
 # input network, non-inverting side
 network {
-    MRSP reset rp setb VCM1 VCM1  MDP dummy gp set gp VCM1  MSP settle gp setb VCM1 VCM1
-    MRP2 pseudo gp rp rp rp  MRP1 pseudo VCM1 rp rp rp
+    MDP dummy gp set gp VCM1  MSP settle gp setb VCM1 VCM1
 }
 
 # nmos row: folding sinks under the pair, control logic past the riser zone

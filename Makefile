@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lw_*.tcl))
 
 
-.PHONY: all netlists layouts rtl check demo logic-bench rf-slice clean
+.PHONY: all netlists layouts rtl check demo logic-bench rf-slice crossings clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists layouts rtl
 
@@ -64,6 +64,16 @@ demo: netlists rtl
 rf-slice: netlists rtl
 	signoff sim signoff/leanwake.toml rf_slice --corner tt,slow_cold,fast_hot --out build/rf-slice
 	@grep -h "Total analysis time\|rf_points" -r build/rf-slice --include=run.log
+
+# The corner crossings, once outside CI: each block's shortest bench at the four crossings (doc/corner_crossings.md).
+CROSSINGS := ss_hot,ff_low_hot,ss_passives_low,ff_passives_high
+crossings: netlists layouts rtl
+	@for bench in bbamp_loop gain2_loop slicer_trim; do \
+	  signoff sim signoff/crossings/leanwake_crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
+	done
+	@for bench in det_op bbamp_op; do \
+	  signoff sim signoff/crossings/leanwake_crossings_op.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build

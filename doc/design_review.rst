@@ -24,7 +24,7 @@ Plan review
      - PMOS input pairs without headroom at slow_cold
      - serious
      - lvt PMOS pair in lw_bbamp, NMOS pair in lw_gain2, wide-swing cascodes in lw_bias
-     - headroom_mv (least Vds - Vdsat of tails and cascodes, from the operating point): @DR1@
+     - headroom_mv (least Vds - Vdsat of tails and cascodes, from the operating point): det_op 89.6 / 92.9 / 85.5 mV and gain2_loop 122.4 / 123.6 / 123.5 mV at tt / slow_cold / fast_hot (schematic); bbamp headroom 63.9 / 66.8 / 60.2 mV (bbamp_loop, schematic, before bbamp_op took it over); at the four crossings bbamp_op 60.2 to 66.8 mV and det_op 83.1 to 92.9 mV (doc/corner_crossings.md). Met
    * - DR-2
      - A blocker arriving after READY saturates the chain
      - serious
@@ -60,12 +60,12 @@ Plan review
      - serious
      - carrier only over the burst; RF-free calibration; only DOUT, READY and supply currents saved;
        XSPICE's trtol restored and reltol 1e-6 (TR-1, TR-2)
-     - rf_slice, a timed 5 us slice of carrier through the whole macro: @DR7@
+     - rf_slice, a timed 5 us slice of carrier through the whole macro: 108 s at tt before and 74.6 s after the fixes of TR-1 and TR-2 on a machine three times as loaded (both schematic); not yet at the aim of 6 s a microsecond (listed)
    * - DR-8
      - The sensitivity budget was worked at 27 C
      - serious
      - budget worked at fast_hot with every term; sinks quieter than M1; bbamp at most 60 nV/rtHz
-     - .noise at every corner: @DR8@; the model's sens_fast_mv is not built
+     - .noise at every corner: det_op noise_nv 86.6 / 78.9 / 98.8 nV/rtHz (detector pair and sinks, schematic); bbamp_loop noise_nv 54.8 / 61.2 nV/rtHz at tt / fast_hot with lw_bbamp extracted, against 60 (listed); the model's sens_fast_mv is not built
    * - DR-9
      - The listening power missed the logic
      - moderate
@@ -76,22 +76,22 @@ Plan review
      - Simulator error against uV figures
      - moderate
      - gmin 1e-15, vntol 0.1 uV; RF benches at reltol 1e-6 (TR-2)
-     - det_blocker_fine repeats det_blocker with the step halved, reltol 1e-7 and gmin x10: @DR10@
+     - det_blocker_fine repeats det_blocker with the step halved, reltol 1e-7 and gmin x10: not rerun on this design. The study of doc/failures.md (det_blocker, tt, lw_bbamp as the load) found the RF figures erratic at reltol 2e-6 to 3e-6 (205 to 243 uV) and within 1 % at 1e-6 whatever the step (215.5 to 217.7 uV), so every RF bench runs at 1e-6
    * - DR-11
      - The planted circuit fault could not fail its row
      - moderate
      - the fault is the bbamp's SETTLE_1 switch never closing, which startup.ready_us catches
-     - fault bbamp_settle_open: @DR11@
+     - fault bbamp_settle_open: the fault now ties the gate of lw_gain2's settle switch to VDDA (lw_bbamp is simulated from its layout, which a schematic patch does not reach): startup.ready_us 1100 us at tt against 731 without it, limit 1000
    * - DR-12
      - The bbamp could ring while SETTLE_1 is closed
      - serious
      - the slow load held while SETTLE_1 is closed
-     - bbamp_loop pm_settle_deg (own row, at least 45 deg): @DR12@
+     - bbamp_loop pm_settle_deg (own row, at least 45 deg): pm_settle_deg 83.5 / 83.6 deg at tt / fast_hot with lw_bbamp extracted, at least 80.6 at the crossings. Met
    * - DR-13
      - The exponential model overstates the shift at IC 0.1
      - minor
      - IC of M1 at most 0.05 at every corner
-     - det_op ic (row det_inversion, at most 0.05): @DR13@
+     - det_op ic (row det_inversion, at most 0.05): ic 0.023 / 0.030 / 0.018 (tt / slow_cold / fast_hot, leanwake_op, schematic). Met
 
 Second review of the plan
 -------------------------
@@ -123,7 +123,7 @@ Second review of the plan
      - Baseline wander over a 32-bit slow-mode packet (6.4 ms)
      - serious
      - each stage's high-pass corner at most 2.5 Hz (a time constant of ten packets)
-     - bbamp_loop and gain2_loop hp_hz: @SR3@
+     - bbamp_loop and gain2_loop hp_hz: bbamp 0.014 Hz at tt and 1.27 Hz at fast_hot with lw_bbamp extracted (met); gain2 0.11 / 0.024 / 10.6 Hz at tt / slow_cold / fast_hot (schematic): unmet at 70 C (TR-6)
    * - SR-4
      - Opening SETTLE_2 freezes chain noise into the null
      - moderate
@@ -139,6 +139,10 @@ Second review of the plan
 Review of the first transistor cut
 ----------------------------------
 
+TR-1 to TR-11 were found in the first cut's figures; TR-12 to TR-16 are the review, by reading, of the
+changes those fixes made to the plan (the feedback DC path, the bbamp's sinks, sense pin and load, the
+logic's glue, the planted fault). That review was made after the changes were built.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 22 8 30 34
@@ -148,4 +152,83 @@ Review of the first transistor cut
      - Severity
      - Fix
      - Test or run, latest result
-@TR@
+   * - TR-1
+     - The whole-macro RF transient cost about 25 s of CPU a microsecond of carrier, so R2 could not run in CI
+     - serious
+     - XSPICE devices make ngspice cut trtol from 7 to 1, doubling the time points; set xtrtol=7 for every simulation. KLU was tried and dropped (it stopped transients)
+     - rf_slice at tt: 108 s for 5 us before, 74.6 s after on a machine three times as loaded (about 15 s a microsecond); the aim of 6 s is not reached (listed as rf_slice_cost)
+   * - TR-2
+     - The decode benches' reltol of 3e-6 overstated the detector's conversion by up to 12 %
+     - serious
+     - RF benches at reltol 1e-6, where the figure holds within 1 % whatever the step
+     - det_blocker at tt with the decode benches' settings: 243.2 uV at 3e-6, 216.6 uV at 1e-6, against 217.7 uV with det_blocker's own (doc/failures.md)
+   * - TR-3
+     - decode_6mv at fast_hot decoded 10x1: det_out - rep_out kept a step after each burst
+     - serious
+     - none in the circuit: the step is numerical (reltol 3e-6 with lw_bbamp as the load); RF benches at reltol 1e-6 (TR-2); det_pump holds the pair's own step at 5 uV
+     - det_pump: 0.032 / 0.025 / 0.112 uV after three bursts (tt / slow_cold / fast_hot, schematic); decode_corners: @TR3@
+   * - TR-4
+     - R3 at slow_cold had no DC point: the bench took it with SETTLE_DET low
+     - serious
+     - the operating point is taken with SETTLE_DET high, as the logic holds it from reset; a 300 us transient fallback where gmin and source stepping fail
+     - det_blocker at slow_cold with lw_detpair and lw_bbamp extracted: -0.31 dB (limit -3). Met
+   * - TR-5
+     - Every whole-macro deck took its DC point from ngspice's transient fallback, with every SETTLE line open
+     - moderate
+     - the logic's glue inverts the lines whose reset level is high and their bridges invert them back, so the DC point is the reset state; a 300 us fallback
+     - the fallback now starts from the reset state; with XSPICE present the event-driven operating point still fails (listed as macro_dc_point)
+   * - TR-6
+     - At fast_hot gain2's 52 Hz high-pass corner moves a 32-bit slow packet's baseline by 0.44 of the step
+     - serious
+     - the pseudo-resistors removed in lw_bbamp and lw_gain2; the settle switch's drain diode is the only DC path
+     - bbamp met (SR-3); gain2 10.6 Hz at fast_hot and 7.5 to 11.0 Hz at the hot crossings after four attempts (listed)
+   * - TR-7
+     - bbamp noise 67 nV/rtHz at fast_hot against 60
+     - moderate
+     - folding sinks W 0.7 um with VCM1 raised by a three-unit diode
+     - 59.2 nV/rtHz on the schematic, 61.2 extracted at fast_hot (listed with five attempts)
+   * - TR-8
+     - SR-4 was left open: SETTLE_2 stores instantaneous noise in the null
+     - moderate
+     - none yet: needs a second control line into lw_gain2
+     - not built (listed)
+   * - TR-9
+     - Loop gain and device-parameter figures could not be read from the flat extracted blocks
+     - moderate
+     - a sense pin FB on lw_bbamp and a Middlebrook probe between OUT and FB; device-parameter rows judged on the schematic (leanwake_op.toml)
+     - bbamp_loop pm_fast 100.6 / 101.0 deg (tt / fast_hot, extracted); the new probe and the old one agree to 0.01 deg on the schematic
+   * - TR-10
+     - The extracted lw_bbamp reached 69 to 78 kHz in fast mode against 80 to 120
+     - serious
+     - fast load cut from 10.4 x 10.4 to 5 x 5 um; Cin1 turned with its bottom plates on the driven inputs
+     - bbamp_loop bw_fast_khz 99.0 / 105.8 kHz at tt / fast_hot, 84.1 to 115.3 at the crossings, extracted. Met
+   * - TR-11
+     - The corner crossings had not been run
+     - moderate
+     - run once with each block's shortest bench (make crossings)
+     - doc/corner_crossings.md: every block works; gain2's high-pass and the bbamp's noise at ff 1.62 V 70 C are missed as at fast_hot
+   * - TR-12
+     - A blocker edge after READY drives each stage the slow way; with only a junction across Cf the stage drifts back at Is/Cf, tens of seconds
+     - serious
+     - none needed while the overload watch re-settles the chain on a blocker's arrival (DR-2) and the deafness probe on its leaving (SR-2): the settle switches reset the nodes
+     - decode_blocker at every corner (R2, arrival); decode_blocker_leaving not built (listed)
+   * - TR-13
+     - The planted gain2 fault might not fail the start-up row if the DC point already has out2 at its reset level
+     - moderate
+     - none: startup ramps the supplies from 0 V, so the open switch leaves out2 to recover through the junction
+     - startup.ready_us 1100 us with the fault against 731 us without it at tt. Does not break
+   * - TR-14
+     - Release pedestals (charge injection, kT/C) leak off the floating nodes over 15 ms to 57 s after the trim; gain2's kT/C alone is about 4.4 uV rms at the detector
+     - moderate
+     - none yet
+     - drift_uv reads the threshold only 530 us after the first; a model estimate of the long drift is not built (listed as pedestal_drift)
+   * - TR-15
+     - The quoted high-pass corners would not hold at ngspice's default gmin of 1e-12 S
+     - minor
+     - none needed: every deck runs at gmin 1e-15 ([spice] options of every configuration)
+     - bbamp_loop and gain2_loop print op_gmin 1e-15 at every corner. Does not break
+   * - TR-16
+     - The extracted bbamp noise exceeds its 60 nV/rtHz budget by 1.2 nV at fast_hot
+     - minor
+     - listed; the review estimates 13 to 15 dB SNR at 5 mV, so R4 keeps 3 to 5 dB
+     - the model (R4) is not built

@@ -7,9 +7,10 @@ follower with an identical replica: because Id0 * I0(Vb/V0) = Ibias, the output 
 blocker lowers the conversion gain only by 1 - (I1/I0)^2 ("Envelope detector sensitivity and blocking
 characteristics", sections II and II-A; "Sensitivity analysis for AM detectors", sections II and III).
 
-Status: a first cut of the whole receiver in transistors, with the calibration logic in co-simulation.
-The sign-off verdict is SIGNOFF OPEN: the rows not yet met or not yet built stand in signoff/pending,
-which CI prints.
+Status: the whole receiver in transistors, with the detector pair (lw_detpair) and the baseband amplifier
+(lw_bbamp) drawn in Magic and simulated from their extracted netlists, and the calibration logic in
+co-simulation. The sign-off verdict is SIGNOFF OPEN: the rows not yet met or not yet built stand in
+signoff/pending, which CI prints.
 
 ## Block diagram
 
@@ -18,8 +19,10 @@ RFIN ─┬─ 300 Ω kit poly ─ VSSA
       └─ Cc (MIM) ─ M1 (NMOS follower, weak inversion, body = source) ─ det_out ─ Chold (MIM)
                      │ pseudo-R from VG (shorted while SETTLE_DET)   │ 0.4 uA cascoded sink
    replica: the same with Cc to VSSA ───────────────────────────────── rep_out
-   det_out, rep_out ─ Cin1 ─► lw_bbamp (x40, 100 kHz | 10 kHz by SPEED, ref VCM1) ─ out1
+   det_out, rep_out ─ Cin1 ─► lw_bbamp (x40, 100 kHz | 10 kHz by SPEED, ref VCM1) ─ out1 (FB sensed there)
    out1 ─ Cin2 ─► lw_gain2 (x10, ref VCM2) ─ out2
+   bbamp and gain2: the settle switch across Cf closes with SETTLE_1 / SETTLE_2; open, its drain junction
+   at zero bias is the feedback's only DC path (the pseudo-resistor)
    out2, VCM2 ─ matched R-MIM ─► lw_slicer (StrongARM, SR latch, 6-bit MOS-cap trim, 800 kHz CLK) ─ decision
    decision ─► lw_cal (SystemVerilog) ─► TRIM[5:0], SETTLE_DET/1/2, SPEED to the load bank, READY, DOUT
    IBIAS (100 nA in) ─► lw_bias ─► mirror gates, VG, VCM1, VCM2, the detector's reference
@@ -71,17 +74,24 @@ the whole of .ci/run 2868 s.
 
 ## Building and testing
 
-The project needs `signoff`, the sign-off tool installed on this kind of machine, and ngspice,
-xschem, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from
+The project needs `signoff`, the sign-off tool installed on this kind of machine, and ngspice, xschem,
+Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-- `make check` is the test command: it builds the netlists (xschem) and the logic (Icarus), runs the
-  Python tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending.
-  `.ci/run` installs what the project uses and calls it.
+- `make check` is the test command: it builds the netlists (xschem), the layouts (Magic) and the logic
+  (Icarus), runs the Python tests, runs `signoff run` whole on each configuration in signoff/, and prints
+  signoff/pending. `.ci/run` installs what the project uses, calls it, and prints its wall and CPU time.
 - `make demo` runs decode_6mv at tt and prints the bits sent and decoded.
 - `make logic-bench` runs the calibration logic's self-checking bench.
 - `make rf-slice` times a 5 us slice of RF through the whole macro at each corner (DR-7).
+- `make crossings` runs each block's shortest bench at the corner crossings (doc/corner_crossings.md).
 - `signoff sim signoff/leanwake.toml BENCH --corner tt` runs one bench at one corner.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/leanwake.toml | models | every row of the specification and the project's own, with lw_detpair and lw_bbamp extracted |
+| signoff/leanwake_op.toml | models | rows read from device parameters of the operating point (det_op, bbamp_op), on the schematic, which a capacitance-only extraction leaves unchanged at DC |
+| signoff/lw_detpair.toml, signoff/lw_bbamp.toml | analog | DRC, LVS and extraction of each drawn block, with one row on the block alone; the planted layout fault |
 
 ## Layout of the repository
 
@@ -93,4 +103,5 @@ xschem, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of S
 | benches/ | ngspice decks; benches/lib/harness.sp feeds the whole macro |
 | leanwake/ | the project's measurements (decoder, start-up, null bench), each with tests in tests/ |
 | signoff/ | the configuration, the locked limits copy, and the pending list |
-| docs/ | the review table, design failures, the slicer's page |
+| layout/ | the Magic scripts of lw_detpair and lw_bbamp (kit device generators, hand routing) and the layout plot |
+| doc/ | the review table (design_review.rst), design failures, corner crossings, the slicer's page, plots |

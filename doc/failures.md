@@ -130,3 +130,75 @@ Each entry: what failed, its cause, its fix. Newest last.
   logic holds SETTLE_DET high from reset.
 - Fix: SETTLE_DET high for the operating point (det_blocker and det_blocker_fine), released in each
   transient as before.
+
+## KLU stopped the decode transients (simulation set-up)
+- What failed: decode_6mv at tt stopped with "Timestep too small" at 134.69 us (a falling CLK edge two
+  clocks after SETTLE_1 opened), and a copy of it at 37.8 us.
+- Cause: the KLU solver, added for speed; the same deck with the default sparse solver runs through.
+- Fix: the decode benches and rf_slice run without KLU.
+
+## Detector gate step after RF bursts (simulation set-up)
+- What failed: in decode_6mv at fast_hot, det_out - rep_out kept about 72, 125 and 250 uV after the
+  bursts and the overload watch tripped.
+- Cause: numerical. With lw_bbamp as the load, reltol 3e-6 left 92 uV a burst on the gate (41 uV with a
+  T/40 step), 1 uV at 3e-7 with that step; the detector pair alone steps 0.1 uV or less (det_pump, every
+  corner). None of the gate's device currents carries the picoamps such a step needs.
+- Fix: the RF benches run at reltol 1e-6 (see above); det_pump holds the circuit's own step to 5 uV.
+
+## High-pass corners at ff, 70 C (lw_bbamp, lw_gain2)
+- What failed: bbamp_loop hp_hz 17.2 Hz and gain2_loop 52 Hz at fast_hot against 2.5 Hz (schematic).
+- Cause: the channel of the L = 0.35 um pseudo-resistor (gds 6.5e-12 S a half); under it a junction floor
+  of about 3e-13 S for each minimum lvt drain diode and 1.6e-12 S for a regular pfet's.
+- Fix: the pseudo-resistors are removed; the settle switch's drain diode at zero bias is the only DC path,
+  and the bbamp dummy's n-well sits on VCM1: 1.27 / 0.014 / 0.0035 Hz (fast_hot / tt / lowest crossing,
+  extracted). gain2 reaches 10.6 Hz at fast_hot: one minimum lvt diode (3e-13 S) already exceeds what its
+  Cf2 of 15.5 fF allows. Attempts for gain2: an lvt pseudo-resistor pair with gates on VDDA and a floating
+  well (12.0 Hz, and the well is kicked at start-up), the diode path alone (10.6 Hz), the dummy's well on
+  VCM2 through a new port (4.66 Hz), a smaller switch and dummy (no model bin below L 0.35 um for lvt).
+  Still open: Cf2 of 25 fF or more with the bbamp's fast load rebalanced.
+
+## bbamp noise at the hot corner (lw_bbamp, lw_bias)
+- What failed: noise_nv 67.2 at fast_hot, 60.1 at tt against 60 (bbamp_loop, schematic).
+- Cause: the W 2 / L 20 um folding sinks gave 56 % of the noise power, mostly channel noise.
+- Attempts at fast_hot (schematic): sinks W 1 (61.3 nV/rtHz); sinks W 0.7 or 0.5 with VCM1 unchanged
+  (the output cascode left saturation); pair L 0.5 (61.4); sinks W 0.8 with a W 0.42 VCM1 diode (the
+  model's parameter check failed at slow_cold); sinks W 0.8 with two diode units (59.9, 57 mV headroom).
+- Fix: sinks W 0.7 um, VCM1 from three W 1 / L 20 um units in series: 59.2 / 53.1 / 49.2 nV/rtHz on the
+  schematic, 61.2 / 54.8 / 52.0 extracted (fast_hot / tt / lowest crossing). Still 1.2 nV over at
+  fast_hot extracted: listed. Moving 50 nA from the loads into the tail is the next step (about 56 nV).
+
+## lw_detpair layout
+- Settle lines left an offset: with no carrier DET_OUT - REP_OUT read +12.0 uV at tt extracted against
+  -3.8 uV on the schematic. SETTLE_DET coupled 14 aF to G1 only and S 59 aF to G2 against 39 aF to G1,
+  and the kicks at release stay on the 1e12 ohm gates. The inverters now sit on the axis with SB and S
+  running up it, so the couplings are equal: -7.1 uV.
+- IBDET was shorted to VSSA at the first extraction: the MRC gate link overlapped a ring contact.
+- MIM clearance (capm.2b, capm.11) and metal3 area at the top-plate via stacks; the kit's MOS generator
+  takes W per finger.
+
+## lw_bbamp layout and its extracted figures
+- gn was shorted to OUT at the first extraction: a gate column and a top-plate drop met on metal4.
+- DRC: metal1 area at unused gate contacts, metal3 area at via stacks, metal1 spacing where two rings met.
+- The first floorplan gave 63 kHz in fast mode (97 on the schematic): long tracks at one edge. A central
+  riser zone gave 76 kHz, and the load bank's own MIM parasitics (56 fF from the slow-load bottom plates,
+  20 fF at the fast load's edge) held it there. The fast load went from 10.4 x 10.4 um to 5 x 5 um:
+  96.5 / 90.3 / 102.0 kHz (tt / slow_cold / fast_hot).
+- A 0.6 dB bump near the high-pass corner: wiring capacitance on the pseudo-resistors' middle nodes
+  made a T network. Their gates, sources and wells were tied inside their rings (the pseudo-resistors
+  have since been removed).
+- Cin1's bottom plates sat on the OTA's inputs (58.6 fF to VSSA on gn); turned onto INN and INP (30.4 fF),
+  noise_nv fell from 63.3 to 62.0 at tt.
+
+## Benches that could not read the extracted blocks
+- What failed: bbamp_loop stopped with "unknown subckt bbamp_net", and det_op's and bbamp_loop's device
+  probes (@m...[gm], [vds], [vdsat]) had no value once lw_detpair and lw_bbamp came from their layouts.
+- Cause: the loop-gain probe sat between the cell's two halves, and extraction renumbers devices.
+- Fix: a pin FB for the bbamp's feedback network, tied to OUT at the top level, and the probe between OUT
+  and FB of a second whole cell (the same phase margins as the old probe on the schematic to 0.01 deg);
+  the device-parameter rows (det_op, bbamp_op) judged on the schematic in signoff/leanwake_op.toml.
+
+## The planted circuit fault could no longer fail its row
+- What failed: the fault that tied the gate of lw_bbamp's settle switch to VDDA patched the schematic,
+  but lw_bbamp is now simulated from its layout, so the patch changed nothing that was simulated.
+- Fix: the fault is the same slip in lw_gain2, which has no layout: startup.ready_us read 1100 us against
+  1000 at tt with it (signoff sim in a patched copy).

@@ -30,7 +30,7 @@ Plan review
      - serious
      - lw_cal's overload watch: ones for more than 32 clocks re-settle bbamp and gain2, NULL kept,
        OVERLOAD raised
-     - logic bench (passes); decode_blocker (R2) at every corner: @DR2@
+     - logic bench (passes); decode_blocker (R2) at every corner: not measured: no run has reached the pattern's end (more than 45 minutes a corner at reltol 1e-6 on a loaded machine); CI stops it at 10 minutes (listed)
    * - DR-3
      - A SPEED change re-ran the search on a live input
      - serious
@@ -41,7 +41,7 @@ Plan review
      - One SETTLE line released everything at once
      - serious
      - SETTLE_DET, SETTLE_1, SETTLE_2 released in order; dummy-compensated switches
-     - null bench drift_uv (the threshold 530 us after the first): @DR4@
+     - null bench drift_uv (the threshold 530 us after the first): drift_uv 0 uV at tt and slow_cold, -2 to +3 uV at fast_hot over 20 seeds a corner, 1 uV resolution (null in CI, extracted)
    * - DR-5
      - Noise decides the last bits of the search
      - serious
@@ -54,7 +54,7 @@ Plan review
      - matched kit R-MIM networks on both slicer inputs; trim span of each side at least the systematic
        offset plus 4 sigma
      - slicer_trim (rows slicer_span_low and slicer_span_high) and the null bench (NULL never at a rail,
-       CAL_FAIL never set): @DR6@
+       CAL_FAIL never set): slicer_trim: threshold at code 0 at most -30.9 mV, at code 63 at least 92.2 mV over the corners and crossings; null over 20 seeds a corner: NULL 15 to 23, never at a rail (CI, 2026-12-23)
    * - DR-7
      - The RF decode benches could not finish in CI
      - serious
@@ -70,7 +70,7 @@ Plan review
      - The listening power missed the logic
      - moderate
      - an always-on overload counter only; the listen bench counts every supply pin and IBIAS
-     - listen at tt: @DR9@ without the logic, which d_cosim does not power; the logic as kit cells is
+     - listen at tt: 7.33 uW without the logic, which d_cosim does not power; the logic as kit cells is
        not built
    * - DR-10
      - Simulator error against uV figures
@@ -166,7 +166,7 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - decode_6mv at fast_hot decoded 10x1: det_out - rep_out kept a step after each burst
      - serious
      - none in the circuit: the step is numerical (reltol 3e-6 with lw_bbamp as the load); RF benches at reltol 1e-6 (TR-2); det_pump holds the pair's own step at 5 uV
-     - det_pump: 0.032 / 0.025 / 0.112 uV after three bursts (tt / slow_cold / fast_hot, schematic); decode_corners: @TR3@
+     - det_pump: 0.032 / 0.025 / 0.112 uV after three bursts (tt / slow_cold / fast_hot, schematic); decode_corners: 0 bit errors at slow_cold and fast_hot (CI, extracted). Met
    * - TR-4
      - R3 at slow_cold had no DC point: the bench took it with SETTLE_DET low
      - serious

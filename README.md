@@ -45,32 +45,59 @@ RFIN ─┬─ 300 Ω kit poly ─ VSSA
 
 ## Results
 
-Figures from the schematic (transistors with junction areas and estimated wire loads; no layout is
-drawn yet, so nothing here is from an extracted core), from `signoff run` of .ci/run on a clean clone on
-2026-12-23 unless a line names another run, with the logic in d_cosim where the whole macro runs.
-"Worst corner" is the worst of tt, slow_cold and fast_hot. signoff/pending lists every row not met and
-every part not built.
+Figures from `signoff run` of .ci/run on a clean clone on 2026-12-23, with lw_detpair and lw_bbamp simulated
+from their extracted layouts (capacitance only) in every whole-macro bench and in bbamp_loop and
+det_blocker; lw_bias, lw_gain2 and lw_slicer are schematics with estimated wire loads; the logic runs in
+d_cosim. Rows read from device parameters (det_op, bbamp_op) are judged on the schematic in
+signoff/leanwake_op.toml. "Worst corner" is the worst of tt, slow_cold and fast_hot. signoff/pending
+lists every row not met and every part not built.
 
 | # | row | limit | figure (run) | status |
 |---|---|---|---|---|
-| R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors, 1001 decoded (decode_6mv, tt) | met on the schematic; the extracted core is not built |
-| R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | not measured in CI: about 75 min a corner (rf_slice) | pending |
-| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.30 dB at tt and -0.29 dB at fast_hot with lw_bbamp as the load (det_blocker); at slow_cold that deck finds no DC point; -0.17 dB there in an earlier det_blocker run with a 2 pF stand-in load | pending at slow_cold |
+| R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, and at slow_cold and fast_hot (decode_6mv, extracted core) | met |
+| R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | not measured: no run reached the pattern's end in 30 minutes (decode_blocker) | pending |
+| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.26 / -0.31 / -0.23 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | model not built | pending |
-| R5 | residual null error after trim | at most 10 uV | at most 2.5 / 6.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 29 / 59 / 36 uV; NULL 15 to 28 (null) | met on the schematic |
-| R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt) | met; the logic's share is pending |
+| R5 | residual null error after trim | at most 10 uV | at most 2.5 / 2.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 26.5 / 22.5 / 30.5 uV (null, extracted) | met |
+| R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt, extracted) | met; the logic's share is pending |
 | R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | model not built | pending |
-| - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 98.2 / 91.4 / 78.9 deg, worst corner (bbamp_loop) | met |
-| - | gain2 phase margin and bandwidth | 55 deg, 300 kHz | 98.4 deg, 370 kHz, worst corner (gain2_loop) | met |
-| - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup) | met |
+| - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg, worst corner (bbamp_loop, extracted) | met |
+| - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz (bbamp_loop, extracted) | met |
+| - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
+| - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
+| - | detector step after bursts | at most 5 uV | 125.5 uV at fast_hot, below 0.1 uV at tt and slow_cold (det_pump, extracted) | pending |
+| - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 82 cases, 0 unknown outputs (logic, Icarus) | met |
+| - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6057 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
 | - | OpenROAD flow of the logic | routed, no negative slack | not built | pending |
 
-Bench CPU time at tt (one ngspice thread, this machine): decode_6mv 33 min, listen 6.6 min, startup about
-8 min, det_blocker 5 min and speed_toggle 15 min, all measured before the time-step guard around the clock
-edges (about 50 more points a clock) was added; null 3.3 min a sample with it; rf_slice 2.2 min; logic a
-few seconds. decode_blocker would take about 75 min a corner. In CI, on 8 cores, decode_6mv took 31 min and
-the whole of .ci/run 2868 s.
+CI on 8 cores took 6296 s and 595 CPU-minutes, against the aims of 60 min and 300 (signoff/pending,
+ci_budget). decode_blocker held three of signoff's workers until its time-out, now 10 minutes.
+
+### Cost of the whole-macro RF transient
+
+Slices of 6 mV peak carrier through the whole macro at tt (schematic, RST_N held low, one ngspice thread).
+The rows of the second table were run side by side on a machine loaded with about seven other
+simulations, so they compare with each other and not with the first row.
+
+| run | settings | CPU per us of carrier | accepted points per us |
+|---|---|---|---|
+| rf_slice, 5 us, idle machine | reltol 3e-6, trtol cut to 1 by XSPICE (before) | 21.7 s | 9.9k |
+
+| run (2 us slices, loaded machine) | settings | CPU per us | points per us |
+|---|---|---|---|
+| before | reltol 3e-6, trtol 1 (XSPICE's cut) | 22.2 s | 10.0k |
+| the logic held by sources, no XSPICE device | reltol 3e-6, trtol 7 | 11.0 s | 5.4k |
+| one adc_bridge on a static line, nothing else | reltol 3e-6, trtol 1 | 18.0 s | 9.7k |
+| xtrtol 7 | reltol 3e-6, trtol 7 | 13.3 s | 5.5k |
+| xtrtol 7, reltol 1e-6 (after: the decode benches) | reltol 1e-6, trtol 7 | 19.4 s | 7.8k |
+| the same with KLU (dropped: it stopped decode transients) | | 16.9 s | 7.8k |
+| the same with KLU and tmax T/16 (not usable over a whole decode) | | 11.2 s | 7.7k |
+
+reltol 3e-6 was cheaper but overstated the detector's conversion by up to 12 % (doc/failures.md), so the
+decode benches pay for reltol 1e-6. rf_slice itself at the final settings with KLU took 74.6 s for 5 us
+on the loaded machine. The aim of 6 s a microsecond at tt on an idle machine is not reached
+(signoff/pending, rf_slice_cost).
 
 ## Building and testing
 

@@ -202,3 +202,10 @@ Each entry: what failed, its cause, its fix. Newest last.
   but lw_bbamp is now simulated from its layout, so the patch changed nothing that was simulated.
 - Fix: the fault is the same slip in lw_gain2, which has no layout: startup.ready_us read 1100 us against
   1000 at tt with it (signoff sim in a patched copy).
+
+## det_pump at fast_hot on the extracted detector pair (open)
+- What failed: det_pump read 125.5 uV at fast_hot in CI with lw_detpair extracted, against 0.11 uV on the
+  schematic; tt and slow_cold stay below 0.1 uV.
+- Cause: not traced yet. The bench runs at reltol 3e-6, which with lw_bbamp as the load left a numerical
+  step on the gate (above); the extracted gate node carries more coupling to the settle lines.
+- Fix: none yet (listed).

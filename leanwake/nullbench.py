@@ -17,7 +17,7 @@ detector's output. One transient, stopped and resumed from the deck's control sc
      waits SETTLE_CLOCKS clocks for the chain (tau up to 2 us) before the decision is read: the wait
      shrinks with the step's size, so that the unsettled part of any step stays under 0.8 uV. The time
      step is guarded around each clock edge.
-  4. Drift (DR-4): the clock stops for 450 us (the chain's pseudo-resistors go on relaxing), runs again
+  4. Drift (DR-4): the clock stops for 450 us (the chain's feedback junctions go on relaxing), runs again
      for 12 clocks, and the threshold at NULL is found again, about 530 us after the first.
 
 Figures (uV at the detector output): residual_uv = |threshold at NULL|; lsb_uv (the code's step);

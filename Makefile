@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lw_*.tcl))
 
 
-.PHONY: all netlists layouts rtl check demo logic-bench rf-slice crossings clean
+.PHONY: all netlists layouts rtl check demo logic-bench rf-slice crossings plots clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists layouts rtl
 
@@ -74,6 +74,15 @@ crossings: netlists layouts rtl
 	@for bench in det_op bbamp_op; do \
 	  signoff sim signoff/crossings/leanwake_crossings_op.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench || exit 1; \
 	done
+
+# The datasheet's curves (doc/*.png): the benches they plot at each corner, then the plots.
+PLOT_BENCHES := bbamp_loop slicer_trim
+plots: netlists layouts rtl
+	@for bench in $(PLOT_BENCHES); do \
+	  signoff sim signoff/leanwake.toml $$bench --corner tt,slow_cold,fast_hot --out build/plots/$$bench || exit 1; \
+	done
+	$(PYTHON) -m leanwake.plots build/plots
+	for cell in lw_detpair lw_bbamp; do $${PYTHON_EXE:-python3} layout/plot_layout.py $$cell || exit 1; done
 
 clean:
 	rm -rf build

@@ -89,6 +89,7 @@ meas ac fcf when tdbf=0 fall=1
 meas ac phf find tphf when tdbf=0 fall=1
 let pm_fast_deg = 180 + phf
 print pm_fast_deg
+wrdata loop_fast.txt tdbf tphf
 alter ip acmag=0
 alter vin acmag=1
 ac dec 20 0.001 100meg
@@ -125,6 +126,7 @@ meas ac fcs when tdbs=0 fall=1
 meas ac phs find tphs when tdbs=0 fall=1
 let pm_slow_deg = 180 + phs
 print pm_slow_deg
+wrdata loop_slow.txt tdbs tphs
 alter ip acmag=0
 alter vin acmag=1
 ac dec 20 0.001 100meg

@@ -1,0 +1,119 @@
+"""The datasheet's curves, drawn from the folders that `signoff sim ... --out RUNS/NAME` leaves."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+THRESHOLD_LINE = re.compile(r"^threshold code (\d+) : ([-+0-9.eE]+) V\s*$")
+
+
+class PlotError(Exception):
+    """A bench output is missing or can't be read."""
+
+
+def bench_folder(runs, bench, corner):
+    """The one folder of `bench` at `corner` under `runs`."""
+    found = sorted(Path(runs).glob(f"**/spec/{bench}/{corner}"))
+    if len(found) != 1:
+        raise PlotError(f"{runs}: {len(found)} folders of {bench} at {corner}, expected one")
+    return found[0]
+
+
+def read_columns(path, columns):
+    """The numeric table that ngspice's wrdata wrote, with exactly `columns` columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"missing: {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise PlotError(f"{path}: {err}") from None
+    if table.shape[0] < 2 or table.shape[1] != columns:
+        raise PlotError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected {columns} columns")
+    return table
+
+
+def loop_gain(path):
+    """Frequency (Hz), loop gain (dB) and phase (deg) from bbamp_loop's loop_fast.txt or loop_slow.txt."""
+    table = read_columns(path, 4)
+    if not np.allclose(table[:, 0], table[:, 2]):
+        raise PlotError(f"{path}: the two frequency columns differ")
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
+def thresholds(log):
+    """{code: threshold in V} from the lines of slicer_trim's run log."""
+    codes = {}
+    for line in Path(log).read_text().splitlines():
+        match = THRESHOLD_LINE.match(line.strip())
+        if match:
+            codes[int(match[1])] = float(match[2])
+    if len(codes) < 2:
+        raise PlotError(f"{log}: fewer than two threshold lines")
+    return dict(sorted(codes.items()))
+
+
+def plot_loop(runs, png):
+    import matplotlib.pyplot as plt
+
+    fig, (gain_ax, phase_ax) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for corner in CORNERS:
+        folder = bench_folder(runs, "bbamp_loop", corner)
+        for mode, style in (("fast", "-"), ("slow", "--")):
+            freq, gain, phase = loop_gain(folder / f"loop_{mode}.txt")
+            label = f"{corner}, {mode}"
+            gain_ax.semilogx(freq, gain, style, color=COLOURS[corner], label=label)
+            phase_ax.semilogx(freq, phase, style, color=COLOURS[corner])
+    gain_ax.axhline(0, color="0.6", linewidth=0.8)
+    gain_ax.set_ylabel("loop gain (dB)")
+    gain_ax.set_ylim(-40, 40)
+    gain_ax.legend(fontsize=7, ncol=2)
+    phase_ax.axhline(-125, color="0.6", linewidth=0.8)
+    phase_ax.set_ylabel("phase (deg)")
+    phase_ax.set_ylim(-200, 10)
+    phase_ax.set_xlabel("frequency (Hz)")
+    phase_ax.set_xlim(1e3, 1e8)
+    gain_ax.set_title("lw_bbamp loop gain, extracted (bench bbamp_loop)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+    plt.close(fig)
+
+
+def plot_trim(runs, png):
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    for corner in CORNERS:
+        codes = thresholds(bench_folder(runs, "slicer_trim", corner) / "run.log")
+        ax.plot(list(codes), [1e3 * v for v in codes.values()], "o-", color=COLOURS[corner], label=corner, markersize=3)
+    ax.axhline(0, color="0.6", linewidth=0.8)
+    ax.set_xlabel("trim code")
+    ax.set_ylabel("threshold at the slicer input (mV)")
+    ax.set_title("lw_slicer threshold against code, schematic (bench slicer_trim)", fontsize=9)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("runs", type=Path)
+    parser.add_argument("--doc", type=Path, default=Path("doc"))
+    args = parser.parse_args(argv)
+    try:
+        plot_loop(args.runs, args.doc / "bbamp_loop_gain.png")
+        plot_trim(args.runs, args.doc / "lw_slicer_trim.png")
+    except PlotError as err:
+        print(f"plots: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

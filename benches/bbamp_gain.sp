@@ -1,14 +1,9 @@
 bbamp_gain: lw_bbamp alone, closed-loop gain at 10 kHz and bandwidth in fast mode
-* The bias lines come from bench copies of lw_bias's own generators (kit devices, bench currents):
-* VBP from a cascoded W=2 L=4 unit at 100 nA, VBPC from two W=1.5 L=20 diodes at 25 nA, VCM1 from a
-* stack of three W=1 L=20 diodes at 50 nA behind its 1 pF MIM. INN and INP see the detector's source impedance
-* (83 kohm behind a 3 pF hold capacitor); OUT, with FB tied to it as in the macro, drives 0.19 pF of kit
-* MIM, the input of lw_gain2.
 
 Vsup vdd 0 {vdd}
 Rsa vdd VDDA 10
 
-* bias generators
+* bias generators copied from lw_bias
 XGB pg VBPC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=20 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XGA VBPC VBPC pg VDDA sky130_fd_pr__pfet_01v8_lvt L=20 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Ipc VBPC 0 25n
@@ -23,7 +18,7 @@ XCV VCM1 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 Rbn VBN 0 1meg
 Rbnc VBNC 0 1meg
 
-* detector and replica outputs through their source impedance, with their hold capacitors
+* detector source impedance and hold capacitors
 Vdc vdet 0 0.5
 Vin vinn vdet dc 0 ac 1
 Rdn vinn INN 83k
@@ -31,19 +26,20 @@ XCHN INN 0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
 Rdp vdet INP 83k
 XCHP INP 0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
 
-* controls: SETTLE_1 released, SPEED_F high (fast mode)
+* fast mode, settle switch open
 Vset set1 0 0
 Rset set1 SET1 1k
 Vspd spd 0 {vdd}
 Rspd spd SPD 1k
 
 XDUT VDDA 0 INN INP OUT OUT VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
+* lw_gain2 input, 0.19 pF
 XCL OUT 0 sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6 MF=1 m=1
 
 .control
 set num_threads=1
-* The pseudo-resistor nodes sit behind 1e13 ohm: as in bbamp_loop, the operating point is solved at
-* reltol=1e-3, and at gmin=1e-12 where Newton still finds none (OUT then far from VCM1).
+* The pseudo-resistor nodes sit behind 1e13 ohm, so the operating point is solved at reltol=1e-3
+* and again at gmin=1e-12 where Newton still finds none (OUT then far from VCM1).
 option sparse reltol=1e-3
 op
 if abs(v(out) - v(vcm1)) > 0.05
@@ -52,6 +48,7 @@ if abs(v(out) - v(vcm1)) > 0.05
 end
 let out_dc_mv = v(out)*1000
 print out_dc_mv
+* gain at 10 kHz and bandwidth
 ac dec 20 10 10meg
 let g = db(v(out))
 meas ac gain_db find g at=10k

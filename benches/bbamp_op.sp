@@ -1,8 +1,6 @@
 bbamp_op: lw_bbamp operating point in fast mode, headroom of its tail and cascodes, supply current
-* Biased by lw_bias from a 100 nA reference, FB tied to OUT as in the macro, loaded by lw_gain2 and the
-* slicer held in reset. INN and INP sit at the detector's 0.5 V behind 83 kohm and the 3 pF hold capacitors.
-* headroom_mv is the least Vds - Vdsat of the tail, the pair, the load sources and the cascodes (DR-1).
 
+* supplies and bias, XDUT fed through Vmb
 Vsup vdd 0 {vdd}
 Rsa vdd VDDA 10
 Rsd vdd VDDD 10
@@ -19,19 +17,20 @@ XCHN INN 0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
 Rdp vdet INP 83k
 XCHP INP 0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
 
-* SETTLE_1 released, SPEED_F high
+* fast mode, settle switch open
 Vset SET1 0 0
 Vspd SPD 0 {vdd}
 
+* FB tied to OUT, lw_gain2 and slicer as load
 XDUT VDDB 0 INN INP OUT OUT VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
 XG1 VDDA 0 OUT OUT2 VCM2 VBN VBNC VBP VBPC 0 lw_gain2
 XS1 VDDD 0 OUT2 VCM2 0 0 VDDD 0 0 VDDD 0 D1 lw_slicer
 
 .control
 set num_threads=1
-* The pseudo-resistor nodes sit behind 1e13 ohm: as in bbamp_loop, the operating point is solved at
-* reltol=1e-3, and at gmin=1e-12 where Newton still finds none (OUT then far from VCM1). gmin shunts only
-* the pseudo-resistors, so the bias currents and voltages read here are the same under either.
+* The pseudo-resistor nodes sit behind 1e13 ohm, so the operating point is solved at reltol=1e-3
+* and again at gmin=1e-12 where Newton still finds none. gmin shunts only the pseudo-resistors and
+* leaves the bias figures unchanged.
 option sparse reltol=1e-3
 op
 let op_gmin = 1e-15
@@ -50,7 +49,7 @@ end
 
 let idd_ua = i(vmb)*1e6
 
-* least Vds - Vdsat
+* least Vds - Vdsat of tail, pair, loads and cascodes
 let hmin = 10
 let h = abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 if h < hmin

@@ -1,26 +1,23 @@
-leanwake decode_6mv: the 4-bit Manchester pattern 1001 at 50 kb/s and 6 mV peak, fast mode, after calibration
-* Row R1 (transistors, typical). The input is quiet (no carrier) through settling and calibration; the
-* carrier runs only over the burst (DR-7). The decoder (leanwake/decode.py, the bench's post) aligns on the
-* first rising DOUT after the burst starts, samples each chip at its centre and prints bit_errors.
-* reltol = 1e-6: Newton's error biases the detector's rectified shift (+11 % at 3e-6, creep at 1e-4;
-* doc/failures.md); the carrier's step is left to the truncation-error control (no tmax).
+leanwake decode_6mv: Manchester 1001 at 6 mV peak, fast mode, after calibration
 .param t_rst=10u speed=1 speed2=1 t_spd=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
 .param t_burst=740u chip=10u vpk=6m
 .include $ROOT/benches/lib/harness.sp
 
-* The wanted signal: EMF 2 x 6 mV behind 300 ohm, chips 1 0 0 1 0 1 1 0 (bit 1 = carrier on, then off),
-* 10 ns envelope edges.
+* chips 1 0 0 1 0 1 1 0, EMF twice the peak
 venv env 0 pwl(0 0 {t_burst} 0 {t_burst+10n} 1 {t_burst+chip} 1 {t_burst+chip+10n} 0
 + {t_burst+3*chip} 0 {t_burst+3*chip+10n} 1 {t_burst+4*chip} 1 {t_burst+4*chip+10n} 0
 + {t_burst+5*chip} 0 {t_burst+5*chip+10n} 1 {t_burst+7*chip} 1 {t_burst+7*chip+10n} 0)
 brf rf_emf 0 V = {2*vpk} * v(env) * sin(2*3.141592653589793*433.92e6*time)
 
+* Keep reltol at 1e-6 and leave the carrier's step to the truncation-error control. At 3e-6
+* Newton's error lifts the detector's rectified shift by 11 % (doc/failures.md).
 .option reltol=1e-6
 .save v(dout) v(ready) v(cal_fail) v(null5) v(null4) v(null3) v(null2) v(null1) v(null0) i(vdda_src) i(vddd_src)
 .control
 set num_threads=1
 tran 0.25u 840u
+* READY time and NULL code
 meas tran t_ready when v(ready)=0.9 rise=1
 let ready_time_us = t_ready * 1e6
 print ready_time_us

@@ -1,28 +1,21 @@
-det_blocker_fine: det_blocker with the step halved and gmin x10 (DR-10); conversion gain of lw_detpair at 6 mV peak with and without a 36 mV peak CW blocker 2 MHz away (R3)
-* Wanted 433.92 MHz and blocker 435.92 MHz in series behind 300 ohm, EMF twice the peak into a matched
-* load (12 mV and 72 mV). lw_bias makes every bias line from the 100 nA IBIAS source.
-* Load: lw_bbamp itself (SETTLE_1 held closed, so Cin1 sees a virtual ground), loaded by lw_gain2;
-* the bbamp's pseudo-resistor middle nodes are reset while SETTLE_1 is high, so the DC solution holds
-* at reltol 1e-6.
-* Four 5 us transients from the operating point: nothing, wanted, blocker, blocker + wanted. DET_OUT - REP_OUT
-* is averaged over 4..5 us (two periods of the 2 MHz beat). Conversion gain G = vd(wanted) - vd(none) and
-* Gb = vd(blocker + wanted) - vd(blocker); gain_change_db = 20 log10(Gb/G).
-* Solver (DR-10 check of det_blocker): tmax = T/80 of the carrier (det_blocker: T/40), reltol = 1e-7
-* (1e-6) and gmin = 1e-14 (1e-15) in the transients. The two figures must agree within 2 %.
+det_blocker_fine: det_blocker with half the step, reltol 1e-7 and gmin 1e-14
 
+* bias and detector
 Vdd vdd 0 {vdd}
 Rdd vdd vdda 10
 Ib vdda ibias 100n
 Xb vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
-* SETTLE_DET high for the operating point, as the logic holds it from reset, so that every gate node is
-* tied to VG; each transient releases it at 5..7 ns.
+* Hold SETTLE_DET high for the operating point, as the logic does from reset, so every gate node
+* is tied to VG. Each transient releases it at 5 to 7 ns.
 Vset set 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 7n 0)
+* wanted and blocker in series
 Vw rfs rfm dc 0 sin(0 0 433.92e6 20n)
 Vbl rfm 0 dc 0 sin(0 0 435.92e6 20n)
 Rs rfs rfin 300
 Xd vdda 0 rfin vg ibdet set det_out rep_out lw_detpair
-* The load: lw_bbamp itself (fast mode, SETTLE_1 held closed, so its inputs are a virtual ground behind
-* Cin1), itself loaded by lw_gain2 (SETTLE_2 held closed).
+* load: lw_bbamp in fast mode, lw_gain2
+* Both settle switches stay closed. The bbamp's inputs are then a virtual ground behind Cin1, and its
+* pseudo-resistor nodes stay reset, which keeps the DC point at reltol 1e-6.
 vs1 s1 0 {vdd}
 vsf sf 0 {vdd}
 Xbb vdda 0 det_out rep_out out1 out1 vcm1 vbn vbnc vbp vbpc s1 sf lw_bbamp
@@ -36,31 +29,34 @@ if vdet < 0.3
   echo "det_blocker_fine: the operating point failed (DET_OUT = $&vdet V)"
   quit 1
 end
+* det_blocker repeated with tmax T/80, reltol 1e-7 and gmin 1e-14 (there T/40, 1e-6 and 1e-15).
+* The two gain figures must agree within 2 %.
 option reltol=1e-7 gmin=1e-14
-* 1: nothing
+* no carrier
 tran 0.1n 5u 0 0.0288n
 let vd = v(det_out)-v(rep_out)
 meas tran a0 avg vd from=4u to=5u
 meas tran ok0 avg v(det_out) from=4u to=5u
-* 2: wanted alone
+* wanted alone
 alter @vw[sin] = [ 0 12m 433.92e6 20n ]
 tran 0.1n 5u 0 0.0288n
 let vd = v(det_out)-v(rep_out)
 meas tran a1 avg vd from=4u to=5u
 meas tran ok1 avg v(det_out) from=4u to=5u
-* 3: blocker alone
+* blocker alone
 alter @vw[sin] = [ 0 0 433.92e6 20n ]
 alter @vbl[sin] = [ 0 72m 435.92e6 20n ]
 tran 0.1n 5u 0 0.0288n
 let vd = v(det_out)-v(rep_out)
 meas tran a2 avg vd from=4u to=5u
 meas tran ok2 avg v(det_out) from=4u to=5u
-* 4: blocker and wanted
+* blocker and wanted
 alter @vw[sin] = [ 0 12m 433.92e6 20n ]
 tran 0.1n 5u 0 0.0288n
 let vd = v(det_out)-v(rep_out)
 meas tran a3 avg vd from=4u to=5u
 meas tran ok3 avg v(det_out) from=4u to=5u
+* gain with and without the blocker
 let g0 = tran2.a1 - tran1.a0
 let gb = tran4.a3 - tran3.a2
 let gain_uv = g0*1e6

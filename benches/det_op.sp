@@ -1,37 +1,23 @@
-det_op: lw_detpair operating point, inversion level, shift at 5 and 6 mV peak, output noise, sink headroom
-* The model's inputs at the bench's corner. lw_bias makes every bias line from the 100 nA IBIAS source.
-* Load: each output drives a 2 pF kit MIM to VSSA, a stand-in for the Cin1 of lw_bbamp (about 2 pF into its
-* virtual ground). With lw_bbamp itself as the load the DC solution at reltol 1e-5 and 1e-6 fails at tt and
-* slow_cold even with SETTLE_DET and SETTLE_1 high (ngspice falls back to a transient operating point with
-* DET_OUT near 0), so these transients cannot run on it yet.
-* Figures:
-*   v0_mv, gm_us, id_na : Id/gm, gm and Id of the detector follower M1D from .op
-*   ic         : inversion coefficient of M1D. Ispec is taken from the gm/Id curve of the kit model:
-*                IC solves gm*n*UT/Id = (1-exp(-sqrt(IC)))/sqrt(IC), with n*UT = Id/gm of a copy of M1
-*                (same W, L, nf, body on source) in deep weak inversion (diode at 0.1..3 nA, the least
-*                Id/gm found); Ispec = Id/IC.
-*   sink_ratio : gm of the sink MSD over gm of M1D
-*   shift5_uv, shift6_uv : DC rise of DET_OUT - REP_OUT for a 5 and 6 mV peak carrier at 433.92 MHz
-*                (source EMF twice that behind 300 ohm) against no carrier, DET_OUT - REP_OUT averaged
-*                over 3.8..4 us of a transient with tmax = T/40 and reltol = 1e-6 (see below)
-*   noise_nv   : output noise density of DET_OUT - REP_OUT at 50 kHz from .noise (SETTLE_DET low)
-*   headroom_mv: least Vds - Vdsat of the two sinks and their cascodes from .op
+det_op: lw_detpair operating point, inversion level, shift, noise and sink headroom
 
+* bias and detector
 Vdd vdd 0 {vdd}
 Rdd vdd vdda 10
 Ib vdda ibias 100n
 Xb vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
-* SETTLE_DET: low for .op and .noise (dc 0); in each transient it starts high, so the DC solution has
-* every pseudo-resistor node tied to VG (with it low the solution fails at reltol 1e-6); released at 5..7 ns.
+* SETTLE_DET is low for .op and .noise. Each transient starts with it high, so the DC point has every
+* pseudo-resistor node tied to VG, and releases it at 5 to 7 ns. With it low the point fails at reltol 1e-6.
 Vset set 0 dc 0 pwl(0 {vdd} 5n {vdd} 7n 0)
 Vrf rfs 0 dc 0 ac 1 sin(0 0 433.92e6)
 Rs rfs rfin 300
 Xd vdda 0 rfin vg ibdet set det_out rep_out lw_detpair
-* stand-in load for lw_bbamp (see the header)
+* 2 pF stand-ins for the Cin1 of lw_bbamp
+* With lw_bbamp itself as the load the DC point fails at tt and slow_cold, even with SETTLE_DET and
+* SETTLE_1 high, so the transients cannot run on it.
 XLD det_out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 XLR rep_out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
-* weak-inversion copies of M1 (measurement only): diodes at 0.1, 0.3, 1 and 3 nA
+* copies of M1 in weak inversion, 0.1 to 3 nA
 Iw1 0 w1 0.1n
 XW1 w1 w1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
 Iw2 0 w2 0.3n
@@ -45,6 +31,7 @@ XW4 w4 w4 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=17
 set num_threads=1
 option sparse
 op
+* follower and sink from .op, n*UT from the copies
 let m1gm = @m.xd.xm1d.msky130_fd_pr__nfet_01v8_lvt[gm]
 let m1id = @m.xd.xm1d.msky130_fd_pr__nfet_01v8_lvt[id]
 let msgm = @m.xd.xmsd.msky130_fd_pr__nfet_01v8[gm]
@@ -61,7 +48,8 @@ end
 if t4 < nut
   let nut = t4
 end
-* solve (1-exp(-x))/x = r for x = sqrt(IC) by bisection
+* IC solves gm*n*UT/Id = (1-exp(-sqrt(IC)))/sqrt(IC), with n*UT the least Id/gm of the copies.
+* bisection for x = sqrt(IC)
 let r = nut*m1gm/m1id
 let lo = 1e-4
 let hi = 10
@@ -76,6 +64,7 @@ while k < 60
   let k = k + 1
 end
 let ic = x*x
+* sink and cascode headroom
 let hsd = @m.xd.xmsd.msky130_fd_pr__nfet_01v8[vds]-@m.xd.xmsd.msky130_fd_pr__nfet_01v8[vdsat]
 let hsr = @m.xd.xmsr.msky130_fd_pr__nfet_01v8[vds]-@m.xd.xmsr.msky130_fd_pr__nfet_01v8[vdsat]
 let hcd = @m.xd.xmcd.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xd.xmcd.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -122,11 +111,10 @@ else
   echo "det_op: the noise analysis failed"
 end
 
-* detector shift at 5 and 6 mV peak (EMF 10 and 12 mV behind 300 ohm), against the same transient with no
-* carrier (starting at 5 ns). reltol = 1e-6 in the transients: the gates sit on pseudo-resistors (1e12 ohm
-* and above) and integrate the Newton error of reltol = 1e-4 as charge (tens of uV per us at tmax = T/40);
-* at 1e-6 the shift holds within 0.6 % from T/20 to T/80 at tt. A transient whose DET_OUT is not near
-* its operating point (a failed DC solution) gives no figure.
+* detector shift at 5 and 6 mV peak
+* Use reltol 1e-6 in the transients. The gates sit on pseudo-resistors of 1e12 ohm and above and
+* integrate the Newton error of reltol 1e-4 as charge, while at 1e-6 the shift holds within 0.6 %
+* from T/20 to T/80. A transient whose DET_OUT leaves its operating point gives no figure.
 option reltol=1e-6
 alter @vrf[sin] = [ 0 0 433.92e6 20n ]
 tran 0.2n 4u 0 0.0576n

@@ -1,21 +1,14 @@
 det_pump: DC step that 6 mV peak bursts leave on the detector pair (det_out - rep_out)
-* lw_bias and lw_detpair alone, each output loaded by 2 pF of MIM. Three bursts of 433.92 MHz carrier,
-* EMF 12 mV behind 300 ohm (6 mV peak), 10 us long and 10 us apart, with 10 ns envelope edges.
-* Two transients from the same start: without carrier, then with the bursts. The gates sit on
-* pseudo-resistors of 1e12 ohm and more, so both runs drift alike after SETTLE_DET opens; the figure is
-* the difference of det_out - rep_out between the runs, averaged over the quiet 5 us before each next
-* burst, and the same for the gates (g1 - g2).
-* reltol = 3e-6 and no tmax, as in the decode benches: with this load the figure moves by 0.2 uV at
-* reltol = 3e-7 with a T/40 step. With lw_bbamp as the load instead, reltol = 3e-6 leaves a numerical
-* step of about 90 uV a burst on the gate (1 uV a burst at 3e-7 with a T/40 step), so the MIM load is kept.
 
 .param t_on=10u burst=10u gap=10u
+* bias and detector
 Vdd vdd 0 {vdd}
 Rdd vdd vdda 10
 Ib vdda ibias 100n
 Xb vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
 Vset set 0 pwl(0 {vdd} 5n {vdd} 7n 0)
 
+* three 10 us bursts 10 us apart, 6 mV peak
 venv env 0 pwl(0 0 {t_on} 0 {t_on+10n} 1 {t_on+burst} 1 {t_on+burst+10n} 0
 + {t_on+burst+gap} 0 {t_on+burst+gap+10n} 1 {t_on+2*burst+gap} 1 {t_on+2*burst+gap+10n} 0
 + {t_on+2*burst+2*gap} 0 {t_on+2*burst+2*gap+10n} 1 {t_on+3*burst+2*gap} 1 {t_on+3*burst+2*gap+10n} 0)
@@ -24,14 +17,18 @@ brf rf_emf 0 V = 12m * v(rf_on) * v(env) * sin(2*3.141592653589793*433.92e6*time
 Rs rf_emf rfin 300
 Xd vdda 0 rfin vg ibdet set det_out rep_out lw_detpair
 
-* next stage stand-in: 2 pF MIM on each output
+* 2 pF MIM stand-ins for the next stage
+* Keep this load. With lw_bbamp as the load, reltol 3e-6 leaves a numerical step of about 90 uV a
+* burst on the gate.
 XLD det_out 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 XLR rep_out 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
+* reltol 3e-6 and no tmax as in the decode benches (0.2 uV from reltol 3e-7 with a T/40 step)
 .option reltol=3e-6
 .save v(det_out) v(rep_out) v(xd.g1) v(xd.g2) v(rfin)
 .control
 set num_threads=1
+* run without carrier
 tran 0.1u 75u
 let vd = v(det_out)-v(rep_out)
 let vgd = v(xd.g1)-v(xd.g2)
@@ -43,6 +40,9 @@ meas tran r1 avg vgd from=25u to=30u
 meas tran r2 avg vgd from=45u to=50u
 meas tran r3 avg vgd from=65u to=70u
 meas tran d_ok min v(det_out) from=5u to=70u
+* run with the bursts
+* Both runs drift alike on the 1e12 ohm gates after SETTLE_DET opens, so each figure is the
+* difference between the runs over the quiet 5 us before the next burst.
 alter vrf dc = 1
 tran 0.1u 75u
 let vd = v(det_out)-v(rep_out)

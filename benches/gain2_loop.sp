@@ -1,11 +1,6 @@
 gain2_loop: lw_gain2 loop gain, closed-loop response and headroom, loaded by lw_slicer
-* Biased by lw_bias from a 100 nA reference. Two copies of the stage, each loaded by its own lw_slicer:
-* XDUT (the whole cell) gives the closed-loop figures, the operating point and the current;
-* XLC/XLN (the cell's own two halves, wired as in lw_gain2) carry a Middlebrook double-injection
-* probe at the OTA's inverting gate, where the loop is a single wire and the probe keeps the DC point.
-* The slicer's clock is held low (its reset phase) and TRIM at code 18 (its zero-imbalance code).
 
-* supplies through 10 ohm; each stage has its own feed so its current can be read
+* supplies, one feed a stage
 Vsup vdd 0 {vdd}
 Rsa vdd VDDA 10
 Rsd vdd VDDD 10
@@ -13,13 +8,13 @@ Rsg vdd vdg 10
 Vmg vdg VDDG 0
 Rsl vdd vdl 10
 Vml vdl VDDL 0
-* 100 nA bias reference from the host, fed from the same supply
+* bias from 100 nA
 Ibias VDDA IBIAS 100n
 XB VDDA 0 IBIAS VBN VBNC VBP VBPC VG VCM1 VCM2 IBDET lw_bias
-* IBDET: the detector's sink current, returned to VSSA as lw_detpair would take it
+* detector sink current to VSSA
 VIBD IBDET 0 0
 
-* input: the bbamp output sits at VCM1; fed through 10 kohm (the bbamp's closed-loop output is lower)
+* input at VCM1 behind 10 kohm
 Vin vi 0 dc 0 ac 0
 Ein vin0 0 VCM1 0 1
 Rin1 vin0x vin0 1
@@ -27,10 +22,11 @@ Vin1 vin vin0x dc 0 ac 0
 Rin vin IN 10k
 Rin2 vin0 INL 10k
 
-* whole stage
+* whole stage, slicer in reset at code 18
 XDUT VDDG 0 IN OUT VCM2 VBN VBNC VBP VBPC SET2 lw_gain2
 XS1 VDDD 0 OUT VCM2 0 0 VDDD 0 0 VDDD 0 D1 lw_slicer
-* the stage as its two halves with the loop probe at the inverting gate
+* the stage as its two halves
+* Vp and Ip inject at the OTA's inverting gate, where the loop is a single wire and the DC point is kept.
 XLN VDDL 0 INL OUTL inma setl setbl gain2_net
 Vp inmb inma dc 0 ac 0
 Ip 0 inmb dc 0 ac 0
@@ -41,14 +37,13 @@ Vset SET2 0 0
 
 .control
 set num_threads=1
-* The configuration's reltol=1e-4 with gmin=1e-15 leaves Newton without a DC point here (pseudo-resistor
-* and bias nodes of 1e13..1e16 ohm); these small-signal figures are unchanged by reltol=1e-3 on the
-* operating point, which is printed (out_dc_mv, vcm*_mv) so that a wrong point shows.
+* Use the sparse solver and solve the operating point at reltol=1e-3, because the configuration's
+* 1e-4 with gmin=1e-15 finds none on the 1e13 to 1e16 ohm nodes. The small-signal figures are
+* unchanged by it, and the printed point shows a wrong one.
 option sparse reltol=1e-3
 op
-* Where Newton still finds no DC point (ngspice then returns a transient point that is not a
-* steady state), the stage output is far from VCM2: fall back to gmin=1e-12 and say so (op_gmin).
-* Only hp_hz depends on gmin (it shunts the pseudo-resistors); it reads high under the fallback.
+* Retry at gmin=1e-12 where OUT is still far from VCM2 (ngspice then returns a transient point).
+* Only hp_hz depends on gmin, and it reads high under the fallback.
 let op_gmin = 1e-15
 if abs(v(out) - v(vcm2)) > 0.05
   option gmin=1e-12
@@ -56,10 +51,11 @@ if abs(v(out) - v(vcm2)) > 0.05
   let op_gmin = 1e-12
 end
 print op_gmin
-* ---- current and headroom (least Vds - Vdsat of the tail, the folding sources and the cascodes)
+* current and headroom
 let idd_ua = i(vmg)*1e6
 let vhigh = v(vdd)
 set vhs = $&vhigh
+* least Vds - Vdsat of tail, pair, folding sources and cascodes
 let hmin = 10
 let h = abs(@m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat])
 if h < hmin
@@ -111,7 +107,7 @@ let vcm2_mv = v(vcm2)*1000
 let tail_mv = v(xdut.xcore.tail)*1000
 print idd_ua headroom_mv out_dc_mv vcm2_mv tail_mv
 
-* ---- loop gain, normal operation
+* loop gain
 alter vp acmag=1
 ac dec 20 10 1g
 let tv = -v(inma)/v(inmb)
@@ -129,7 +125,7 @@ let pm_deg = 180 + ph_n
 print pm_deg
 alter ip acmag=0
 
-* ---- closed loop from IN to OUT
+* closed loop, IN to OUT
 alter vin1 acmag=1
 ac dec 20 0.001 100meg
 let g = db(v(out))
@@ -144,7 +140,7 @@ let hp_hz = flo
 print gain_db bw_khz hp_hz
 alter vin1 acmag=0
 
-* ---- loop gain with SETTLE_2 high (switch closed, feedback factor near 1)
+* loop gain, settle switch closed
 alter vset dc = $vhs
 alter vp acmag=1
 ac dec 20 10 1g

@@ -1,8 +1,4 @@
 leanwake listen: supply power while listening in fast mode after calibration
-* Row R6 (transistors, typical). The input is quiet; after READY the average current of both supplies
-* (the IBIAS reference is fed from the analog supply, so it is counted) over 800 to 900 us, times vdd.
-* The logic runs in d_cosim, which draws no supply current: its share is not in this figure (DR-9).
-* The figure is printed only when READY stayed high over the whole window.
 .param t_rst=10u speed=1 speed2=1 t_spd=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
 .include $ROOT/benches/lib/harness.sp
@@ -12,6 +8,8 @@ vrf rf_emf 0 0
 .control
 set num_threads=1
 tran 0.5u 900u
+* average over 800 to 900 us
+* d_cosim draws no supply current, so the logic's share is missing from these figures.
 meas tran ready_low min v(ready) from=800u to=900u
 meas tran ia avg i(vdda_src) from=800u to=900u
 meas tran id avg i(vddd_src) from=800u to=900u

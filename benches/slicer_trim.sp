@@ -1,33 +1,25 @@
-slicer_trim: lw_slicer threshold against the trim code, supply current, decision time and kickback
-* The threshold of a code is the IN - REF at which D turns to 1, found by bisection: each step runs
-* five clock cycles from the operating point with IN held at one level and reads the fifth decision.
-* Sources: supplies through 10 ohm; CLK 800 kHz with 2 ns edges through 50 ohm; REF about 0.9 V
-* from a high-impedance bias node (1 Mohm, 2 pF kit MIM, as VCM2); IN from a Thevenin model of
-* lw_gain2's closed-loop output (2 Mohm, 25 fF kit MIM: its output impedance from .ac, 2.0 Mohm flat to
-* 1 MHz and 0.64 Mohm at 10 MHz); D loaded by a kit-transistor inverter (the logic input).
-* TRIM pins from DC levels (0 / vdd).
-* Memory: hyst_mv is the threshold met by a rising staircase (0.04 mV a clock) minus the threshold met by
-* the falling staircase that follows it; thr_after1_mv / thr_after0_mv are the thresholds of a decision
-* that follows 12 decisions of 1 (IN 4 mV above) or of 0 (4 mV below), each found by bisection.
+slicer_trim: lw_slicer threshold against trim code, current, decision time, kickback
 
+* supply and 800 kHz clock
 VDD vdds 0 {vdd}
 RDD vdds vddd 10
 VCK ckx 0 pulse(0 {vdd} 0.5u 2n 2n 623n 1250n)
 RCK ckx clk 50
 
-* REF: VCM2-like node
+* REF like VCM2, 1 Mohm and 2 pF
 VREF refx 0 0.9
 RREFS refx ref 1meg
 XCREFS ref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
-* IN: lw_gain2 output-like node; VSTEP adds a step or a square wave to the DC level; ERAMP adds the
-* staircase of VRAMPS when its gain is 1 (the hysteresis run only)
+* IN like lw_gain2's closed-loop output
+* 2 Mohm and 25 fF match lw_gain2's output impedance from .ac (2.0 Mohm flat to 1 MHz, 0.64 Mohm at
+* 10 MHz). VSTEP adds steps to the DC level, and ERAMP adds the staircase in the hysteresis run only.
 VIN inx 0 0.9
 VSTEP iny inx pwl(0 0 1u 0)
 ERAMP iny2 iny rampn 0 0
 RINS iny2 in 2meg
 XCINS in 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
-* the staircase: 4 clocks at -0.8 mV, 40 steps of +0.04 mV, 40 steps of -0.04 mV (84 decisions)
+* staircase of 84 decisions in 0.04 mV steps
 VRAMPS rampn 0 pwl(0 -0.80m 600n -0.80m 601n -0.80m 1850n -0.80m 1851n -0.80m 3100n -0.80m
 + 3101n -0.80m 4350n -0.80m 4351n -0.76m 5600n -0.76m 5601n -0.72m 6850n -0.72m 6851n -0.68m
 + 8100n -0.68m 8101n -0.64m 9350n -0.64m 9351n -0.60m 10600n -0.60m 10601n -0.56m 11850n -0.56m
@@ -55,6 +47,7 @@ VRAMPS rampn 0 pwl(0 -0.80m 600n -0.80m 601n -0.80m 1850n -0.80m 1851n -0.80m 31
 + 103101n -0.80m)
 RRAMPS rampn 0 1meg
 
+* trim code
 VT5 trim5 0 0
 VT4 trim4 0 0
 VT3 trim3 0 0
@@ -64,14 +57,12 @@ VT0 trim0 0 0
 
 XDUT vddd 0 in ref clk trim5 trim4 trim3 trim2 trim1 trim0 d lw_slicer
 
-* Time-step guard: the corners of this dummy source put 1 ns steps from 1 ns before to 16 ns after every
-* rising CLK edge (the pattern repeats each 1.25 us clock), so the regeneration is never crossed in one
-* long step. At code 18 this gives the threshold of 0.02 ns steps over 40 ns to within 0.01 mV at all three
-* corners; with no guard (5 ns maximum step) the threshold moved by up to 0.9 mV (fast_hot).
+* Time-step guard with 1 ns steps from 1 ns before to 16 ns after each rising CLK edge, which holds
+* the threshold within 0.01 mV. With no guard it moved by up to 0.9 mV (fast_hot).
 VBRK brk 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 1250n 0) r=0 td=499n
 RBRK brk 0 1meg
 
-* next stage: the logic's input inverter
+* logic input inverter
 XLN dl d 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 XLP dl d vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 CLW d 0 2f
@@ -85,8 +76,8 @@ let half = vddv / 2
 let vrefv = @vref[dc]
 set nbad = 0
 
-* ---- one threshold by bisection; uses $code, leaves the result in $thr (V)
-* (written out inline in the loop below: ngspice has no procedures)
+* threshold of each code by bisection
+* Each step runs five clocks from the operating point with IN held and reads the fifth decision.
 
 foreach code 0 63 31 7 8 15 16 17 18 19 32 47 48
   * trim pins from the code's bits
@@ -99,8 +90,8 @@ foreach code 0 63 31 7 8 15 16 17 18 19 32 47 48
     alter vt$kk dc = $&lvl
     let k = k + 1
   end
-  * bracket: the full span for codes 0 and 63; for 31, a wide window about the straight line
-  * through them; for the rest, a narrow window about the parabola through codes 0, 31 and 63
+  * Codes 0 and 63 take the full span and code 31 a window about their line. The rest take a
+  * narrow window about the parabola through codes 0, 31 and 63.
   let nit = 9
   if $code = 0
     let lo = -0.10
@@ -161,7 +152,7 @@ foreach code 0 63 31 7 8 15 16 17 18 19 32 47 48
   echo "threshold code $code : $&thrv V"
 end
 
-* ---- figures from the thresholds
+* figures from the thresholds
 let t0 = $thr0
 let t7 = $thr7
 let t8 = $thr8
@@ -207,7 +198,7 @@ if (t7 <= t0) | (t8 <= t7) | (t15 <= t8) | (t16 <= t15) | (t17 <= t16) | (t18 <=
   echo "slicer_trim: threshold not monotonic in the code"
   set nbad = 1
 end
-* zero code: interpolated between the measured codes that straddle zero
+* zero code by interpolation
 let zc = -1
 if (t0 <= 0) & (t7 > 0)
   let zc = 0 + 7 * (0 - t0) / (t7 - t0)
@@ -241,8 +232,8 @@ if zc < 0
   set nbad = 1
 end
 
-* ---- decision time: code 18, IN from 1 mV below to 1 mV above its threshold just after the
-* fourth decision (4.25 us); the fifth decision (5.5 us) is timed from the CLK pin to D
+* decision time, 1 mV overdrive at code 18
+* IN steps across the threshold after the fourth decision, and the fifth is timed from CLK to D.
 let k = 0
 while k < 6
   let bit = floor(18 / 2^k) - 2 * floor(18 / 2^(k+1))
@@ -271,9 +262,7 @@ if (tdec <= 0) | (dpre < -0.5) | (dpre > vddv / 2)
 end
 let tdecns = tdec * 1e9
 
-* ---- kickback and supply current: code 18, IN toggling 10 mV about its threshold every cycle
-* (D changes at every decision); kickback at the pins outside the networks, over two cycles with
-* IN held 2 mV above the threshold
+* kickback, IN 2 mV above threshold
 alter @vstep[pwl] = [ 0 0 1u 0 ]
 let vin = vrefv + t18 + 2m
 alter vin dc = $&vin
@@ -313,6 +302,7 @@ let kick = abs($s5) * 1000
 if abs($s6) * 1000 > kick
   let kick = abs($s6) * 1000
 end
+* supply current, IN toggling 10 mV
 let vsq = 10m
 alter @vstep[pwl] = [ 0 -10m 1.9u -10m 1.902u 10m 3.15u 10m 3.152u -10m 4.4u -10m 4.402u 10m 5.65u 10m 5.652u -10m ]
 tran 5n 5.9u
@@ -333,7 +323,7 @@ if ($s2 < half) | ($s3 > half) | ($s3 < -0.5)
   set nbad = 1
 end
 
-* ---- memory, code 18 (TRIM still at code 18): a staircase about the code-18 threshold, up then down
+* hysteresis staircase at code 18
 alter @vstep[pwl] = [ 0 0 1u 0 ]
 let vin = vrefv + t18
 alter vin dc = $&vin
@@ -374,16 +364,14 @@ if (kup < 5) | (kdn < 45) | ($s3 > 0)
   echo "slicer_trim: the staircase did not cross the threshold inside its span"
   set nbad = 1
 end
-* staircase level of decision k: -0.8 mV for k < 4, then +0.04 mV a step up to k = 43, then down
+* The level of decision k is -0.8 mV for k < 4, then rises 0.04 mV a step to k = 43 and falls.
 let thup = -0.8m + 0.04m * (kup - 3) - 0.02m
 let thdn = 0.8m - 0.04m * (kdn - 43) + 0.02m
 let hyst = (thup - thdn) * 1000
 
-* ---- history: the threshold of a decision that follows 12 decisions of 1 (IN 4 mV above the code-18
-* threshold) or of 0 (4 mV below); IN moves to the trial level 30 ns after the twelfth decision.
-* IN is driven stiffly here (RINS 10 ohm): behind the 2 Mohm source the input network settles with
-* about 0.6 us, so a 4 mV step keeps about 0.4 mV after one clock; that is the chain's bandwidth, which
-* this figure leaves out; with RINS 10 ohm the slicer's own network leaves about 0.02 mV.
+* threshold after 12 ones or 12 zeros
+* IN is driven stiffly here (RINS 10 ohm). Behind 2 Mohm a 4 mV step keeps about 0.4 mV after one
+* clock, which is the chain's bandwidth and not memory in the slicer.
 alter rins = 10
 foreach hs 1 -1
   let lo = t18 - 1m

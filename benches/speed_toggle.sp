@@ -1,8 +1,5 @@
-leanwake speed_toggle: SPEED changed after READY keeps NULL, and DOUT is gated only while the chain settles
-* DR-3 (transistors, run at tt outside CI). Calibration in fast mode on a quiet input; at 720 us SPEED goes
-* low (slow mode). lw_cal keeps NULL and TRIM, drops READY for the slow mode's settling (640 clocks) and
-* holds DOUT at 0 meanwhile. Printed: the NULL code before and after, how long READY stayed low, and the
-* highest DOUT while it was low.
+leanwake speed_toggle: SPEED change after READY keeps NULL and gates DOUT while settling
+* SPEED falls to slow mode at 720 us, after READY
 .param t_rst=10u speed=1 speed2=0 t_spd=720u s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
 .include $ROOT/benches/lib/harness.sp
@@ -12,13 +9,14 @@ vrf rf_emf 0 0
 .control
 set num_threads=1
 tran 0.5u 1650u
-* 0.9 V lies between the rails at every corner.
+* READY low time and gated DOUT
 meas tran t_low when v(ready)=0.9 fall=1
 meas tran t_high when v(ready)=0.9 rise=2
 let ready_low_us = (t_high - t_low) * 1e6
 print ready_low_us
 meas tran dout_max max v(dout) from=721u to=1500u
 print dout_max
+* NULL code before and after
 meas tran b5a find v(null5) at=715u
 meas tran b4a find v(null4) at=715u
 meas tran b3a find v(null3) at=715u

@@ -1,4 +1,5 @@
-# device sizes: type, W and L in um, and units a device (the pair's W is the whole device, drawn as 8 fingers)
+# device sizes as type, W and L in um, and units a device
+# The pair's W is the whole device, drawn as 8 fingers.
 set size {
     pair    {pfet_01v8_lvt 80 1 8}
     tail    {pfet_01v8_lvt 2 4 18}
@@ -42,9 +43,9 @@ proc place {cell x y} {
 }
 
 # routing channels: m3 tracks (pitch 0.8) under m2 stubs and m4 risers
-# the high-impedance nets (gn gp rn rp fl fr) lie between quiet ones: VSSA, VDDA, VCM1 and the bias lines
-# FB, the feedback network's sense end, takes the outer tracks away from OUT: a coupling between the two
-# would bypass a loop probe placed between them
+# The high-impedance nets (gn gp rn rp fl fr) lie between quiet ones (VSSA, VDDA, VCM1, bias lines).
+# FB takes the outer tracks, away from OUT, because a coupling between the two would bypass a loop
+# probe placed between them.
 set chan(N) {fl VSSA fr nl OUT g1 bot slow spd spdb setb set sb0 SPEED_F SETTLE_1}
 set chan(P) {FB SETTLE_1 SPEED_F sb0 set setb spdb spd slow nl OUT a1 a2 t1 tail VBPC VDDA gn VSSA gp VCM1 rn VBP rp}
 set chan(B) {FB VCM1 bot OUT VDDA INN gn VSSA gp INP}
@@ -346,7 +347,7 @@ rect m1 [expr {$xnstart - 1.5}] -0.115 $xnend 0.115
 stub N VSSA [expr {$xnstart - 1.0}] 0.0
 
 # capacitors above channel B: unit columns of Cin1 interleaved N P P N, Cf1 at both ends, dummies around
-# Cin1 and Cf1 keep their bottom plates on the driven side (INN, INP, FB, VCM1), off the OTA inputs
+# Cin1 and Cf1 keep their bottom plates on the driven side (INN, INP, FB, VCM1), off the OTA inputs.
 lassign [dict get $size cunit] cw cl
 set cin [dict get $size cin]
 set rows [expr {$cin / 6}]

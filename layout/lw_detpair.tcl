@@ -138,8 +138,8 @@ proc half {s coupling_bottom} {
     wire_v m4 [expr {$s * 20.0}] 14.5 16.8 0.4
 
     # capacitor bottom plates
-    # The coupling plate's metal3 leg is drawn on both sides, so both outputs cross the same metal;
-    # only the replica's reaches VSSA.
+    # The coupling plate's metal3 leg is drawn on both sides, so both outputs cross the same metal.
+    # Only the replica's leg reaches VSSA.
     wire_v m3 [expr {$s * 45.0}] -1.2 0.3 0.4
     v2 [expr {$s * 45.0}] -1.2
     wire_v m3 [expr {$s * 28.4}] -1.2 16.3

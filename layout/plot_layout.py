@@ -1,8 +1,7 @@
-# writes doc/<cell>_layout.png from build/layout/<cell>.gds with the kit's KLayout layer colours
-# usage: $PYTHON_EXE layout/plot_layout.py CELL [WIDTH HEIGHT]
 import os
 import sys
 
+# run under $PYTHON_EXE, the python that has the klayout module
 import klayout.lay as lay
 
 cell = sys.argv[1]

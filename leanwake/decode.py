@@ -1,16 +1,4 @@
-"""Manchester decoder for leanwake's DOUT: turns the slicer's chip stream into bits.
-
-Convention: a bit 1 is sent as the chips 1 then 0 (carrier on, then off), a bit 0 as 0 then 1.
-The decoder aligns on the first rising edge of DOUT at or after the burst's start, samples each
-chip at its centre, and requires the two chips of each bit to differ; a bit whose chips agree is
-an error. It reads the two-column pairs that ngspice's `wrdata` writes (time, v(dout), time,
-v(ready)) and prints figures as `name = number` lines:
-
-    bit_errors   bits that differ from the pattern sent, or were undecodable
-    idle_ones    DOUT samples high while READY was high before the burst (false wake-ups)
-
-A missing, empty, garbled or non-monotonic file is an error (exit status 2), never a figure.
-"""
+"""Manchester decoder for leanwake's DOUT, aligned on its first rise after the burst starts."""
 
 import argparse
 import sys
@@ -21,7 +9,7 @@ from leanwake import wrdata
 
 
 class DecodeError(Exception):
-    """The input can't be decoded: it is missing or garbled."""
+    """The input is missing or garbled."""
 
 
 def read_wrdata(path):
@@ -54,6 +42,7 @@ def decode(time, dout, ready, burst_start, chip, pattern, threshold):
         raise DecodeError("the chip time must be positive")
     high = dout > threshold
     listening = (ready > threshold) & (time < burst_start)
+    # false wake-ups
     idle_ones = int(np.count_nonzero(high & listening))
     rising = np.flatnonzero(~high[:-1] & high[1:]) + 1
     rising = rising[time[rising] >= burst_start]
@@ -64,6 +53,7 @@ def decode(time, dout, ready, burst_start, chip, pattern, threshold):
     for k in range(len(pattern)):
         first = level_at(time, dout, start + (2 * k + 0.5) * chip) > threshold
         second = level_at(time, dout, start + (2 * k + 1.5) * chip) > threshold
+        # equal chips make an undecodable bit
         decoded.append("x" if first == second else ("1" if first else "0"))
     errors = sum(got != sent for got, sent in zip(decoded, pattern))
     return {"bit_errors": errors, "idle_ones": idle_ones, "decoded": "".join(decoded), "aligned_at": start}

@@ -1,29 +1,6 @@
-"""leanwake's null bench (row R5): the residual null error after the trim, per corner and mismatch sample.
+"""Residual null error after the trim (row R5), for one corner and mismatch sample.
 
-A command bench (signoff runs it once per corner and sample, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST).
-It writes one ngspice deck: the macro's analog chain (lw_bias, lw_detpair, lw_bbamp, lw_gain2, lw_slicer,
-wired as spice/leanwake.spice wires them) on a quiet input, with a test source vtap in series with the
-detector's output. One transient, stopped and resumed from the deck's control script:
-
-  1. Settle: SETTLE_DET, SETTLE_1 and SETTLE_2 open in the order and after the waits that rtl/lw_cal.sv
-     sets (T_DET, T_1, T_2 clocks). The slicer's clock runs from 10 clocks before SETTLE_1 opens, so its
-     kickback is in the chain's state when SETTLE_2 opens (DR-6).
-  2. Search: a 6-bit binary search of the trim code, one decision a bit (noiseless, so one is enough),
-     then the neighbouring code is tried: NULL is the code whose measured threshold lies nearer zero, as
-     the counting phase picks it with the chain's noise as dither. The logic's own search, votes and
-     counting phase are checked in the logic bench, not here.
-  3. Thresholds: at NULL and at NULL + 4, the test voltage at which the decision turns is found by a
-     bisection of vtap over +-64 uV (7 steps, 1 uV resolution), in uV at the detector output. Each step
-     waits SETTLE_CLOCKS clocks for the chain (tau up to 2 us) before the decision is read: the wait
-     shrinks with the step's size, so that the unsettled part of any step stays under 0.8 uV. The time
-     step is guarded around each clock edge.
-  4. Drift (DR-4): the clock stops for 450 us (the chain's feedback junctions go on relaxing), runs again
-     for 12 clocks, and the threshold at NULL is found again, about 530 us after the first.
-
-Figures (uV at the detector output): residual_uv = |threshold at NULL|; lsb_uv (the code's step);
-untrimmed_uv = |threshold at NULL + (18 - NULL) * lsb_uv|, the error at the trim's zero-imbalance code;
-drift_uv = the later threshold minus the first; null_code. The transient is noiseless: noise_uv is the
-model's. A deck that fails, or prints no threshold, makes the command exit non-zero.
+The transient is noiseless, so the chain's noise is left to the model.
 """
 
 import os
@@ -36,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TCLK = 1.25e-6
 ZERO_IMBALANCE = 18
 STEP_CODES = 4
+# Clocks waited before each bisection decision. They shrink with the step, so that the chain (tau up
+# to 2 us) leaves under 0.8 uV of any step unsettled.
 SETTLE_CLOCKS = (6, 5, 4, 4, 3, 3, 3)
 
 
@@ -79,7 +58,13 @@ def deck(header, netlist, vdd, waits):
     t_s1 = t_sdet + waits["T_DET"] * TCLK
     t_s2 = t_s1 + waits["T_1"] * TCLK
     t_search = t_s2 + waits["T_2"] * TCLK
+    # The clock starts 10 clocks before SETTLE_1 opens, so that the slicer's kickback is in the chain's
+    # state when SETTLE_2 opens.
     t_clk = t_s1 - 10 * TCLK
+    # One transient, stopped and resumed by the control script. The search takes one decision a bit,
+    # which is enough without noise, and then NULL and NULL + 4 are bisected on vtap over +-64 uV.
+    # The clock then stops for 450 us, while the chain's feedback junctions go on relaxing, and the
+    # threshold at NULL is bisected again for the drift.
     return f"""* leanwake null bench (written by leanwake/nullbench.py)
 .include "{header}"
 .include "{netlist}"

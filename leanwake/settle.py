@@ -1,22 +1,4 @@
-"""Start-up time of leanwake: from the supply ramp to READY with every watched output settled.
-
-Reads an ngspice `wrdata` file whose first vector is READY and whose others are the watched
-outputs (each a voltage or a difference), and a tolerance for each watched output. An output has
-settled from the last time it lay outside its tolerance band around its final value (its last
-sample). The figure is
-
-    ready_us = max(time READY last rose above half the supply, each output's settling time)
-
-measured from the start of the record (the start of the supply ramp), and is the record's end
-when READY never rose, or an output is still moving at the end (an unmet start-up, not an error).
-With --idle, an output must also settle within a band around zero (the outputs are written as
-differences from their references, such as out1 - VCM1): one that settles outside it, stuck at a
-rail for instance, has not reached its idle level, and counts as the record's end.
-With --window, each output is first averaged over that window (one clock period takes out the slicer's
-kickback, which is not a settling error). Printed as `name = number` lines, one settling time per output too. A missing or garbled file,
-a tolerance that is not positive, or a count of tolerances that does not fit the file is an
-error (exit status 2).
-"""
+"""Start-up time of leanwake, from the supply ramp to READY with every watched output settled."""
 
 import argparse
 import sys
@@ -74,10 +56,14 @@ def averaged(time, signal, window):
 
 def startup(time, ready, outputs, tolerances, threshold, window=0.0, bands=None):
     """{ready_us, ready_rise_us, settle_us: [...]} in microseconds from the record's start.
+
+    ready_us is the later of READY's last rise and every output's settling time. It is the record's end
+    when READY never rose, or an output still moves at the end or comes to rest outside its band.
     bands: per output, None or the half-width of the band around zero its final value must lie in."""
     bands = bands or [None] * len(outputs)
     if not len(outputs) == len(tolerances) == len(bands):
         raise SettleError(f"{len(outputs)} outputs but {len(tolerances)} tolerances and {len(bands)} bands")
+    # averaging over one clock period takes out the slicer's kickback, which is not a settling error
     outputs = [averaged(time, out, window) for out in outputs]
     settle = [settling_time(time, out, tol) if band is None or abs(out[-1]) <= band else time[-1]
               for out, tol, band in zip(outputs, tolerances, bands)]

@@ -1,36 +1,9 @@
 `timescale 1ns/1ps
-// lw_cal: leanwake's calibration and supervision logic (synthesisable SystemVerilog).
-//
-// Clocked on the falling edge of CLK: the slicer decides on the rising edge and holds its
-// decision in an SR latch, so the decision is long settled at the falling edge, and a new
-// TRIM code reaches the trim capacitors while the StrongARM is in reset.
-//
-// Sequence after RST_N (architecture.md "The search", DR-4, DR-5):
-//   WAIT_BIAS   every SETTLE line closed while the bias and the detector hold caps come up
-//   SET_DET     SETTLE_DET released, the detector settles
-//   SET_1       SETTLE_1 released (the bbamp keeps its slow load while SETTLE_1 is closed)
-//   SET_2       SETTLE_2 released
-//   SEARCH      6-bit binary search, an odd number of votes per bit (majority)
-//   COUNT       counting phase: an up/down accumulator moves the code by one step each time
-//               ACC_STEP more decisions fall on one side than on the other; the applied codes
-//               are summed over the last COUNT_AVG decisions and NULL is their rounded mean
-//   LISTEN      READY: TRIM = NULL + MARGIN (clipped at 63), DOUT = the slicer's decision
-// Supervision while listening:
-//   overload  a run of ones longer than any legal Manchester run (OVL_FAST / OVL_SLOW clocks)
-//             re-closes SETTLE_1 and SETTLE_2, keeps NULL, raises OVERLOAD, and returns to READY
-//             (DR-2).
-//   deafness  after a long run of zeros (DEAF_FAST / DEAF_SLOW clocks) DOUT is held and TRIM is
-//             set PROBE_DROP codes below NULL for PROBE_LEN decisions; a quiet chain then gives
-//             mostly ones; if fewer than half are ones the chain is stuck low (a blocker has
-//             left), and it is re-settled as for an overload.
-//   speed     a change of the synchronised SPEED keeps NULL and TRIM; READY drops and DOUT is
-//             gated for the new speed's settling only (DR-3).
-// CAL_FAIL: NULL or NULL + MARGIN at a rail (0 or 63).
 module lw_cal #(
     parameter int unsigned T_BIAS     = 80,   // clocks with every SETTLE line closed after reset
     parameter int unsigned T_DET      = 16,   // clocks after SETTLE_DET opens
-    parameter int unsigned T_1        = 16,   // clocks after SETTLE_1 opens (fast mode; the bbamp settles in 7 us)
-    parameter int unsigned T_2        = 8,    // clocks after SETTLE_2 opens (fast mode; gain2 settles in 1.4 us)
+    parameter int unsigned T_1        = 16,   // clocks after SETTLE_1 opens (fast mode, the bbamp settles in 7 us)
+    parameter int unsigned T_2        = 8,    // clocks after SETTLE_2 opens (fast mode, gain2 settles in 1.4 us)
     parameter int unsigned T_HOLD     = 8,    // clocks SETTLE_1 and SETTLE_2 stay closed in a re-settle
     parameter int unsigned SLOW_MUL   = 10,   // settle times in slow mode are this many times longer
     parameter int unsigned VOTES      = 7,    // decisions per search bit (odd)
@@ -48,7 +21,7 @@ module lw_cal #(
 ) (
     input  logic       clk,
     input  logic       rst_n,      // asynchronous assert, released on the clock
-    input  logic       speed,      // 1 fast, 0 slow; asynchronous, synchronised here
+    input  logic       speed,      // 1 fast, 0 slow, synchronised here
     input  logic [5:0] margin,     // threshold margin in trim codes
     input  logic       d,          // the slicer's decision
     output logic [5:0] trim,
@@ -68,14 +41,18 @@ module lw_cal #(
         WAIT_BIAS, SET_DET, SET_1, SET_2, SEARCH, COUNT, LISTEN, RESETTLE_0, RESETTLE_1, RESETTLE_2, PROBE, SPD_WAIT
     } state_t;
 
-    // Reset: asserted at once, released on the clock (two flops).
+    // Every flop runs on the falling CLK edge. The slicer decides on the rising edge and holds the
+    // decision in its latch, so it is settled here, and a new TRIM reaches the trim capacitors while
+    // the StrongARM is in reset.
+
+    // reset, asserted at once and released on the clock
     logic [1:0] rst_sync;
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
     wire rst_ok = rst_sync[1];
 
-    // SPEED: two-flop synchroniser.
+    // SPEED synchroniser
     logic [1:0] spd_sync;
     always_ff @(negedge clk or negedge rst_ok)
         if (!rst_ok) spd_sync <= 2'b11;
@@ -93,7 +70,7 @@ module lw_cal #(
     logic [CW-1:0]   run;         // length of the current run of ones (or of zeros)
     logic            run_val;     // the value of that run
 
-    // Settle times in the current speed.
+    // settle time at the current speed
     function automatic logic [CW-1:0] scaled(input int unsigned t, input logic fast);
         return fast ? CW'(t) : CW'(t * SLOW_MUL);
     endfunction
@@ -207,7 +184,7 @@ module lw_cal #(
                     acc <= a;
                     if (timer <= CW'(COUNT_AVG)) code_sum <= code_sum + code;
                     if (timer == 1) begin
-                        // NULL: the mean applied code over the last COUNT_AVG decisions, rounded.
+                        // NULL is the rounded mean of the applied codes over the last COUNT_AVG decisions.
                         logic [CW-1:0] total;
                         logic [6:0] rounded;
                         total   = code_sum + code + CW'(COUNT_AVG / 2);
@@ -227,13 +204,13 @@ module lw_cal #(
                     trim     <= listen_trim;
                     cal_fail <= (null_code == 6'd0) || (null_code == 6'd63) || with_margin[6] || (listen_trim == 6'd63);
                     if (spd != speed_f) begin
-                        // DR-3: keep NULL and TRIM, gate DOUT while the new speed settles.
+                        // speed change: NULL and TRIM kept, DOUT gated while the new speed settles
                         speed_f <= spd;
                         ready   <= 1'b0;
                         timer   <= spd ? CW'(SPD_FAST) : CW'(SPD_SLOW);
                         state   <= SPD_WAIT;
                     end else if (ready && run_val && d && run + 1'b1 > ovl_len) begin
-                        // DR-2: ones for longer than any legal run: the chain has saturated high.
+                        // Ones for longer than any legal Manchester run mean the chain has saturated high.
                         overload <= 1'b1;
                         ready    <= 1'b0;
                         settle_1 <= 1'b1;
@@ -241,7 +218,7 @@ module lw_cal #(
                         timer    <= CW'(T_HOLD);
                         state    <= RESETTLE_0;
                     end else if (ready && !run_val && !d && run + 1'b1 > deaf_len) begin
-                        // A long run of zeros: probe whether the chain is stuck low.
+                        // A long run of zeros starts a probe of whether the chain is stuck low.
                         ready <= 1'b0;
                         trim  <= probe_trim;
                         timer <= CW'(PROBE_LEN);
@@ -258,7 +235,7 @@ module lw_cal #(
                     end
                 end
                 RESETTLE_0: begin
-                    // Both stages held closed, then released in order as at start-up (DR-4).
+                    // both stages held closed, then released in order as at start-up
                     if (timer == 0) begin
                         settle_1 <= 1'b0;
                         timer    <= scaled(T_1, speed_f);
@@ -274,7 +251,9 @@ module lw_cal #(
                     end else timer <= timer - 1'b1;
                 end
                 PROBE: begin
-                    // Every decision sampled here was taken with the probe's code.
+                    // TRIM sits PROBE_DROP codes below NULL, so a quiet chain gives mostly ones. Fewer than
+                    // half mean the chain is stuck low (a blocker has left), and it is re-settled as for an
+                    // overload. Every decision sampled here was taken with the probe's code.
                     ones <= ones + d;
                     if (timer == 0) begin
                         trim <= listen_trim;

@@ -1,9 +1,7 @@
-// d_cosim connects the top module's inputs, then its outputs, in the order declared here, and
-// spice/leanwake.spice lists its bridge nodes in the same order.
-// d_cosim drives every output at 0 before the logic has run (the DC point). The lines whose reset
-// level is high (TRIM, the SETTLE lines, SPEED_F) leave here inverted and are inverted back by their
-// dac_bridges, so that the DC point is the macro in reset, with every SETTLE switch closed.
 `timescale 1ns/1ps
+// d_cosim connects the inputs, then the outputs, in this port order, and spice/leanwake.spice must
+// list its bridge nodes in the same order. Lines whose reset level is high leave inverted, because
+// d_cosim drives every output at 0 before the logic has run.
 module lw_cal_cosim (
     input  wire clk, input wire rst_n, input wire speed,
     input  wire m5, input wire m4, input wire m3, input wire m2, input wire m1, input wire m0,
@@ -24,6 +22,7 @@ module lw_cal_cosim (
         .null_code({n5, n4, n3, n2, n1, n0}), .dout(dout)
     );
 
+    // inverted back by the dac_bridges
     assign {t5_n, t4_n, t3_n, t2_n, t1_n, t0_n} = ~trim;
     assign {settle_det_n, settle_1_n, settle_2_n, speed_f_n} = ~{settle_det, settle_1, settle_2, speed_f};
 endmodule

@@ -1,15 +1,9 @@
-* leanwake bench harness: the macro with its supplies, bias, clock and control pins.
-* Included by the whole-macro decks; each deck adds its RF source (node rf_emf, behind 300 ohm here),
-* its timings and its measurements. Parameters a deck may set before including this file:
-*   t_rst   RST_N release time (RST_N held low until the supplies and IBIAS are valid)
-*   speed   1 fast (100 kHz baseband), 0 slow; speed2 the level SPEED takes at t_spd
-*   m5..m0  the MARGIN code's bits
-*   s0      1: supplies and IBIAS at their values from the start; 0: ramped from 0 over t_ramp
+* leanwake bench harness
 .include $ROOT/spice/leanwake.spice
 .csparam vddc={vdd}
 
-* Supplies: each pin fed from the corner's vdd through 10 ohm. The IBIAS reference is fed from the
-* analog supply, so the listening power counts it.
+* supplies through 10 ohm, ramped over t_ramp when s0 is 0
+* IBIAS is fed from the analog supply, so the listening power counts it.
 vdda_src vdda_s 0 pwl(0 {s0*vdd} {t_ramp} {vdd})
 rvdda vdda_s vdda 10
 vddd_src vddd_s 0 pwl(0 {s0*vdd} {t_ramp} {vdd})
@@ -20,20 +14,20 @@ vssd_src vssd_s 0 0
 rvssd vssd_s vssd 10
 iibias vdda_s ibias pwl(0 {s0*100n} {t_ramp} 100n)
 
-* RF: the deck's source EMF at rf_emf, behind the 300 ohm of the generator.
+* 300 ohm generator behind the deck's rf_emf
 rrf_src rf_emf rfin 300
 
-* CLK: 800 kHz, 2 ns edges, through 50 ohm.
+* 800 kHz clock through 50 ohm
 vclk_src clk_s 0 pulse(0 {vdd} 0.3125u 2n 2n 0.623u 1.25u)
 rclk clk_s clk 50
 
-* Time-step guard: time points every 1 ns from 1 ns before to 17 ns after each rising CLK edge, so the
-* slicer's regeneration is integrated finely (with one long step across it, a decision near the threshold
-* moved by up to 1 mV; doc/failures.md). A bench device only: it loads nothing.
+* Time-step guard with 1 ns points from 1 ns before to 17 ns after each rising CLK edge. One long
+* step across the slicer's regeneration moved a decision near the threshold by up to 1 mV.
 vbrk brk 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 18n 0 1250n 0) r=0 td=311.5n
 rbrk brk 0 1meg
 
-* RST_N, SPEED and MARGIN through 1 kohm, with 2 ns edges.
+* RST_N, SPEED and MARGIN through 1 kohm
+* RST_N rises at t_rst, and SPEED steps from speed to speed2 at t_spd.
 vrst_src rst_s 0 pwl(0 0 {t_rst} 0 {t_rst+2n} {vdd})
 rrst rst_s rst_n 1k
 vspd_src spd_s 0 pwl(0 {speed*vdd} {t_spd} {speed*vdd} {t_spd+2n} {speed2*vdd})
@@ -51,6 +45,6 @@ rm1 m1_s m1 1k
 vm0 m0_s 0 {m0*vdd}
 rm0 m0_s m0 1k
 
-* The macro.
+* the macro
 xlw rfin ibias spd clk rst_n m5 m4 m3 m2 m1 m0 dout ready cal_fail overload
 + null5 null4 null3 null2 null1 null0 vdda vssa vddd vssd leanwake

@@ -1,11 +1,11 @@
 # Corner crossings
 
-The three sign-off corners hold process, supply and temperature together. The crossings below pair them
-the other ways that the ranges allow, and were run once outside CI with each block's shortest bench
-(`make crossings`, configurations in `signoff/crossings/`, 2026-12-23). lw_detpair and lw_bbamp are
-extracted in `bbamp_loop`. `det_op` and `bbamp_op` read device parameters of the operating point and run
-on the schematic, which the capacitance-only extraction does not change at DC. `gain2_loop` and
-`slicer_trim` simulate their blocks' schematics, which have no layout.
+The three sign-off corners move process, supply and temperature together. The crossings below pair them
+in the other ways that the ranges allow. They were run once outside CI with each block's shortest bench
+(`make crossings`, configurations in `signoff/crossings/`, 2026-12-23). In `bbamp_loop`, lw_detpair and
+lw_bbamp are extracted. `det_op` and `bbamp_op` read device parameters at the operating point and run on
+the schematic, because the capacitance-only extraction does not change the DC point. `gain2_loop` and
+`slicer_trim` simulate the schematics of their blocks, which have no layout.
 
 | crossing | process | supply | temperature | res, cap |
 |---|---|---|---|---|
@@ -40,14 +40,14 @@ on the schematic, which the capacitance-only extraction does not change at DC. `
 | slicer_trim, hyst_mv | -0.2 to 0.2 | 0.00 | 0.00 | 0.00 | 0.00 |
 | slicer_trim, hist_mv | -0.2 to 0.2 | -0.03 | 0.00 | 0.00 | -0.05 |
 
-Every block works at every crossing. Two rows are missed, both already missed at fast_hot and listed in
-`signoff/pending` under the same cause:
+Every block works at every crossing. Two rows are missed, and both are already missed at fast_hot and
+listed in `signoff/pending` under the same cause.
 
-- gain2's high-pass corner at 70 C (7.5 to 11.0 Hz against 2.5 Hz). The settle switch's drain junctions
-  leak about 1e-12 S at 70 C, more than Cf2 of 15.5 fF allows (row gain2_highpass).
-- The bbamp's noise at ff, 1.62 V, 70 C (61.3 nV/rtHz against 60), the same 1.3 nV over as at fast_hot
-  (row bbamp_noise).
+- The high-pass corner of gain2 is 7.5 to 11.0 Hz at 70 C, against 2.5 Hz. The drain junctions of the
+  settle switch leak about 1e-12 S at 70 C, more than Cf2 of 15.5 fF allows (row gain2_highpass).
+- The noise of the bbamp at ff, 1.62 V and 70 C is 61.3 nV/rtHz against 60, the same 1.3 nV over as at
+  fast_hot (row bbamp_noise).
 
-The bbamp's fast-mode bandwidth spans 84 to 115 kHz across the crossings, inside its 80 to 120 kHz window;
-the slow-mode one 8.3 to 11.3 kHz. The narrowest margins are ss_hot and ff_passives_high, where the
-resistors are high and the capacitors large.
+The fast-mode bandwidth of the bbamp spans 84 to 115 kHz across the crossings, inside its 80 to 120 kHz
+window, and the slow-mode bandwidth spans 8.3 to 11.3 kHz. The narrowest margins are at ss_hot and
+ff_passives_high, where the resistors are high and the capacitors large.

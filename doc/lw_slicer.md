@@ -1,47 +1,60 @@
-# lw_slicer — clocked slicer with 6-bit capacitive threshold trim
+# lw_slicer
 
-Schematic: `xschem/lw_slicer.sch` (symbol `xschem/lw_slicer.sym`). Bench: `benches/slicer_trim.sp`
-(threshold against code, supply current, decision time, kickback, memory); `benches/slicer_noise.sp`
-(input-referred noise estimate from `.noise`).
+lw_slicer is a clocked StrongARM comparator with a 6-bit capacitive threshold trim. On each rising CLK
+edge it compares IN with REF plus the trimmed threshold and holds the decision on D until the next one.
+The schematic is `xschem/lw_slicer.sch` (symbol `xschem/lw_slicer.sym`). The bench `benches/slicer_trim.sp`
+measures the threshold against the code, the supply current, the decision time, the kickback and the
+memory, and `benches/slicer_noise.sp` estimates the input-referred noise from `.noise`.
 
 ## Ports
-`VDDD VSSD IN REF CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D`
+
+The symbol's pin order is `VDDD VSSD IN REF CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D`.
 
 | port | function |
 |---|---|
-| VDDD, VSSD | supply, 1.62–1.98 V |
+| VDDD, VSSD | supply, 1.62 to 1.98 V |
 | IN | signal from lw_gain2's output (out2) |
 | REF | reference, VCM2 (about 0.9 V) |
-| CLK | 800 kHz; evaluates while high, resets while low |
-| TRIM5..TRIM0 | threshold code, TRIM5 = MSB, 0 / VDDD levels; the threshold rises with the code |
-| D | 1 when IN − REF is above the threshold; set 6–9 ns after the CLK rising edge, held until the next decision |
+| CLK | 800 kHz clock, evaluates while high and resets while low |
+| TRIM5..TRIM0 | threshold code with TRIM5 as MSB, 0 / VDDD levels, the threshold rises with the code |
+| D | 1 when IN − REF is above the threshold, set 6 to 9 ns after the rising CLK edge and held until the next decision |
 
 ## Circuit
-- Clock buffer: two inverters from CLK.
-- Input networks: IN and REF each through a 1.5 MΩ kit poly resistor (res_high_po_0p35, L = 1350 µm)
-  to a 77 fF kit MIM (6 × 6 µm) to VSSD. With the pair's gate and the neutraliser the pole is about
-  0.2 µs from a stiff source. The two networks are identical, so the gate kick lands as a common-mode
-  step on the two gate nodes during the decision.
-- Kick neutralisers: on each gate node an nfet (W = 1.5 µm as the pair, L = 1.8 µm) with source and drain
-  on the buffered clock. Its channel empties at the rising edge while the pair's channel fills, and fills at
-  the falling edge while the pair's empties, so little net charge is drawn through the network resistors
-  from lw_gain2's output.
-- StrongARM: NMOS pair W/L = 1.5/2 µm, switch tail, NMOS/PMOS cross-coupled latch, four reset PMOS on P,
-  Q, X, Y.
-- Trim: MOS-capacitor units (nfet_01v8 W = 0.42 µm L = 0.15 µm, gate on the integration node; 0.63 fF with
-  the channel held at 0 V, 0.31 fF with it at VDDD). Bit k has 2^k units on P (on when TRIMk = 1) and 2^k
-  on Q (on when TRIMk = 0), so the code moves load from Q to P while the total stays fixed; 27 units
-  always on at P and 27 always off at Q put the zero imbalance near code 18. Each bit has two static
-  inverter drivers, sized with the bit (bits 2..5) so that each bit's R_on·C is the same.
-- Output: X and Y each drive one identical minimum inverter; the inverters set a NOR SR latch; a
-  two-inverter buffer drives D, with a dummy inverter on the other latch output. X and Y are high at every
-  reset, so the two buffers are always in the same state when a decision starts and X and Y carry equal
-  loads whatever the previous decision was.
 
-## Figures (schematic with estimated wire loads; `slicer_trim`)
-Sources: REF 0.9 V behind 1 MΩ and a 2 pF kit MIM (as VCM2); IN behind 2 MΩ and a 25 fF kit MIM (lw_gain2's
-closed-loop output impedance: 2.0 MΩ flat to 1 MHz, from `.ac`); CLK with 2 ns edges through 50 Ω; supply
-through 10 Ω; D loaded by a kit-transistor inverter. Time-step guard as in "Simulation note" below.
+The clock is buffered by two inverters from CLK.
+
+IN and REF each reach the pair through a 1.5 MΩ kit poly resistor (res_high_po_0p35, L = 1350 µm) and a
+77 fF kit MIM (6 × 6 µm) to VSSD. With the pair's gate and the neutraliser the pole is about 0.2 µs from a
+stiff source. The two networks are identical, so the gate kick lands as a common-mode step on the two gate
+nodes during the decision.
+
+Each gate node carries a kick neutraliser, an nfet (W = 1.5 µm as in the pair, L = 1.8 µm) with source and
+drain on the buffered clock. Its channel empties at the rising edge while the pair's channel fills, and
+fills at the falling edge while the pair's empties. Little net charge is therefore drawn through the
+network resistors from lw_gain2's output.
+
+The StrongARM has an NMOS pair of W/L = 1.5/2 µm, a switched tail, an NMOS/PMOS cross-coupled latch and
+four reset PMOS on P, Q, X and Y.
+
+The trim is built from MOS-capacitor units (nfet_01v8, W = 0.42 µm, L = 0.15 µm) with the gate on the
+integration node. A unit gives 0.63 fF with its channel held at 0 V and 0.31 fF with it at VDDD. Bit k has
+2^k units on P, on when TRIMk = 1, and 2^k units on Q, on when TRIMk = 0. The code therefore moves load
+from Q to P while the total stays fixed. 27 units always on at P and 27 always off at Q place the zero
+imbalance near code 18. Each bit has two static inverter drivers, sized with the bit for bits 2 to 5, so
+that every bit has the same R_on·C.
+
+X and Y each drive one identical minimum inverter, and the two inverters set a NOR SR latch. A
+two-inverter buffer drives D, with a dummy inverter on the other latch output. X and Y are high at every
+reset, so the two buffers are in the same state when a decision starts and X and Y carry equal loads
+whatever the previous decision was.
+
+## Figures
+
+The figures below come from `slicer_trim` on the schematic with estimated wire loads. REF is 0.9 V behind
+1 MΩ and a 2 pF kit MIM, as VCM2 is. IN is driven behind 2 MΩ and a 25 fF kit MIM, which model lw_gain2's
+closed-loop output impedance (2.0 MΩ flat to 1 MHz, from `.ac`). CLK has 2 ns edges through 50 Ω, the
+supply is fed through 10 Ω, and D is loaded by a kit-transistor inverter. The time step is guarded as
+described under Simulation below.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -61,69 +74,79 @@ through 10 Ω; D loaded by a kit-transistor inverter. Time-step guard as in "Sim
 | thr_after0_mv (after 12 zeros, stiff IN) | +0.017 | −0.002 | +0.063 |
 | hist_mv (after ones minus after zeros) | 0.000 | −0.031 | 0.000 |
 
-Resolution of the memory figures: hyst_mv 0.04 mV (the staircase step), thr_after 0.016 mV (seven
-bisection steps over ±1 mV). The threshold after a history is found with IN driven stiffly: behind the
-2 MΩ source the network settles with about 0.6 µs, so a 4 mV step keeps about 0.4 mV after one clock;
-that is the chain's bandwidth, not memory in the slicer. thr_after and thr_c18 differ by a few tenths of a
-mV because the kick residue at IN depends on the source impedance.
+The threshold rises with the code at every corner and grows faster at high codes, so the curve is convex.
+`doc/lw_slicer_trim.png` plots the measured codes (slicer_trim, schematic, all three corners).
 
-The threshold rises with the code at every corner and grows faster at high codes (the curve is
-convex). `doc/lw_slicer_trim.png` plots the measured codes (slicer_trim, schematic, all three corners).
+The memory figures resolve 0.04 mV for hyst_mv (the staircase step) and 0.016 mV for thr_after (seven
+bisection steps over ±1 mV). The threshold after a history is found with IN driven stiffly. Behind the
+2 MΩ source the network settles with about 0.6 µs, and a 4 mV step keeps about 0.4 mV after one clock.
+That residue is the chain's bandwidth and not memory in the slicer. thr_after and thr_c18 differ by a few
+tenths of a millivolt because the kick residue at IN depends on the source impedance.
 
-Kickback: kick_in_mv and kick_ref_mv are the peaks of the ripple at the pins outside the networks while
-the slicer runs (IN 2 mV above threshold). With lw_gain2 itself driving IN (lw_bias, lw_gain2 and the
-slicer clocked, by hand) the ripple at lw_gain2's output is 4.9 mV peak to peak a clock at tt and
-7.6 mV at fast_hot; the same run at tt with the 77 fF networks and no neutralisers gave 54.7 mV, and
-with the former 0.98 pF networks 12.2 mV. The ripple is the same every clock, whatever the decision.
+## Kickback
 
-## Memory (the former NAND latch) — before and after
-The former cell drove a NAND SR latch from X and Y directly. A NAND input's gate capacitance depends on
-the latch state (the series NMOS below it is on or off, so its channel is or is not tied to VSSD), so X
-and Y were loaded unequally according to the previous decision. Measured by a staircase at code 18 (tt,
-bench sources, 0.25 mV steps) the former cell turned to 1 between −0.25 and 0 mV going up and back to 0
-between −1.75 and −2.0 mV going down: about 1.75 mV of hysteresis (the identical run with ideal sources
-gave 1.75 mV too, and 0.02 ns steps did not change it). With X and Y buffered by identical inverters the
-same staircase shows none within its 0.25 mV step, and slicer_trim's 0.04 mV staircase shows none at any
-corner. The former cell in the present slicer_trim withholds its figures: its staircase (±0.8 mV) does
-not come back down across the threshold, its thresholds after a history sit at the ±1 mV ends of the
-bisection bracket, and behind the 2 MΩ source the former 0.98 pF networks (about 2.3 µs) did not follow a
-±10 mV square wave at one clock per level.
+kick_in_mv and kick_ref_mv are the peaks of the ripple at the pins outside the networks while the slicer
+runs with IN 2 mV above the threshold. With lw_gain2 itself driving IN (lw_bias, lw_gain2 and the slicer
+clocked, run by hand) the ripple at lw_gain2's output is 4.9 mV peak to peak a clock at tt and 7.6 mV at
+fast_hot. The same run at tt gave 54.7 mV with the 77 fF networks and no neutralisers, and 12.2 mV with
+the former 0.98 pF networks. The ripple is the same every clock, whatever the decision.
+
+## Output latch and memory
+
+An earlier version of the cell drove a NAND SR latch from X and Y directly. The gate capacitance of a NAND
+input depends on the latch state, because the series NMOS below it is on or off and its channel is or is
+not tied to VSSD. X and Y were therefore loaded unequally according to the previous decision. A staircase
+at code 18 (tt, bench sources, 0.25 mV steps) turned that cell to 1 between −0.25 and 0 mV going up and
+back to 0 between −1.75 and −2.0 mV going down, which is about 1.75 mV of hysteresis. The identical run
+with ideal sources gave 1.75 mV too, and 0.02 ns steps did not change it.
+
+With X and Y buffered by identical inverters the same staircase shows no hysteresis within its 0.25 mV
+step, and slicer_trim's 0.04 mV staircase shows none at any corner. The earlier cell in the present
+slicer_trim withholds its figures. Its staircase (±0.8 mV) does not come back down across the threshold,
+and its thresholds after a history sit at the ±1 mV ends of the bisection bracket. Behind the 2 MΩ
+source its 0.98 pF networks (about 2.3 µs) did not follow a ±10 mV square wave at one clock per level.
 
 ## Mismatch
-Not rerun for this cell: the pair is unchanged (3.8 mV σ at code 18 with the former cell, tt_mm, 16
-seeds). The neutralisers add about C·ΔVth/C_node ≈ 25 fF · 3 mV / 0.15 pF ≈ 0.5 mV σ at each gate node
-(an estimate), trimmed with the rest.
 
-## Noise (estimate)
-ngspice has no periodic noise analysis; this is an estimate. `.noise` of the input pair at its
-evaluation bias point (tt: 9.4 µA a side, drains at 1.4 V) gives 37 nV/√Hz input-referred (white,
-100 MHz; 41 nV/√Hz at 10 MHz). Over the integration phase's noise bandwidth 1/(2·10 ns) = 50 MHz this
-is about 0.26 mV rms at the slicer input. Each network adds kT/C on its gate node: about 0.17 mV rms
-with about 0.15 pF there, 0.23 mV rms differential. Together about 0.35 mV rms (about 0.9 µV
-detector-referred), against about 12 mV rms of chain noise at the slicer input.
+Mismatch was not rerun for this cell because the pair is unchanged. The earlier cell gave 3.8 mV σ at
+code 18 (tt_mm, 16 seeds). The neutralisers add about C·ΔVth/C_node ≈ 25 fF · 3 mV / 0.15 pF ≈ 0.5 mV σ
+at each gate node. That figure is an estimate, and the offset is trimmed with the rest.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate. `.noise` of the input pair at
+its evaluation bias point (tt, 9.4 µA a side, drains at 1.4 V) gives 37 nV/√Hz input-referred in the white
+region at 100 MHz and 41 nV/√Hz at 10 MHz. Over the integration phase's noise bandwidth of
+1/(2·10 ns) = 50 MHz this is about 0.26 mV rms at the slicer input. Each network adds kT/C on its gate
+node, about 0.17 mV rms with about 0.15 pF there, or 0.23 mV rms differential. The total is about
+0.35 mV rms (about 0.9 µV detector-referred), against about 12 mV rms of chain noise at the slicer input.
 
 ## Settling
-The slicer has no SETTLE line. A 100 mV step at IN, fed from the 2 MΩ source model, is within 0.8 mV of
-its final value at the second decision after it (2.4 µs), 0.06 mV at the third (3.65 µs) and 0.002 mV at
-the fourth (transient, tt, by hand). Allow three clocks after lw_gain2 has settled.
 
-## Simulation note
-Without a guard the decision near the threshold depends on the transient's step. For this cell (code 18,
-IN behind 500 kΩ and 150 fF, 5-clock bisection runs, by hand) the threshold with 5 ns maximum steps was
-0.00 mV (tt), 0.02 mV (slow_cold) and 0.88 mV (fast_hot) away from the one found with 0.02 ns steps over
-the first 40 ns after each edge. The cell with the memory fixed but the former networks showed 0.29 mV
-(tt), 0.16 mV (fast_hot) and 0.98 mV (slow_cold), so the step sensitivity was not the memory; the
-former cell, memory included, showed 0.62 mV at tt. The cheapest guard found that holds the threshold to within 0.01 mV
-of the reference at all three corners (for both cells) is one point a nanosecond from 1 ns before to
-16 ns after each rising edge, 18 points a clock (about 50 extra time points a clock), as one repeating
-source:
+The slicer has no SETTLE line. A 100 mV step at IN, fed from the 2 MΩ source model, is within 0.8 mV of
+its final value at the second decision after it (2.4 µs), within 0.06 mV at the third (3.65 µs) and within
+0.002 mV at the fourth (transient, tt, run by hand). Three clocks must be allowed after lw_gain2 has
+settled.
+
+## Simulation
+
+Without a guard the decision near the threshold depends on the transient's time step. For this cell
+(code 18, IN behind 500 kΩ and 150 fF, 5-clock bisection runs, run by hand) the threshold with 5 ns
+maximum steps was 0.00 mV (tt), 0.02 mV (slow_cold) and 0.88 mV (fast_hot) away from the one found with
+0.02 ns steps over the first 40 ns after each edge. The cell with the memory fixed but the former networks
+showed 0.29 mV (tt), 0.16 mV (fast_hot) and 0.98 mV (slow_cold), so the step sensitivity did not come from
+the memory. The earlier cell, memory included, showed 0.62 mV at tt.
+
+The cheapest guard found that holds the threshold within 0.01 mV of the reference at all three corners,
+for both cells, places one point a nanosecond from 1 ns before to 16 ns after each rising edge. That is
+18 points a clock (about 50 extra time points a clock), written as one repeating source:
 
 ```
 VBRK brk 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n 0 1250n 0) r=0 td=499n
 RBRK brk 0 1meg
 ```
 
-`td` is the first rising CLK edge minus 1 ns (499n for an edge at 0.5 µs); the pattern repeats every
-1.25 µs. A guard over only 5 ns after the edge is not enough (0.39 mV off at tt, memory-free cell with
-the former networks); 2 ns points over 20 ns gave 0.005 mV. The former guard (0.2 ns over 40 ns, about
-200 points a clock) is not needed.
+`td` is the first rising CLK edge minus 1 ns (499n for an edge at 0.5 µs), and the pattern repeats every
+1.25 µs. A guard over only 5 ns after the edge is not enough (0.39 mV off at tt, memory-free cell with the
+former networks), while 2 ns points over 20 ns gave 0.005 mV. The former guard of 0.2 ns over 40 ns, about
+200 points a clock, is not needed.

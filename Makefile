@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lw_*.tcl))
 
 
-.PHONY: all netlists layouts rtl check demo logic-bench rf-slice crossings plots clean
+.PHONY: all deps netlists layouts rtl check demo logic-bench rf-slice crossings plots clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists layouts rtl
 
@@ -55,8 +55,13 @@ check: netlists layouts rtl
 	@status=0; for cfg in $(CONFIGS); do signoff run $$cfg || status=1; done; \
 	  echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
+# what the project needs that a fresh machine of this kind lacks
+deps:
+	bash .ci/install
+
 # decode_6mv at tt: the bits sent and decoded.
-demo: netlists rtl
+demo: deps
+	$(MAKE) netlists layouts rtl
 	signoff sim signoff/leanwake.toml decode_6mv --corner tt --out build/demo
 	@grep -h "bits sent" -r build/demo --include=post.log
 
@@ -78,6 +83,7 @@ crossings: netlists layouts rtl
 # The datasheet's curves (doc/*.png): the benches they plot at each corner, then the plots.
 PLOT_BENCHES := bbamp_loop slicer_trim
 plots: netlists layouts rtl
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@for bench in $(PLOT_BENCHES); do \
 	  signoff sim signoff/leanwake.toml $$bench --corner tt,slow_cold,fast_hot --out build/plots/$$bench || exit 1; \
 	done

@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lw_*.tcl))
 
 
-.PHONY: all netlists layouts rtl check demo logic-bench rf-slice crossings clean
+.PHONY: all netlists layouts rtl check demo logic-bench flow flow-bench rf-slice crossings clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists layouts rtl
 
@@ -45,9 +45,35 @@ build/rtl/lw_cal_cosim.vvp: sim/lw_cal_cosim.sv rtl/lw_cal.sv
 # The logic's self-checking bench (Icarus): prints cases, failures and unknown_outputs.
 logic-bench: build/rtl/lw_cal_tb.vvp
 	vvp -n build/rtl/lw_cal_tb.vvp
-build/rtl/lw_cal_tb.vvp: tb/lw_cal_tb.sv rtl/lw_cal.sv
+build/rtl/lw_cal_tb.vvp: tb/lw_cal_tb.sv tb/lw_cal_ref.sv rtl/lw_cal.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ tb/lw_cal_tb.sv rtl/lw_cal.sv
+	iverilog -g2012 -o $@ tb/lw_cal_tb.sv tb/lw_cal_ref.sv rtl/lw_cal.sv
+
+# lw_cal through the kit's stock OpenROAD flow on sky130hd, from scratch, in build/flow (about 3 minutes
+# on 2 cores): routed netlist, odb, GDS and SPEF in FLOW_RESULTS, then one report a corner (flow/report.tcl).
+# Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long, so the flow runs with TMPDIR=/tmp.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/results/sky130hd/lw_cal/base
+LIBERTY_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
+FLOW_REPORT = FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=flow/lw_cal.sdc openroad -exit -no_init -threads 1 flow/report.tcl
+flow:
+	@rm -rf build/flow
+	@mkdir -p build/flow
+	@TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+	  > build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log; echo "the OpenROAD flow failed (build/flow/flow.log)"; exit 1; }
+	@CORNER=slow LIBERTY=$(LIBERTY_HD)ss_100C_1v60.lib REPORT_FILE=build/flow/slow.rpt $(FLOW_REPORT) > build/flow/report_slow.log 2>&1 \
+	  || { tail -20 build/flow/report_slow.log; exit 1; }
+	@CORNER=fast LIBERTY=$(LIBERTY_HD)ff_n40C_1v95.lib REPORT_FILE=build/flow/fast.rpt $(FLOW_REPORT) > build/flow/report_fast.log 2>&1 \
+	  || { tail -20 build/flow/report_fast.log; exit 1; }
+	@CORNER=typical LIBERTY=$(LIBERTY_HD)tt_025C_1v80.lib REPORT_FILE=build/flow/typical.rpt LAYOUT_CHECKS=1 \
+	  $(FLOW_REPORT) > build/flow/report_typical.log 2>&1 || { tail -20 build/flow/report_typical.log; exit 1; }
+
+# The flow's figures as a command bench: violations, slacks, derate, the logic's power and the CPU time.
+flow-bench:
+	@mkdir -p build
+	@/usr/bin/time -f '%U %S' -o build/flow-cpu.txt $(MAKE) --no-print-directory -s flow
+	@$(PYTHON) -m leanwake.flowreport --timing build/flow/slow.rpt build/flow/fast.rpt --layout build/flow/typical.rpt \
+	  --cpu build/flow-cpu.txt
 
 # What CI runs: the Python tests, then `signoff run` whole on each configuration; the open list last.
 check: netlists layouts rtl

@@ -1,10 +1,12 @@
-// Self-checking bench of lw_cal around a model of the slicer chain.
+// Self-checking bench of lw_cal around a model of the slicer chain, with every output compared at
+// every clock against the reference model of the sequence (tb/lw_cal_ref.sv).
 //
-// The model: the slicer input sits at the chain's null, expressed in trim codes (null_pos, with a
+// The chain model: the slicer input sits at the chain's null, expressed in trim codes (null_pos, with a
 // fraction); a trial at code c decides 1 when null_pos + noise > c, noise being Gaussian with
 // sigma_lsb codes (0 for the noiseless cases; 6 codes is the chain noise of DR-5, about 30 uV rms
 // at the detector for a 5 uV code). Seeds are fixed, so every run is the same.
-// Prints: cases = N, failures = N, unknown_outputs = N, and the noisy residual spread.
+// Prints: cases, failures (model mismatches among them), model_mismatches, unknown_outputs, and the
+// noisy residual spread.
 `timescale 1ns/1ps
 module lw_cal_tb;
     logic clk = 1'b0, rst_n = 1'b0, speed = 1'b1, d = 1'b0;
@@ -15,9 +17,17 @@ module lw_cal_tb;
     lw_cal dut (.clk, .rst_n, .speed, .margin, .d, .trim, .settle_det, .settle_1, .settle_2, .speed_f,
                 .ready, .cal_fail, .overload, .null_code, .dout);
 
+    wire [5:0] ref_trim, ref_null_code;
+    wire ref_settle_det, ref_settle_1, ref_settle_2, ref_speed_f, ref_ready, ref_cal_fail, ref_overload, ref_dout;
+
+    lw_cal_ref model (.clk, .rst_n, .speed, .margin, .d, .trim(ref_trim), .settle_det(ref_settle_det),
+                      .settle_1(ref_settle_1), .settle_2(ref_settle_2), .speed_f(ref_speed_f), .ready(ref_ready),
+                      .cal_fail(ref_cal_fail), .overload(ref_overload), .null_code(ref_null_code), .dout(ref_dout));
+
     always #625 clk = ~clk;  // 800 kHz
 
-    int failures = 0, cases = 0, unknown = 0;
+    int failures = 0, cases = 0, unknown = 0, mismatches = 0;
+    bit compare_on = 1'b0;     // set once the first reset has been checked
     real null_pos = 20.3, sigma_lsb = 0.0;
     int  force_d = -1;        // -1: the model decides; 0 or 1: d held there
     int  seed = 12345;
@@ -28,6 +38,21 @@ module lw_cal_tb;
         noise = (sigma_lsb > 0.0) ? sigma_lsb * $dist_normal(seed, 0, 1000) / 1000.0 : 0.0;
         if (force_d >= 0) d <= force_d[0];
         else d <= (null_pos + noise > real'(trim));
+    end
+
+    // every output against the reference model, half a clock after lw_cal's edge
+    always @(posedge clk) begin
+        if (compare_on && {trim, null_code, settle_det, settle_1, settle_2, speed_f, ready, cal_fail, overload, dout} !==
+            {ref_trim, ref_null_code, ref_settle_det, ref_settle_1, ref_settle_2, ref_speed_f, ref_ready, ref_cal_fail,
+             ref_overload, ref_dout}) begin
+            mismatches++;
+            failures++;
+            if (mismatches <= 10)
+                $display("FAIL model mismatch at t %0t: trim %0d/%0d null %0d/%0d settles %b%b%b/%b%b%b speed_f %b/%b ready %b/%b cal_fail %b/%b overload %b/%b dout %b/%b",
+                         $time, trim, ref_trim, null_code, ref_null_code, settle_det, settle_1, settle_2,
+                         ref_settle_det, ref_settle_1, ref_settle_2, speed_f, ref_speed_f, ready, ref_ready,
+                         cal_fail, ref_cal_fail, overload, ref_overload, dout, ref_dout);
+        end
     end
 
     task automatic check(input bit ok, input string what);
@@ -50,6 +75,7 @@ module lw_cal_tb;
         repeat (3) @(posedge clk);
         check_known("in reset");
         check(trim == 6'd63 && settle_det && settle_1 && settle_2 && !ready && !dout, "reset values");
+        compare_on = 1'b1;
         @(posedge clk) rst_n = 1'b1;
     endtask
 
@@ -83,7 +109,7 @@ module lw_cal_tb;
         cases++;
         check(ready, "READY within 2000 clocks");
         check(rel_det > 0 && rel_1 > rel_det && rel_2 > rel_1, "SETTLE_DET, SETTLE_1, SETTLE_2 released in order");
-        check(n * 1.25 <= 800.0, "RST_N release to READY within 800 us");
+        if (speed) check(n * 1.25 <= 800.0, "RST_N release to READY within 800 us in fast mode");
         err = real'(null_code) - where;
         check(err <= tolerance && err >= -tolerance, $sformatf("NULL within %0.1f codes", tolerance));
         @(posedge clk);
@@ -180,7 +206,108 @@ module lw_cal_tb;
             force_d = -1;
         end
 
+        // Slow mode from reset: settle waits ten times longer, the search and the counting phase the same.
+        speed = 1'b0;
+        repeat (4) @(posedge clk);
+        for (int k = 0; k < 3; k++) begin
+            calibrate(9.6 + 17.0 * k, 2.0, 2.0, err);
+        end
+
+        // MARGIN at both ends and TRIM clipped; a MARGIN change while listening moves TRIM on the next edge.
+        speed = 1'b1;
+        margin = 6'd0;
+        calibrate(40.3, 0.0, 1.0, err);
+        margin = 6'd63;
+        calibrate(5.3, 0.0, 1.0, err);
+        margin = 6'd20;
+        repeat (2) @(posedge clk);
+        cases++;
+        check(trim == null_code + 6'd20 && !cal_fail, "MARGIN change while listening: TRIM = NULL + MARGIN");
+        margin = 6'd12;
+
+        // Slow mode: a legal run of 160 ones passes, 321 ones re-settle with the slow waits.
+        begin
+            bit went_low = 0;
+            int n = 0;
+            null_pos = 22.5; sigma_lsb = 0.0; force_d = -1; speed = 1'b0;
+            repeat (4) @(posedge clk);
+            do_reset();
+            wait_ready(4000, ok);
+            cases++;
+            force_d = 1; repeat (160) @(posedge clk); force_d = 0; repeat (160) @(posedge clk);
+            check(ready && !overload, "slow mode: a run of 160 ones does not trip the overload watch");
+            force_d = 1;
+            while (n < 2000) begin
+                @(posedge clk); n++;
+                if (!ready) went_low = 1;
+                if (went_low && n > 400) force_d = -1;
+                if (went_low && ready) break;
+            end
+            cases++;
+            check(went_low && overload && ready && n > 321 + 160 + 80, "slow mode: ones past 320 clocks re-settle with the slow waits");
+            // A chain stuck low in slow mode is probed after 10240 zeros and re-settled.
+            do_reset(); force_d = -1;
+            wait_ready(4000, ok);
+            force_d = 0; n = 0; went_low = 0;
+            while (n < 10300) begin @(posedge clk); n++; if (settle_1) went_low = 1; end
+            cases++;
+            check(went_low && overload, "slow mode: a chain stuck low is re-settled after its probe");
+            force_d = -1; speed = 1'b1;
+        end
+
+        // Reset asserted in the counting phase: outputs at their reset values at once, then a new calibration.
+        null_pos = 33.5; force_d = -1;
+        do_reset();
+        repeat (300) @(posedge clk);
+        rst_n = 1'b0;
+        #1;
+        cases++;
+        check(trim == 6'd63 && settle_det && settle_1 && settle_2 && !ready && !dout && null_code == 0,
+              "RST_N asserted in the counting phase resets at once");
+        check_known("after a reset in the counting phase");
+        calibrate(33.5, 0.0, 1.0, err);
+
+        // Random listening: Manchester-like runs with now and then a run that trips the overload watch or
+        // the deafness probe, SPEED and MARGIN changed at random. The reference model checks every clock.
+        for (int pass = 0; pass < 4; pass++) begin
+            int rseed, resettles, probes, speed_changes, left, run_bit, clocks;
+            bit was_ready, was_fast;
+            rseed = 777 + pass; resettles = 0; probes = 0; speed_changes = 0; left = 0; run_bit = 0; clocks = 0;
+            null_pos = 18.5 + 7.0 * pass; force_d = -1; speed = 1'b1;
+            do_reset();
+            wait_ready(2000, ok);
+            was_ready = ready; was_fast = speed_f;
+            // inputs change 1 ns after the rising edge, away from both the slicer's and lw_cal's edges
+            while (clocks < 60000) begin
+                @(posedge clk);
+                #1;
+                clocks++;
+                if (was_ready && !ready && speed_f != was_fast) speed_changes++;
+                else if (was_ready && !ready && settle_1) resettles++;
+                else if (was_ready && !ready) probes++;
+                was_ready = ready; was_fast = speed_f;
+                if (left == 0) begin
+                    int pick;
+                    pick = $urandom(rseed) % 1000;
+                    run_bit = !run_bit;
+                    if (pick < 20 && run_bit) left = 33 + $urandom(rseed) % 300;
+                    else if (pick < 40 && !run_bit) left = 1000 + $urandom(rseed) % (speed ? 100 : 10300);
+                    else left = 1 + $urandom(rseed) % (speed ? 16 : 160);
+                end
+                force_d = run_bit;
+                left--;
+                if ($urandom(rseed) % 4000 == 0) speed = !speed;
+                if ($urandom(rseed) % 5000 == 0) margin = 6'($urandom(rseed) % 40);
+            end
+            force_d = -1; margin = 6'd12; speed = 1'b1;
+            cases++;
+            $display("random listening pass %0d: %0d clocks, %0d SPEED changes, %0d re-settles, %0d probes",
+                     pass, clocks, speed_changes, resettles, probes);
+            check(speed_changes > 0 && resettles > 0 && probes > 0, "random listening reached SPEED changes, re-settles and probes");
+        end
+
         $display("cases = %0d", cases);
+        $display("model_mismatches = %0d", mismatches);
         $display("unknown_outputs = %0d", unknown);
         $display("failures = %0d", failures);
         $finish;

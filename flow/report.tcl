@@ -1,0 +1,122 @@
+# Run by `make flow` with FLOW_RESULTS, FLOW_SDC, LIBERTY, CORNER and REPORT_FILE set, and LAYOUT_CHECKS=1
+# for the violation counts and the power. Writes "name value" lines.
+
+# Latency plus clock-to-Q at every register output, late then early, counted from the clock edge
+# before each arrival (the clock has an edge every half period).
+proc register_output_delays { } {
+  set half [expr { [get_property [get_clocks clk] period] / 2.0 }]
+  set late {}
+  set early {}
+  foreach pin [all_registers -output_pins] {
+    foreach transition { rise fall } {
+      lappend late [expr { fmod([get_property $pin arrival_max_$transition], $half) }]
+      lappend early [expr { fmod([get_property $pin arrival_min_$transition], $half) }]
+    }
+  }
+  return [list $late $early]
+}
+
+# Register outputs stray from the derate by up to 0.03 % (arc delays do not scale exactly), so the
+# timer's derate is the median over them all.
+proc median { values } {
+  set sorted [lsort -real $values]
+  set count [llength $sorted]
+  if { $count == 0 } {
+    error "no register outputs to measure the derate on"
+  }
+  return [expr { ([lindex $sorted [expr { ($count - 1) / 2 }]] + [lindex $sorted [expr { $count / 2 }]]) / 2.0 }]
+}
+
+proc range_of { values } {
+  set sorted [lsort -real $values]
+  return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
+# the design-wide derate that the flow's last SDC carries
+proc sdc_derate { path direction } {
+  set handle [open $path]
+  set found {}
+  foreach line [split [read $handle] "\n"] {
+    if { [regexp "^set_timing_derate\\s+-$direction\\s+(\\S+)\\s*\$" $line -> value] } {
+      lappend found $value
+    }
+  }
+  close $handle
+  if { [llength $found] != 1 } {
+    error "$path holds [llength $found] design-wide set_timing_derate -$direction lines, not one"
+  }
+  return $found
+}
+
+set results $::env(FLOW_RESULTS)
+read_db $results/6_final.odb
+read_liberty $::env(LIBERTY)
+read_sdc $::env(FLOW_SDC)
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]
+
+set report [open $::env(REPORT_FILE) w]
+puts $report "corner $::env(CORNER)"
+puts $report "liberty [file tail $::env(LIBERTY)]"
+puts $report [format "setup_slack_ns %.4f" [worst_slack -max]]
+puts $report [format "hold_slack_ns %.4f" [worst_slack -min]]
+
+# derate seen by the timer: register output delays with the SDC's derate and with none
+lassign [register_output_delays] late_derated early_derated
+set_timing_derate -late 1.0
+set_timing_derate -early 1.0
+lassign [register_output_delays] late_plain early_plain
+set late_pct {}
+set early_pct {}
+foreach derated $late_derated plain $late_plain {
+  lappend late_pct [expr { 100.0 * ($derated / $plain - 1.0) }]
+}
+foreach derated $early_derated plain $early_plain {
+  lappend early_pct [expr { 100.0 * (1.0 - $derated / $plain) }]
+}
+puts $report [format "derate_late_pct %.3f" [median $late_pct]]
+puts $report [format "derate_early_pct %.3f" [median $early_pct]]
+puts $report [format "derate_sdc_late_pct %.3f" [expr { 100.0 * ([sdc_derate $results/6_final.sdc late] - 1.0) }]]
+puts $report [format "derate_sdc_early_pct %.3f" [expr { 100.0 * (1.0 - [sdc_derate $results/6_final.sdc early]) }]]
+puts $report [format "derate_late_least_pct %.3f\nderate_late_most_pct %.3f" {*}[range_of $late_pct]]
+puts $report [format "derate_early_least_pct %.3f\nderate_early_most_pct %.3f" {*}[range_of $early_pct]]
+read_sdc $::env(FLOW_SDC)
+puts $report "registers [llength [all_registers]]"
+
+if { [info exists ::env(LAYOUT_CHECKS)] && $::env(LAYOUT_CHECKS) } {
+  set block [ord::get_db_block]
+
+  # routing rules on the final database, fill included
+  set drc_file [file rootname $::env(REPORT_FILE)]_drc.rpt
+  drt::check_drc -output_file $drc_file
+  set markers 0
+  foreach category [$block getMarkerCategories] {
+    incr markers [$category getMarkerCount]
+  }
+  puts $report "drc_markers $markers"
+  puts $report "antenna_nets [check_antennas]"
+
+  # a signal net with two or more pins and no wire is unrouted
+  set unrouted 0
+  foreach net [$block getNets] {
+    if { [$net isSpecial] || [$net getSigType] in { POWER GROUND } } {
+      continue
+    }
+    set pins [expr { [llength [$net getITerms]] + [llength [$net getBTerms]] }]
+    if { $pins >= 2 && [$net getWire] eq "NULL" } {
+      incr unrouted
+    }
+  }
+  puts $report "unrouted_nets $unrouted"
+
+  # power at 800 kHz: the slicer's decisions change about once in eight clocks while a 50 kb/s
+  # Manchester stream arrives; MARGIN, SPEED and RST_N hold still
+  set_power_activity -input -activity 0.0
+  set_power_activity -input_ports [get_ports d] -activity 0.125 -duty 0.5
+  lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
+  puts $report [format "power_internal_uw %.4f" [expr { $internal * 1e6 }]]
+  puts $report [format "power_switching_uw %.4f" [expr { $switching * 1e6 }]]
+  puts $report [format "power_leakage_uw %.4f" [expr { $leakage * 1e6 }]]
+  puts $report [format "power_uw %.4f" [expr { $total * 1e6 }]]
+}
+close $report

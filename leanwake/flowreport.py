@@ -1,0 +1,143 @@
+"""Figures of lw_cal's run through the kit's OpenROAD flow, read from the reports of flow/report.tcl.
+
+Each report holds one `name value` pair a line, written with one Liberty loaded. The figures are
+
+    setup_slack_ns, hold_slack_ns   the worst over the timing reports (the slow and the fast corner)
+    derate_pct                      the least design-wide derate, late or early, in the flow's last SDC,
+                                    once the timer's own (the median change of register output arrivals
+                                    when it is removed) agrees with it within DERATE_AGREEMENT_PCT
+    violations                      routing DRC markers + antenna nets + unrouted nets (layout report)
+    logic_power_uw                  OpenSTA's power at 800 kHz with an assumed activity (an estimate)
+
+printed as `name = number` lines, each corner's slacks too. A missing or garbled report, a missing
+figure, or a repeated name is an error (exit status 2), so no figure is ever printed for it.
+"""
+
+import argparse
+import math
+import sys
+
+TIMING = ("setup_slack_ns", "hold_slack_ns", "derate_late_pct", "derate_early_pct",
+          "derate_sdc_late_pct", "derate_sdc_early_pct")
+LAYOUT = ("drc_markers", "antenna_nets", "unrouted_nets", "power_uw")
+COUNTS = ("drc_markers", "antenna_nets", "unrouted_nets")
+TEXT = ("corner", "liberty")
+DERATE_AGREEMENT_PCT = 0.1
+
+
+class FlowReportError(Exception):
+    """A report can't be read."""
+
+
+def parse(text, source="report"):
+    """{name: value} from `name value` lines; corner and liberty stay text, every other value is a number."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise FlowReportError(f"{source}, line {number}: expected 'name value', got {line!r}")
+        name, word = words
+        if name in values:
+            raise FlowReportError(f"{source}, line {number}: {name} given twice")
+        if name in TEXT:
+            values[name] = word
+            continue
+        try:
+            value = float(word)
+        except ValueError:
+            raise FlowReportError(f"{source}, line {number}: {name} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise FlowReportError(f"{source}, line {number}: {name} is {word}")
+        values[name] = value
+    return values
+
+
+def read(path, required):
+    """parse() of a file that must hold every name in `required`."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise FlowReportError(f"can't read {path}: {error.strerror}") from None
+    values = parse(text, path)
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise FlowReportError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def figures(timing, layout):
+    """The bench's figures from the timing reports (one per corner) and the layout report."""
+    if not timing:
+        raise FlowReportError("no timing report")
+    for report in timing:
+        for name in TIMING + ("corner",):
+            if name not in report:
+                raise FlowReportError(f"a timing report lacks {name}")
+    for name in LAYOUT:
+        if name not in layout:
+            raise FlowReportError(f"the layout report lacks {name}")
+    for report in timing:
+        for side in ("late", "early"):
+            timer, stated = report[f"derate_{side}_pct"], report[f"derate_sdc_{side}_pct"]
+            if abs(timer - stated) > DERATE_AGREEMENT_PCT:
+                raise FlowReportError(f"{report['corner']}: the timer's {side} derate is {timer} % "
+                                      f"where the SDC states {stated} %")
+    for name in COUNTS:
+        if layout[name] < 0 or layout[name] != int(layout[name]):
+            raise FlowReportError(f"{name} is not a count: {layout[name]}")
+    result = {
+        "violations": int(sum(layout[name] for name in COUNTS)),
+        "setup_slack_ns": min(report["setup_slack_ns"] for report in timing),
+        "hold_slack_ns": min(report["hold_slack_ns"] for report in timing),
+        "derate_pct": min(min(report["derate_sdc_late_pct"], report["derate_sdc_early_pct"]) for report in timing),
+        "logic_power_uw": layout["power_uw"],
+    }
+    for report in timing:
+        result[f"setup_slack_{report['corner']}_ns"] = report["setup_slack_ns"]
+        result[f"hold_slack_{report['corner']}_ns"] = report["hold_slack_ns"]
+    return result
+
+
+def cpu_seconds(path):
+    """User plus system seconds from a file of `time -f '%U %S'`."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise FlowReportError(f"can't read {path}: {error.strerror}") from None
+    try:
+        user, system = (float(word) for word in words[-2:]) if len(words) >= 2 else (None, None)
+    except ValueError:
+        user = None
+    if user is None:
+        raise FlowReportError(f"{path}: expected user and system seconds, got {' '.join(words)!r}")
+    return user + system
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--timing", nargs="+", required=True, help="one report per corner")
+    parser.add_argument("--layout", required=True, help="the report with the violation counts and the power")
+    parser.add_argument("--cpu", help="the flow's CPU time, as written by time -f '%%U %%S'")
+    args = parser.parse_args(argv)
+    try:
+        timing = [read(path, TIMING + ("corner",)) for path in args.timing]
+        result = figures(timing, read(args.layout, LAYOUT))
+        cpu = None if args.cpu is None else cpu_seconds(args.cpu)
+    except FlowReportError as error:
+        print(f"flowreport error: {error}", file=sys.stderr)
+        return 2
+    for name, value in result.items():
+        print(f"{name} = {value}" if name == "violations" else f"{name} = {value:.4f}")
+    print("logic_power_uw is an estimate: OpenSTA at 800 kHz, typical Liberty, SPEF of the routed block, "
+          "activity 0.125 a clock on the slicer's decision and none on the static inputs, propagated")
+    if cpu is not None:
+        print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

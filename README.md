@@ -59,7 +59,7 @@ lists every row not met and every part not built.
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.26 / -0.31 / -0.23 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | model not built | pending |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 2.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 26.5 / 22.5 / 30.5 uV (null, extracted) | met |
-| R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt, extracted) | met; the logic's share is pending |
+| R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt, extracted); the flow's estimate of the logic adds 7.86 uW (doc/failures.md) | met without the logic; about 15.2 uW with the estimate, so not met once the logic is counted |
 | R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | model not built | pending |
 | - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg, worst corner (bbamp_loop, extracted) | met |
 | - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz (bbamp_loop, extracted) | met |
@@ -67,9 +67,9 @@ lists every row not met and every part not built.
 | - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
 | - | detector step after bursts | at most 5 uV | 125.5 uV at fast_hot, below 0.1 uV at tt and slow_cold (det_pump, extracted) | pending |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
-| - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 82 cases, 0 unknown outputs (logic, Icarus) | met |
+| - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6057 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
-| - | OpenROAD flow of the logic | routed, no negative slack | not built | pending |
+| - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 369.69 ns, hold 0.129 ns (worst of the slow and fast Liberty, 5 % derate); 7.86 uW estimated at 800 kHz (flow, `signoff sim` on 2026-12-23) | met; the power is far over the logic's 0.18 uW budget |
 
 CI on 8 cores took 6296 s and 595 CPU-minutes, against the aims of 60 min and 300 (signoff/pending,
 ci_budget). decode_blocker held three of signoff's workers until its time-out, now 10 minutes.
@@ -109,7 +109,14 @@ Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
   (Icarus), runs the Python tests, runs `signoff run` whole on each configuration in signoff/, and prints
   signoff/pending. `.ci/run` installs what the project uses, calls it, and prints its wall and CPU time.
 - `make demo` runs decode_6mv at tt and prints the bits sent and decoded.
-- `make logic-bench` runs the calibration logic's self-checking bench.
+- `make logic-bench` runs the calibration logic's self-checking bench, which compares every output at
+  every clock with a reference model of the sequence (tb/lw_cal_ref.sv).
+- `make flow` takes lw_cal through the stock OpenROAD flow (ORFS under FLOW_HOME, default /opt/orfs/flow)
+  on sky130hd, from scratch, in about 3 minutes on 2 cores. It needs OpenROAD, Yosys and KLayout as the
+  flow installs them, and the sky130hd slow and fast Liberty under PDK_ROOT. The routed netlist
+  (6_final.v), 6_final.odb, 6_final.gds and the SPEF are left in build/flow/results/sky130hd/lw_cal/base,
+  and flow/report.tcl writes one report a Liberty corner in build/flow. `make flow-bench` runs it and
+  prints the bench's figures and its CPU time.
 - `make rf-slice` times a 5 us slice of RF through the whole macro at each corner (DR-7).
 - `make crossings` runs each block's shortest bench at the corner crossings (doc/corner_crossings.md).
 - `signoff sim signoff/leanwake.toml BENCH --corner tt` runs one bench at one corner.
@@ -126,7 +133,8 @@ Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
 |---|---|
 | xschem/ | the leaf cells (lw_bias, lw_detpair, lw_bbamp, lw_gain2, lw_slicer), with their parts |
 | spice/leanwake.spice | the macro, hand-written, pin for pin |
-| rtl/lw_cal.sv | the calibration and supervision logic; sim/ its d_cosim wrapper; tb/ its bench |
+| rtl/lw_cal.sv | the calibration and supervision logic; sim/ its d_cosim wrapper; tb/ its bench and reference model |
+| flow/ | the OpenROAD flow's configuration (config.mk), constraints (lw_cal.sdc) and report script (report.tcl) |
 | benches/ | ngspice decks; benches/lib/harness.sp feeds the whole macro |
 | leanwake/ | the project's measurements (decoder, start-up, null bench), each with tests in tests/ |
 | signoff/ | the configuration, the locked limits copy, and the pending list |

@@ -209,3 +209,24 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Cause: not traced yet. The bench runs at reltol 3e-6, which with lw_bbamp as the load left a numerical
   step on the gate (above); the extracted gate node carries more coupling to the settle lines.
 - Fix: none yet (listed).
+
+## A routing marker that the router's own count missed (lw_cal in the OpenROAD flow)
+- What failed: the first routed lw_cal (OR_SEED 7, cells abutting) had 0 violations in the router's last
+  iteration, but check_drc on 5_route.odb and 6_final.odb found one non-sufficient-metal marker on li1
+  where the Y pin of a nor3b_1 met the B1 pin of the a21oi_1 beside it, both on one net.
+- Cause: the two cells' li1 pin shapes touched across the cell edge; the router does not route li1 and
+  did not count the notch that they made.
+- Fix: one site of padding between cells at global and detailed placement (CELL_PAD_IN_SITES_*); the
+  flow bench counts the markers of check_drc on the final database, not the router's figure.
+
+## The logic's clock power (lw_cal, flow estimate, open)
+- What failed: OpenSTA's estimate for the routed lw_cal at 800 kHz (typical Liberty, SPEF, the slicer's
+  decision toggling once in eight clocks) was 8.99 uW, against the 0.18 uW (0.1 uA) that the plan gives
+  the logic; the listening macro measured 7.33 uW without it, against 12 uW.
+- Cause: all 107 registers are clocked at every edge, also while listening, when only the run counter,
+  the output registers and the synchronisers change. Their clock pins (3.8 uW of internal power) and a
+  clock tree of clkbuf_16 cells (3.2 uW) make up most of it; the combinational logic takes 1.7 uW.
+- Fix: the clock tree limited to clkbuf_2 and clkbuf_4 gave 7.86 uW (clock tree 2.1 uW, registers
+  4.1 uW, combinational 1.7 uW). Gating the clock of the search, counting and timer registers while
+  listening is not done yet.
+

@@ -47,7 +47,8 @@ Plan review
      - serious
      - 7 votes a bit and a counting phase of 384 decisions whose last 256 codes are averaged
      - logic bench with 6 codes rms of decision noise: 12 calibrations land at most 0.74 code from the
-       null (0.43 rms; 2 codes = 10 uV). noise_uv from the model: not built
+       null (0.43 rms; 2 codes = 10 uV). noise_uv, the model's spread 1.25 sigma/sqrt(N_eff) over the 256
+       averaged decisions: 6.5 / 6.2 / 6.8 uV at tt / slow_cold / fast_hot (model, extracted core, bench model)
    * - DR-6
      - Kickback and switch charge made an offset that the trim span missed
      - serious
@@ -65,7 +66,7 @@ Plan review
      - The sensitivity budget was worked at 27 C
      - serious
      - budget worked at fast_hot with every term; sinks quieter than M1; bbamp at most 60 nV/rtHz
-     - .noise at every corner: det_op noise_nv 86.6 / 78.9 / 98.8 nV/rtHz (detector pair and sinks, schematic); bbamp_loop noise_nv 54.8 / 61.2 nV/rtHz at tt / fast_hot with lw_bbamp extracted, against 60 (listed); the model's sens_fast_mv is not built
+     - .noise at every corner: det_op noise_nv 86.6 / 78.9 / 98.8 nV/rtHz (detector pair and sinks, schematic); bbamp_loop noise_nv 54.8 / 61.2 nV/rtHz at tt / fast_hot with lw_bbamp extracted, against 60 (listed); the model's contribution table and sens_fast_mv: 4.62 / 4.08 / 5.43 mV at tt / slow_cold / fast_hot against 5.0 (model, extracted core, bench model); missed at fast_hot, mostly the sinks' white and flicker noise (listed)
    * - DR-9
      - The listening power missed the logic
      - moderate
@@ -76,7 +77,7 @@ Plan review
      - Simulator error against uV figures
      - moderate
      - gmin 1e-15, vntol 0.1 uV; RF benches at reltol 1e-6 (TR-2)
-     - det_blocker_fine repeats det_blocker with the step halved, reltol 1e-7 and gmin x10: not rerun on this design. The study of doc/failures.md (det_blocker, tt, lw_bbamp as the load) found the RF figures erratic at reltol 2e-6 to 3e-6 (205 to 243 uV) and within 1 % at 1e-6 whatever the step (215.5 to 217.7 uV), so every RF bench runs at 1e-6
+     - det_blocker_fine repeats det_blocker with the step halved, reltol 1e-7 and gmin x10: not rerun on this design. The study of doc/failures.md (det_blocker, tt, lw_bbamp as the load) found the RF figures erratic at reltol 2e-6 to 3e-6 (205 to 243 uV) and within 1 % at 1e-6 whatever the step (215.5 to 217.7 uV), so every RF bench runs at 1e-6. The model bench's transients repeated by hand at tt (extracted) with the step halved, reltol 1e-7 and gmin 1e-14: shift 148.61 against 148.46 uV (0.1 %)
    * - DR-11
      - The planted circuit fault could not fail its row
      - moderate
@@ -91,7 +92,7 @@ Plan review
      - The exponential model overstates the shift at IC 0.1
      - minor
      - IC of M1 at most 0.05 at every corner
-     - det_op ic (row det_inversion, at most 0.05): ic 0.023 / 0.030 / 0.018 (tt / slow_cold / fast_hot, leanwake_op, schematic). Met
+     - det_op ic (row det_inversion, at most 0.05): ic 0.023 / 0.030 / 0.018 (tt / slow_cold / fast_hot, leanwake_op, schematic); the model bench prints Id/gm 38.2 / 35.1 / 43.4 mV and (gm/gm')/(Id/gm) 1.019 / 1.023 / 1.016 (extracted). Met
 
 Second review of the plan
 -------------------------
@@ -231,4 +232,4 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - The extracted bbamp noise exceeds its 60 nV/rtHz budget by 1.2 nV at fast_hot
      - minor
      - listed; the review estimates 13 to 15 dB SNR at 5 mV, so R4 keeps 3 to 5 dB
-     - the model (R4) is not built
+     - the model bench (R4): the bbamp is 15.5 / 17.7 uV rms of 41.3 / 43.4 uV at tt / fast_hot; R4 is missed at fast_hot by 0.43 mV, mostly from the sinks (listed)

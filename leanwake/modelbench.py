@@ -12,8 +12,16 @@ lw_detpair and lw_bbamp are extracted. Two ngspice decks:
     noise of OUT2 from .noise, every device's part referred to DET_OUT.
 
 The followers are found in the netlist by their connections (gate on G1 or G2, source on DET_OUT or
-REP_OUT), so the same code reads the schematic and the extracted cell. A deck that fails or prints
-something that can't be read makes the command exit non-zero.
+REP_OUT), so the same code reads the schematic and the extracted cell.
+
+Figures: id_over_gm_mv (V0), gm_us, gm_over_gm_prime_mv and gm_ratio (their ratio, 1 in weak inversion);
+gate_gain (a); shift_model_uv, shift_tran_uv and shift_error_db at 5 mV peak; blocker_gain_db and
+blocker_noise_estimate_nv for the 36 mV peak blocker; per speed (fast, slow) hp_*_hz (the chain's
+high-pass corner), the contribution table detector / sinks / bbamp / gain2_slicer / flicker in uV rms,
+noise_*_uv, sens_*_mv, and sens_*_2qi_mv with the followers' channel noise at 2qI in place of the kit's;
+noise_uv, the noise-limited null spread; cpu_s. The detector row takes the kit's .noise of the followers,
+the gain2_slicer row the budget's 10 nV/rtHz, and the flicker row every 1/f part with the gate network.
+A deck that fails or prints something that can't be read makes the command exit non-zero.
 """
 
 import os
@@ -425,7 +433,7 @@ def figures(op, gain_fast, gain_slow, noise_fast, noise_slow, detpair, decisions
     vb = a * BLOCKER
     result["beat_response"] = h
     result["blocker_gain_db"] = float(model.db(model.gain_change(vb, v0, h)))
-    result["blocker_noise_nv"] = float(model.blocker_folded_density(op["id_det"], op["gm_det"], v0, vb,
+    result["blocker_noise_estimate_nv"] = float(model.blocker_folded_density(op["id_det"], op["gm_det"], v0, vb,
                                                                     op["gate_rf_noise"])) * 1e9
 
     # noise, detector-referred
@@ -506,6 +514,7 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if not isinstance(value, str) else f"# {name}: {value}")
+    print("# blocker_noise_estimate_nv is an estimate from .noise at the carrier: ngspice has no periodic noise analysis")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime:.1f}")
     return 0

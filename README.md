@@ -57,10 +57,11 @@ lists every row not met and every part not built.
 | R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, and at slow_cold and fast_hot (decode_6mv, extracted core) | met |
 | R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | not measured: no run reached the pattern's end in 30 minutes (decode_blocker) | pending |
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.26 / -0.31 / -0.23 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
-| R4 | sensitivity, fast mode | at most 5.0 mV | model not built | pending |
+| R4 | sensitivity, fast mode | at most 5.0 mV | 4.62 / 4.08 / 5.43 mV at tt / slow_cold / fast_hot (model, extracted core, bench model) | missed at fast_hot |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 2.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 26.5 / 22.5 / 30.5 uV (null, extracted) | met |
 | R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt, extracted) | met; the logic's share is pending |
-| R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | model not built | pending |
+| R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.70 / 3.35 / 4.07 mV (model, extracted core, bench model) | missed |
+| - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.25 / 0.28 / 0.25 dB (model, extracted core, bench model) | met |
 | - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg, worst corner (bbamp_loop, extracted) | met |
 | - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz (bbamp_loop, extracted) | met |
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
@@ -73,6 +74,45 @@ lists every row not met and every part not built.
 
 CI on 8 cores took 6296 s and 595 CPU-minutes, against the aims of 60 min and 300 (signoff/pending,
 ci_budget). decode_blocker held three of signoff's workers until its time-out, now 10 minutes.
+
+### Model of the detector and the sensitivity
+
+leanwake/model.py holds the detector's equations: the shift V0 ln I0(a Vs/V0) with its small-signal limit
+is = Id0 Vs^2/(4 V0^2), the channel noise 2 q Ibias of each follower, the blocker-folded noise
+2 Ibias^2 (I1/I0)^2 Vni^2/V0^2, the gain change 1 - (I1/I0)^2 |H|^2, the sensitivity at 10 dB SNR and the
+noise-limited null spread 1.25 sigma/sqrt(N_eff). The bench model (leanwake/modelbench.py) takes V0 = Id/gm,
+gm and the pin-to-gate gain a from lw_detpair at the corner under test and refers the noise of every device
+of the chain to DET_OUT through .noise of lw_bias, lw_detpair, lw_bbamp, lw_gain2 and lw_slicer. The
+detector-referred density is integrated from the chain's own high-pass corner to a brick wall at 100 kHz
+(fast) or 10 kHz (slow). The followers' noise is the kit's .noise figure, which is about 1.3 times the
+2qI of theory in amplitude; sens_fast_2qi_mv gives the sensitivity with 2qI instead. The gain2 and slicer
+row is the budget's 10 nV/rtHz, and the blocker-folded noise is an estimate from .noise at the carrier.
+
+The figures below are from the model, extracted core, bench model at each corner (`signoff sim
+signoff/leanwake.toml model --corner CORNER`, one run a corner on 2026-12-23, outside CI).
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| V0 = Id/gm (mV) | 38.17 | 35.06 | 43.35 |
+| gm/gm' over Id/gm (inversion check, 1 in weak inversion) | 1.019 | 1.023 | 1.016 |
+| pin-to-gate gain a | 0.966 | 1.026 | 0.898 |
+| shift at 5 mV peak, model / transistors (uV) | 152.7 / 148.5 | 187.3 / 181.3 | 116.1 / 112.9 |
+| shift_error_db | 0.25 | 0.28 | 0.25 |
+| chain's high-pass corner (Hz) | 0.114 | 0.024 | 10.8 |
+| noise in 100 kHz: detector / sinks / bbamp / gain2 and slicer / flicker (uV rms) | 20.3 / 13.7 / 15.5 / 3.2 / 29.3 | 18.4 / 11.9 / 14.1 / 3.2 / 29.4 | 23.1 / 16.4 / 17.7 / 3.2 / 27.5 |
+| total noise, fast / slow (uV rms) | 41.3 / 26.4 | 39.4 / 26.6 | 43.4 / 24.3 |
+| sens_fast_mv (R4) / with 2qI | 4.62 / 4.51 | 4.08 / 3.99 | 5.43 / 5.26 |
+| sens_slow_mv (R7) | 3.70 | 3.35 | 4.07 |
+| noise_uv, null spread over 256 decisions | 6.5 | 6.2 | 6.8 |
+| blocker: gain change (dB), folded noise estimate (nV/rtHz) | -0.04, 0.89 | -0.04, 0.98 | -0.03, 0.77 |
+| CPU (s) | 108 | 108 | 111 |
+
+R4 is missed at fast_hot (doc/failures.md). The flicker row is mostly the sinks' bottom devices, then the
+bbamp and the followers, and at fast_hot it is cut short by gain2's leaky high-pass corner of 10.8 Hz (listed), so
+mending that corner will raise it. The planted fault detector_body_vssa (the followers' bodies on VSSA)
+reads shift_error_db 1.41 / 1.42 / 1.46 dB at tt / slow_cold / fast_hot (signoff sim on a patched copy).
+The shift falls by much less than the whole slope factor of 1.47 (gms/gm of the kit's lvt device is about
+1.15), so the fault crosses the 1 dB limit by about 0.4 dB.
 
 ### Cost of the whole-macro RF transient
 
@@ -128,7 +168,7 @@ Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
 | spice/leanwake.spice | the macro, hand-written, pin for pin |
 | rtl/lw_cal.sv | the calibration and supervision logic; sim/ its d_cosim wrapper; tb/ its bench |
 | benches/ | ngspice decks; benches/lib/harness.sp feeds the whole macro |
-| leanwake/ | the project's measurements (decoder, start-up, null bench), each with tests in tests/ |
+| leanwake/ | the project's measurements (decoder, start-up, null bench) and the model with its bench, each with tests in tests/ |
 | signoff/ | the configuration, the locked limits copy, and the pending list |
 | layout/ | the Magic scripts of lw_detpair and lw_bbamp (kit device generators, hand routing) and the layout plot |
 | doc/ | the review table (design_review.rst), design failures, corner crossings, the slicer's page, plots |

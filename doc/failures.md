@@ -209,3 +209,26 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Cause: not traced yet. The bench runs at reltol 3e-6, which with lw_bbamp as the load left a numerical
   step on the gate (above); the extracted gate node carries more coupling to the settle lines.
 - Fix: none yet (listed).
+
+## Sensitivity at fast_hot (lw_detpair's sinks, open)
+- What failed: R4 read 5.43 mV at fast_hot against 5.0 (model, extracted core, bench model), with 4.62 mV
+  at tt and 4.08 mV at slow_cold. R7 (stretch) read 3.70 / 3.35 / 4.07 mV against 3.0.
+- Cause: the budget's noise terms were low. At fast_hot the 43.4 uV rms in 100 kHz is 23.1 uV from the
+  followers, 16.4 uV white from the sinks, 17.7 uV from the bbamp, 3.2 uV from gain2 and the slicer and
+  27.5 uV of flicker. The sinks' bottom devices MSD and MSR (W 0.42 / L 8 um) give 16 uV of the white part
+  and about 23 uV of the flicker, where the budget allowed 28 nV/rtHz white and 15 uV rms of flicker in
+  all. The kit's channel noise of the followers in weak inversion reads 1.3 times the 2qI of the budget
+  in amplitude (73 against 55.5 nV/rtHz for the pair). With 2qI the figure is still 5.26 mV.
+- Fix: none yet (listed). Without the sinks' noise the total would be 32.9 uV and the sensitivity about
+  4.7 mV, so the sinks are the lever: bottom devices of much larger area at the same current, or kit
+  poly degeneration, in lw_detpair's schematic and layout script.
+
+## The planted body fault crossed its row by less than planned
+- What failed: with the followers' bodies on VSSA (tests/faults/detector_body_vssa.patch) shift_error_db
+  read 1.41 / 1.42 / 1.46 dB at tt / slow_cold / fast_hot against 1.0, where the plan expected about
+  2.3 dB (signoff sim of the model bench on a patched copy; 0.25 to 0.28 dB without the fault).
+- Cause: the plan divided the shift by the whole slope factor (1.47 at tt). With the body on VSSA the
+  source's rise acts through the body too, but the kit's lvt follower gives gms/gm of only about 1.15 (the
+  .dc sweep of DET_OUT against gm from .op). At tt the transistors' shift fell by 7 % (148.5 to 138.5 uV)
+  and the model's rose by 7 % as Id/gm fell from 38.2 to 36.0 mV.
+- Fix: none needed. The fault fails the row at every corner, by about 0.4 dB.

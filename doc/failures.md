@@ -230,7 +230,6 @@ Each entry: what failed, its cause, its fix. Newest last.
   4.1 uW, combinational 1.7 uW). Gating the clock of the search, counting and timer registers while
   listening is not done yet.
 
-
 ## Sensitivity at fast_hot (lw_detpair's sinks, open)
 - What failed: R4 read 5.43 mV at fast_hot against 5.0 (model, extracted core, bench model), with 4.62 mV
   at tt and 4.08 mV at slow_cold. R7 (stretch) read 3.70 / 3.35 / 4.07 mV against 3.0.

@@ -107,7 +107,7 @@ crossings: netlists layouts rtl
 	done
 
 # The datasheet's curves (doc/*.png): the benches they plot at each corner, then the plots.
-PLOT_BENCHES := bbamp_loop slicer_trim
+PLOT_BENCHES := bbamp_loop slicer_trim model
 plots: netlists layouts rtl
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@for bench in $(PLOT_BENCHES); do \

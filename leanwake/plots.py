@@ -10,6 +10,8 @@ import numpy as np
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 THRESHOLD_LINE = re.compile(r"^threshold code (\d+) : ([-+0-9.eE]+) V\s*$")
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+SENS_LIMITS = {"fast": 5.0, "slow": 3.0}
 
 
 class PlotError(Exception):
@@ -58,6 +60,22 @@ def thresholds(log):
     return dict(sorted(codes.items()))
 
 
+def bench_figures(log, names):
+    """{name: value} of the `name = value` lines that a command bench printed, for every name asked."""
+    path = Path(log)
+    if not path.is_file():
+        raise PlotError(f"missing: {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
 def plot_loop(runs, png):
     import matplotlib.pyplot as plt
 
@@ -101,6 +119,44 @@ def plot_trim(runs, png):
     plt.close(fig)
 
 
+def plot_model(runs, conversion_png, sensitivity_png):
+    import matplotlib.pyplot as plt
+
+    from leanwake import model
+
+    names = ("id_over_gm_mv", "gate_gain", "shift_tran_uv", "sens_fast_mv", "sens_slow_mv")
+    figures = {corner: bench_figures(bench_folder(runs, "model", corner) / "command.log", names) for corner in CORNERS}
+
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    amplitude = np.logspace(np.log10(0.5e-3), np.log10(50e-3), 80)
+    for corner in CORNERS:
+        v0, a = 1e-3 * figures[corner]["id_over_gm_mv"], figures[corner]["gate_gain"]
+        ax.loglog(1e3 * amplitude, 1e6 * model.shift(amplitude, v0, a), color=COLOURS[corner], label=f"{corner}, model")
+        ax.loglog([5.0], [figures[corner]["shift_tran_uv"]], "o", color=COLOURS[corner], markersize=5)
+    ax.set_xlabel("carrier at RFIN (mV peak)")
+    ax.set_ylabel("detector output shift (uV)")
+    ax.set_title("conversion, model (lines) and transistors at 5 mV (points), extracted core (bench model)", fontsize=8)
+    ax.legend(fontsize=8)
+    ax.grid(True, which="both", color="0.9")
+    fig.tight_layout()
+    fig.savefig(conversion_png, dpi=80)
+    plt.close(fig)
+
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    width = 0.38
+    for offset, mode in ((-width / 2, "fast"), (width / 2, "slow")):
+        values = [figures[corner][f"sens_{mode}_mv"] for corner in CORNERS]
+        ax.bar(np.arange(len(CORNERS)) + offset, values, width, label=f"{mode} mode", color="tab:blue" if mode == "fast" else "tab:orange")
+        ax.axhline(SENS_LIMITS[mode], color="tab:blue" if mode == "fast" else "tab:orange", linestyle="--", linewidth=0.9)
+    ax.set_xticks(np.arange(len(CORNERS)), CORNERS)
+    ax.set_ylabel("sensitivity (mV peak at RFIN)")
+    ax.set_title("sensitivity at 10 dB SNR, model, extracted core (bench model); dashed: limits", fontsize=8)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(sensitivity_png, dpi=80)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", type=Path)
@@ -109,6 +165,7 @@ def main(argv=None):
     try:
         plot_loop(args.runs, args.doc / "bbamp_loop_gain.png")
         plot_trim(args.runs, args.doc / "lw_slicer_trim.png")
+        plot_model(args.runs, args.doc / "detector_conversion.png", args.doc / "sensitivity.png")
     except PlotError as err:
         print(f"plots: {err}", file=sys.stderr)
         return 1

@@ -45,3 +45,17 @@ def test_thresholds_need_two_lines(tmp_path):
     log.write_text("threshold code 18 : -3.0e-04 V\nthreshold code 0 : garbled V\n")
     with pytest.raises(plots.PlotError):
         plots.thresholds(log)
+
+
+def test_bench_figures_reads_the_names_asked(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("id_over_gm_mv = 38.17\n# largest_fast: flicker\nsens_fast_mv = 4.624\nsens_slow_mv = 3.697\n")
+    assert plots.bench_figures(log, ("sens_fast_mv", "id_over_gm_mv")) == {"sens_fast_mv": 4.624, "id_over_gm_mv": 38.17}
+
+
+@pytest.mark.parametrize("text", ["sens_fast_mv = 4.6\n", "sens_fast_mv = 4.6\nsens_slow_mv = n/a\n", ""])
+def test_bench_figures_fail_on_a_missing_or_garbled_figure(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.bench_figures(log, ("sens_fast_mv", "sens_slow_mv"))

@@ -23,8 +23,9 @@ Xd vdda 0 rfin vg ibdet set det_out rep_out lw_detpair
 XLD det_out 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 XLR rep_out 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
-* reltol 3e-6 and no tmax as in the decode benches (0.2 uV from reltol 3e-7 with a T/40 step)
-.option reltol=3e-6
+* Newton's error integrates on the gate's 1e12 ohm node, so the step is numerical above reltol 3e-7: at
+* fast_hot, extracted, 125.5 / 31.9 / 0.055 uV at reltol 3e-6 / 1e-6 / 3e-7.
+.option reltol=3e-7
 .save v(det_out) v(rep_out) v(xd.g1) v(xd.g2) v(rfin)
 .control
 set num_threads=1

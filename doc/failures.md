@@ -203,12 +203,15 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: the fault is the same slip in lw_gain2, which has no layout: startup.ready_us read 1100 us against
   1000 at tt with it (signoff sim in a patched copy).
 
-## det_pump at fast_hot on the extracted detector pair (open)
+## det_pump at fast_hot on the extracted detector pair
 - What failed: det_pump read 125.5 uV at fast_hot in CI with lw_detpair extracted, against 0.11 uV on the
-  schematic; tt and slow_cold stay below 0.1 uV.
-- Cause: not traced yet. The bench runs at reltol 3e-6, which with lw_bbamp as the load left a numerical
-  step on the gate (above); the extracted gate node carries more coupling to the settle lines.
-- Fix: none yet (listed).
+  schematic; tt and slow_cold stayed below 0.1 uV.
+- Cause: numerical. Newton's error integrates on the gate's 1e12 ohm node during each burst. At fast_hot,
+  extracted, the step read 125.5 / 31.9 / 0.055 uV at reltol 3e-6 / 1e-6 / 3e-7 (signoff sim det_pump
+  --corner fast_hot, 2026-12-23), and the gate difference moved with it (10.6 uV a burst at 1e-6, 0.016
+  at 3e-7). The detector's shift during the burst read 169.7 uV at 1e-6 and 162.9 uV at 3e-7, so the
+  decode benches, which run at 1e-6, overstate the conversion at fast_hot by about 4 %.
+- Fix: det_pump runs at reltol 3e-7 (4 minutes a corner). The decode benches stay at 1e-6 for their cost.
 
 ## A routing marker that the router's own count missed (lw_cal in the OpenROAD flow)
 - What failed: the first routed lw_cal (OR_SEED 7, cells abutting) had 0 violations in the router's last

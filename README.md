@@ -66,7 +66,7 @@ lists every row not met and every part not built.
 | - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz (bbamp_loop, extracted) | met |
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
 | - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
-| - | detector step after bursts | at most 5 uV | 125.5 uV at fast_hot, below 0.1 uV at tt and slow_cold (det_pump, extracted) | pending |
+| - | detector step after bursts | at most 5 uV | 0.0012 / 0.0023 / 0.055 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, `signoff sim` on 2026-12-23) | met |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6057 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |

@@ -24,7 +24,7 @@ Plan review
      - PMOS input pairs without headroom at slow_cold
      - serious
      - lvt PMOS pair in lw_bbamp, NMOS pair in lw_gain2, wide-swing cascodes in lw_bias
-     - headroom_mv (least Vds - Vdsat of tails and cascodes, from the operating point): det_op 89.6 / 92.9 / 85.5 mV and gain2_loop 122.4 / 123.6 / 123.5 mV at tt / slow_cold / fast_hot (schematic); bbamp headroom 63.9 / 66.8 / 60.2 mV (bbamp_loop, schematic, before bbamp_op took it over); at the four crossings bbamp_op 60.2 to 66.8 mV and det_op 83.1 to 92.9 mV (doc/corner_crossings.md). Met
+     - headroom_mv (least Vds - Vdsat of tails and cascodes, from the operating point): det_op 83.1 / 83.6 / 79.0 mV (sinks at L 16 um) and gain2_loop 122.4 / 123.6 / 123.5 mV at tt / slow_cold / fast_hot (schematic); bbamp headroom 63.9 / 66.8 / 60.2 mV (bbamp_loop, schematic, before bbamp_op took it over); at the four crossings bbamp_op 60.2 to 66.8 mV and det_op 75.3 to 83.6 mV (doc/corner_crossings.md). Met
    * - DR-2
      - A blocker arriving after READY saturates the chain
      - serious
@@ -66,7 +66,7 @@ Plan review
      - The sensitivity budget was worked at 27 C
      - serious
      - budget worked at fast_hot with every term; sinks quieter than M1; bbamp at most 60 nV/rtHz
-     - .noise at every corner: det_op noise_nv 86.6 / 78.9 / 98.8 nV/rtHz (detector pair and sinks, schematic); bbamp_loop noise_nv 54.8 / 61.2 nV/rtHz at tt / fast_hot with lw_bbamp extracted, against 60 (listed); the model's contribution table and sens_fast_mv: 4.62 / 4.08 / 5.43 mV at tt / slow_cold / fast_hot against 5.0 (model, extracted core, bench model); missed at fast_hot, mostly the sinks' white and flicker noise (listed)
+     - .noise at every corner: det_op noise_nv 67.6 / 61.4 / 77.4 nV/rtHz (detector pair and sinks, schematic); bbamp_loop noise_nv 54.8 / 61.2 nV/rtHz at tt / fast_hot with lw_bbamp extracted, against 60 (listed); the model's contribution table and sens_fast_mv: 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot against 5.0 (model, extracted core, bench model), after the sinks went to L 16 um and the followers to 0.48 uA (doc/failures.md). Met, by 0.08 mV at fast_hot
    * - DR-9
      - The listening power missed the logic
      - moderate
@@ -92,7 +92,7 @@ Plan review
      - The exponential model overstates the shift at IC 0.1
      - minor
      - IC of M1 at most 0.05 at every corner
-     - det_op ic (row det_inversion, at most 0.05): ic 0.023 / 0.030 / 0.018 (tt / slow_cold / fast_hot, leanwake_op, schematic); the model bench prints Id/gm 38.2 / 35.1 / 43.4 mV and (gm/gm')/(Id/gm) 1.019 / 1.023 / 1.016 (extracted). Met
+     - det_op ic (row det_inversion, at most 0.05): ic 0.028 / 0.036 / 0.022 (tt / slow_cold / fast_hot, leanwake_op, schematic, followers at 0.48 uA); the model bench prints Id/gm 38.5 / 35.3 / 43.6 mV and (gm/gm')/(Id/gm) 1.023 / 1.026 / 1.019 (extracted). Met
 
 Second review of the plan
 -------------------------
@@ -232,4 +232,4 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - The extracted bbamp noise exceeds its 60 nV/rtHz budget by 1.2 nV at fast_hot
      - minor
      - listed; the review estimates 13 to 15 dB SNR at 5 mV, so R4 keeps 3 to 5 dB
-     - the model bench (R4): the bbamp is 15.5 / 17.7 uV rms of 41.3 / 43.4 uV at tt / fast_hot; R4 is missed at fast_hot by 0.43 mV, mostly from the sinks (listed)
+     - the model bench (R4): the bbamp is 15.5 / 17.7 uV rms of 33.6 / 35.3 uV at tt / fast_hot; R4 is met at fast_hot by 0.08 mV

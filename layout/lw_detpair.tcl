@@ -61,7 +61,7 @@ proc half {s coupling_bottom} {
 
     # self-cascode sink
     device xmc$s sky130_fd_pr__nfet_01v8_lvt {w 1 l 1 nf 8 botc 0} [expr {$s * 12.0}] 8.4
-    device xms$s sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 botc 0} [expr {$s * 12.0}] 5.2
+    device xms$s sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 1 botc 0} [expr {$s * 12.0}] 5.2
 
     # pmos sources and drains down to the VG, G1 and MD tracks
     foreach {u y} {6.58 11.3 7.22 11.3 8.36 11.9 9.0 10.7 10.14 11.9 10.78 11.3 11.42 11.9 12.56 11.9 13.85 10.7 16.28 11.3} {
@@ -113,17 +113,19 @@ proc half {s coupling_bottom} {
         }
     }
     wire_h m2 10.1 [expr {$s * 8.0}] [expr {$s * 29.4}]
-    wire_h m2 6.9 [expr {$s * 6.7}] [expr {$s * 17.3}]
+    wire_h m2 6.9 [expr {$s * 3.7}] [expr {$s * 17.3}]
     rect m1 [expr {$s * 6.15}] 8.905 [expr {$s * 16.995}] 9.135
     wire_v m1 [expr {$s * 6.3}] -2.7 9.135
     wire_v m1 [expr {$s * 12.645}] 5.415 9.0
-    v1 [expr {$s * 7.855}] 5.045
-    wire_v m2 [expr {$s * 7.855}] 5.045 6.9
-    wire_h m1 5.045 [expr {$s * 16.145}] [expr {$s * 17.73}] 0.29
-    mcon [expr {$s * 16.715}] 5.045
+    v1 [expr {$s * 3.855}] 5.045
+    wire_v m2 [expr {$s * 3.855}] 5.045 6.9
+    # The sink's gate strap runs its whole length, so VSSA comes down outside its outer end.
+    wire_h m1 5.045 [expr {$s * 20.145}] [expr {$s * 21.4}] 0.29
+    mcon [expr {$s * 20.715}] 5.045
     mcon [expr {$s * 17.73}] 8.4
-    wire_v m1 [expr {$s * 17.73}] -1.2 8.4
-    v1 [expr {$s * 17.73}] -1.2
+    wire_h m1 8.4 [expr {$s * 17.73}] [expr {$s * 21.4}] 0.29
+    wire_v m1 [expr {$s * 21.4}] -1.2 8.4
+    v1 [expr {$s * 21.4}] -1.2
 
     # output and gate up to the capacitor top plates
     # The via stacks keep 1.2 um of metal3 clearance to the plates (capm.2b).
@@ -202,29 +204,53 @@ wire_h m2 14.5 -8.68 8.68
 wire_h m2 15.3 -6.9 6.9
 wire_h m1 11.9 -5.7 5.7
 
-# reference diode along the bottom
+# reference diode in two rows along the bottom
+# Five units run left to right on the upper row and four back on the lower one, flipped so that its
+# gate strap lies below its contacts. The rows share their tap ring.
 set yr -3.0
-for {set j 0} {$j < 7} {incr j} {
-    device xrs$j sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 botc 0} [expr {($j - 3) * 9.43}] $yr
+set yr2 -4.78
+set pitch 17.43
+for {set j 0} {$j < 5} {incr j} {
+    device xrs$j sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 1 botc 0} [expr {($j - 2) * $pitch}] $yr
 }
-device xrc sky130_fd_pr__nfet_01v8_lvt {w 1 l 1 nf 1 botc 0} -34.9 $yr
-rect m1 -32.27 -2.785 32.27 -2.555
-for {set j 0} {$j < 6} {incr j} {
-    set xa [expr {($j - 3) * 9.43 + 4.145}]
+for {set j 5} {$j < 9} {incr j} {
+    device xrs$j sky130_fd_pr__nfet_01v8 {w 0.42 l 16 nf 1 botc 0} [expr {(7 - $j) * $pitch}] $yr2 v
+}
+device xrc sky130_fd_pr__nfet_01v8_lvt {w 1 l 1 nf 1 botc 0} -45.47 $yr
+
+# upper row gate strap and series joins
+rect m1 -42.84 -2.785 42.84 -2.555
+for {set j 0} {$j < 4} {incr j} {
+    set xa [expr {($j - 2) * $pitch + 8.145}]
     rect m1 $xa -3.3 [expr {$xa + 1.14}] -3.0
 }
-for {set k 1} {$k < 8} {incr k} {
-    set xk [expr {-33.005 + 9.43 * $k}]
+
+# upper row end down to the lower row
+wire_v m1 43.005 -4.625 -3.155 0.3
+
+# lower row joins, gate strap to IBDET, last unit to VSSA
+for {set j 5} {$j < 8} {incr j} {
+    set xa [expr {(7 - $j) * $pitch - 9.285}]
+    rect m1 $xa -4.775 [expr {$xa + 1.14}] -4.475
+}
+rect m1 -25.41 -5.225 42.84 -4.995
+wire_v m1 0 -5.11 -2.67 0.29
+v1 -25.575 -4.625
+wire_v m2 -25.575 -4.625 -1.2
+
+# taps to VSSA
+for {set k 1} {$k < 6} {incr k} {
+    set xk [expr {-43.575 + $pitch * $k}]
     mcon $xk -2.16
     wire_v m1 $xk -2.16 -1.2 0.29
     v1 $xk -1.2
 }
-rect m1 32.435 -3.3 33.005 -3.0
-mcon 33.005 -3.155
-rect m1 -34.255 -3.3 -32.435 -3.0
-rect m1 -35.38 -2.495 -31.9 -2.265
-rect m1 -32.45 -2.785 -31.9 -2.265
-rect m1 -35.66 -2.7 -35.38 -2.265
+
+# reference top to the first unit and to IBDET
+rect m1 -44.825 -3.3 -43.005 -3.0
+rect m1 -45.95 -2.495 -42.47 -2.265
+rect m1 -43.02 -2.785 -42.47 -2.265
+rect m1 -46.23 -2.7 -45.95 -2.265
 
 # termination between the two coupling plates
 device xrt sky130_fd_pr__res_high_po_5p73 {l 4.08} 0 33.5

@@ -17,7 +17,7 @@ signoff/pending, which CI prints.
 ```
 RFIN ─┬─ 300 Ω kit poly ─ VSSA
       └─ Cc (MIM) ─ M1 (NMOS follower, weak inversion, body = source) ─ det_out ─ Chold (MIM)
-                     │ pseudo-R from VG (shorted while SETTLE_DET)   │ 0.4 uA cascoded sink
+                     │ pseudo-R from VG (shorted while SETTLE_DET)   │ 0.48 uA cascoded sink
    replica: the same with Cc to VSSA ───────────────────────────────── rep_out
    det_out, rep_out ─ Cin1 ─► lw_bbamp (x40, 100 kHz | 10 kHz by SPEED, ref VCM1) ─ out1 (FB sensed there)
    out1 ─ Cin2 ─► lw_gain2 (x10, ref VCM2) ─ out2
@@ -52,16 +52,21 @@ d_cosim. Rows read from device parameters (det_op, bbamp_op) are judged on the s
 signoff/leanwake_op.toml. "Worst corner" is the worst of tt, slow_cold and fast_hot. signoff/pending
 lists every row not met and every part not built.
 
+The detector's sinks have since gone from L 8 to L 16 um and its followers from 0.38 to 0.48 uA. The rows
+R3 at fast_hot, R4, R7, the model's agreement and lw_detpair's area were run again on that design with
+`signoff sim` (one bench a corner, outside CI, 2026-12-23), and so were det_op's rows. Every other figure
+is from the L 8 um sinks and was not run again.
+
 | # | row | limit | figure (run) | status |
 |---|---|---|---|---|
 | R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, and at slow_cold and fast_hot (decode_6mv, extracted core) | met |
 | R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | not measured: no run reached the pattern's end in 30 minutes (decode_blocker) | pending |
-| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.26 / -0.31 / -0.23 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
-| R4 | sensitivity, fast mode | at most 5.0 mV | 4.62 / 4.08 / 5.43 mV at tt / slow_cold / fast_hot (model, extracted core, bench model) | missed at fast_hot |
+| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.32 dB at fast_hot with the L 16 um sinks; -0.26 / -0.31 dB at tt / slow_cold with the L 8 um sinks (det_blocker, extracted) | met |
+| R4 | sensitivity, fast mode | at most 5.0 mV | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot (model, extracted core, bench model) | met, by 0.08 mV at fast_hot |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 2.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 26.5 / 22.5 / 30.5 uV (null, extracted) | met |
 | R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt, extracted); the flow's estimate of the logic adds 7.86 uW (doc/failures.md) | met without the logic; about 15.2 uW with the estimate, so not met once the logic is counted |
-| R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.70 / 3.35 / 4.07 mV (model, extracted core, bench model) | missed |
-| - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.25 / 0.28 / 0.25 dB (model, extracted core, bench model) | met |
+| R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.26 / 2.98 / 3.52 mV (model, extracted core, bench model) | missed at tt and fast_hot |
+| - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, bench model) | met |
 | - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg, worst corner (bbamp_loop, extracted) | met |
 | - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz (bbamp_loop, extracted) | met |
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
@@ -69,7 +74,7 @@ lists every row not met and every part not built.
 | - | detector step after bursts | at most 5 uV | 125.5 uV at fast_hot, below 0.1 uV at tt and slow_cold (det_pump, extracted) | pending |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
-| - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6057 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
+| - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
 | - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 369.69 ns, hold 0.129 ns (worst of the slow and fast Liberty, 5 % derate); 7.86 uW estimated at 800 kHz (flow, `signoff sim` on 2026-12-23) | met; the power is far over the logic's 0.18 uW budget |
 
 CI on 8 cores took 6296 s and 595 CPU-minutes, against the aims of 60 min and 300 (signoff/pending,
@@ -93,26 +98,33 @@ signoff/leanwake.toml model --corner CORNER`, one run a corner on 2026-12-23, ou
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| V0 = Id/gm (mV) | 38.17 | 35.06 | 43.35 |
-| gm/gm' over Id/gm (inversion check, 1 in weak inversion) | 1.019 | 1.023 | 1.016 |
-| pin-to-gate gain a | 0.966 | 1.026 | 0.898 |
-| shift at 5 mV peak, model / transistors (uV) | 152.7 / 148.5 | 187.3 / 181.3 | 116.1 / 112.9 |
-| shift_error_db | 0.25 | 0.28 | 0.25 |
+| followers' Id (nA) | 475.9 | 468.5 | 485.2 |
+| V0 = Id/gm (mV) | 38.46 | 35.34 | 43.64 |
+| gm/gm' over Id/gm (inversion check, 1 in weak inversion) | 1.023 | 1.026 | 1.019 |
+| pin-to-gate gain a | 0.966 | 1.025 | 0.897 |
+| shift at 5 mV peak, model / transistors (uV) | 151.5 / 146.4 | 185.7 / 177.5 | 115.3 / 111.8 |
+| shift_error_db | 0.30 | 0.39 | 0.27 |
 | chain's high-pass corner (Hz) | 0.114 | 0.024 | 10.8 |
-| noise in 100 kHz: detector / sinks / bbamp / gain2 and slicer / flicker (uV rms) | 20.3 / 13.7 / 15.5 / 3.2 / 29.3 | 18.4 / 11.9 / 14.1 / 3.2 / 29.4 | 23.1 / 16.4 / 17.7 / 3.2 / 27.5 |
-| total noise, fast / slow (uV rms) | 41.3 / 26.4 | 39.4 / 26.6 | 43.4 / 24.3 |
-| sens_fast_mv (R4) / with 2qI | 4.62 / 4.51 | 4.08 / 3.99 | 5.43 / 5.26 |
-| sens_slow_mv (R7) | 3.70 | 3.35 | 4.07 |
-| noise_uv, null spread over 256 decisions | 6.5 | 6.2 | 6.8 |
-| blocker: gain change (dB), folded noise estimate (nV/rtHz) | -0.04, 0.89 | -0.04, 0.98 | -0.03, 0.77 |
-| CPU (s) | 108 | 108 | 111 |
+| noise in 100 kHz: detector / sinks / bbamp / gain2 and slicer / flicker (uV rms) | 18.3 / 9.8 / 15.5 / 3.2 / 21.2 | 16.6 / 8.5 / 14.1 / 3.2 / 21.9 | 20.8 / 11.7 / 17.7 / 3.2 / 18.8 |
+| total noise, fast / slow (uV rms) | 33.6 / 20.4 | 32.2 / 20.9 | 35.3 / 18.1 |
+| sens_fast_mv (R4) / with 2qI | 4.19 / 4.06 | 3.70 / 3.60 | 4.92 / 4.73 |
+| sens_slow_mv (R7) | 3.26 | 2.98 | 3.52 |
+| noise_uv, null spread over 256 decisions | 5.3 | 5.0 | 5.5 |
+| blocker: gain change (dB), folded noise estimate (nV/rtHz) | -0.05, 0.88 | -0.06, 0.98 | -0.04, 0.77 |
+| CPU (s) | 119 | 94 | 107 |
 
-R4 is missed at fast_hot (doc/failures.md). The flicker row is mostly the sinks' bottom devices, then the
-bbamp and the followers, and at fast_hot it is cut short by gain2's leaky high-pass corner of 10.8 Hz (listed), so
-mending that corner will raise it. The planted fault detector_body_vssa (the followers' bodies on VSSA)
-reads shift_error_db 1.41 / 1.42 / 1.46 dB at tt / slow_cold / fast_hot (signoff sim on a patched copy).
-The shift falls by much less than the whole slope factor of 1.47 (gms/gm of the kit's lvt device is about
-1.15), so the fault crosses the 1 dB limit by about 0.4 dB.
+The sinks' bottom devices are W 0.42 / L 16 um and copy IBDET 1 : 9.6 from a reference of nine such units
+in series, so the followers run at 0.47 to 0.49 uA. This was the third of three attempts on R4, which read
+5.43 mV at fast_hot with L 8 um sinks at 0.38 uA (doc/failures.md). At fast_hot the flicker row is 12.6 uV
+from the bbamp, 11.1 uV from the sinks and 7.8 uV from the followers, and it is cut short by gain2's leaky
+high-pass corner of 10.8 Hz (listed). Integrated from 2.5 Hz, the corner's limit, the same run's noise
+gives about 4.96 mV, so mending that corner leaves R4 with almost no margin.
+
+The planted fault detector_body_vssa (the followers' bodies on VSSA) reads shift_error_db 1.47 dB at tt
+with these sinks (signoff sim of the model bench on a patched copy), and read 1.41 / 1.42 / 1.46 dB at
+tt / slow_cold / fast_hot with the L 8 um sinks. The shift falls by much less than the whole slope factor
+of 1.47 (gms/gm of the kit's lvt device is about 1.15), so the fault crosses the 1 dB limit by about
+0.4 dB.
 
 ### Cost of the whole-macro RF transient
 

@@ -5,7 +5,9 @@ in the other ways that the ranges allow. They were run once outside CI with each
 (`make crossings`, configurations in `signoff/crossings/`, 2026-12-23). In `bbamp_loop`, lw_detpair and
 lw_bbamp are extracted. `det_op` and `bbamp_op` read device parameters at the operating point and run on
 the schematic, because the capacitance-only extraction does not change the DC point. `gain2_loop` and
-`slicer_trim` simulate the schematics of their blocks, which have no layout.
+`slicer_trim` simulate the schematics of their blocks, which have no layout. The det_op rows were run
+again after the detector's sinks went to L 16 um and its followers to 0.48 uA (`signoff sim
+signoff/crossings/leanwake_crossings_op.toml det_op`, one corner a run), and `bbamp_loop` was not.
 
 | crossing | process | supply | temperature | res, cap |
 |---|---|---|---|---|
@@ -18,9 +20,9 @@ the schematic, because the capacitance-only extraction does not change the DC po
 
 | bench, figure | limit | ss_hot | ff_low_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| det_op, ic | at most 0.05 | 0.021 | 0.019 | 0.030 | 0.018 |
-| det_op, sink_ratio | at most 0.333 | 0.258 | 0.293 | 0.243 | 0.292 |
-| det_op, headroom_mv | at least 50 | 83.1 | 85.4 | 92.9 | 85.5 |
+| det_op, ic | at most 0.05 | 0.025 | 0.023 | 0.036 | 0.022 |
+| det_op, sink_ratio | at most 0.333 | 0.157 | 0.179 | 0.151 | 0.178 |
+| det_op, headroom_mv | at least 50 | 75.3 | 78.9 | 83.6 | 79.0 |
 | bbamp_op, headroom_mv | at least 50 | 65.2 | 60.3 | 66.8 | 60.2 |
 | bbamp_loop, pm_fast_deg | at least 55 | 102.5 | 101.0 | 99.3 | 103.1 |
 | bbamp_loop, pm_slow_deg | at least 55 | 92.9 | 93.8 | 91.4 | 93.8 |

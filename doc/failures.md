@@ -230,7 +230,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   4.1 uW, combinational 1.7 uW). Gating the clock of the search, counting and timer registers while
   listening is not done yet.
 
-## Sensitivity at fast_hot (lw_detpair's sinks, open)
+## Sensitivity at fast_hot (lw_detpair's sinks)
 - What failed: R4 read 5.43 mV at fast_hot against 5.0 (model, extracted core, bench model), with 4.62 mV
   at tt and 4.08 mV at slow_cold. R7 (stretch) read 3.70 / 3.35 / 4.07 mV against 3.0.
 - Cause: the budget's noise terms were low. At fast_hot the 43.4 uV rms in 100 kHz is 23.1 uV from the
@@ -239,9 +239,33 @@ Each entry: what failed, its cause, its fix. Newest last.
   and about 23 uV of the flicker, where the budget allowed 28 nV/rtHz white and 15 uV rms of flicker in
   all. The kit's channel noise of the followers in weak inversion reads 1.3 times the 2qI of the budget
   in amplitude (73 against 55.5 nV/rtHz for the pair). With 2qI the figure is still 5.26 mV.
-- Fix: none yet (listed). Without the sinks' noise the total would be 32.9 uV and the sensitivity about
-  4.7 mV, so the sinks are the lever: bottom devices of much larger area at the same current, or kit
-  poly degeneration, in lw_detpair's schematic and layout script.
+- Fix: three attempts, each judged at fast_hot first. The first two were sized in the model bench's own
+  chain deck (model_chain.sp) on a copy of the extracted netlist with the sink and reference devices
+  edited, not drawn, and the figure given is 5.43 mV scaled by the square root of the total noise.
+  1. Bottom devices and reference units at four times the area and the same W/L (W 0.84 / L 16 um):
+     each sink's flicker fell from 16.2 to 8.2 uV and the total from 43.3 to 38.5 uV, about 5.12 mV.
+     Dropped, because the sinks' white noise alone holds R4 near 5.0 mV whatever the area (36.7 uV and
+     5.00 mV with no flicker from the sinks at all).
+  2. Lower gm at the same current (W 0.42 / L 16 and L 20 um, with the reference units alike): 37.8 and
+     37.0 uV, about 5.08 and 5.02 mV, with the sinks' headroom at 87 and 89 mV and the cascodes' at 201
+     and 161 mV at fast_hot. Dropped as short of 5.0 mV. One device cannot be longer than 20 um, where
+     the kit's model bins end, and kit poly degeneration was not tried because the reference would need
+     the same resistor 7.7 times larger.
+  3. The sinks at W 0.42 / L 16 um and the reference made of nine such units in series, so each sink
+     copies IBDET 1 : 9.6 and the followers run at 0.47 to 0.49 uA instead of 0.38 to 0.39 uA. The
+     noise of the followers and of the sinks at DET_OUT falls as 1/Id, and the longer sink cuts its
+     flicker and gm. Drawn (the reference in two rows of five and four units) and extracted: R4 reads
+     4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot (model, extracted core, bench model), with
+     20.8 / 11.7 / 17.7 / 3.2 / 18.8 uV from the followers, sinks, bbamp, gain2 and slicer and flicker
+     at fast_hot (35.3 uV in all). det_op reads IC at most 0.036, sink_ratio at most 0.179 and headroom
+     at least 75.3 mV (ss_hot) over the three corners and four crossings (schematic), R3 reads -0.32 dB at
+     fast_hot (det_blocker, extracted) and the planted body fault still fails model_agreement with
+     1.47 dB at tt. Kept. It costs about 0.33 uW of supply (two sinks 92 nA higher at
+     tt, estimated from the operating point, listen not rerun).
+
+  The margin at fast_hot is 0.08 mV, and part of it is gain2's leaky high-pass corner of 10.8 Hz
+  (listed), which cuts the flicker. Integrated from 2.5 Hz, the corner's limit, the same run's noise is
+  35.9 uV, about 4.96 mV.
 
 ## The planted body fault crossed its row by less than planned
 - What failed: with the followers' bodies on VSSA (tests/faults/detector_body_vssa.patch) shift_error_db

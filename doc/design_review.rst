@@ -71,7 +71,7 @@ Plan review
      - The listening power missed the logic
      - moderate
      - an always-on overload counter only; the listen bench counts every supply pin and IBIAS
-     - listen at tt: 7.33 uW without the logic, which d_cosim does not power; the logic as kit cells is
+     - listen at tt: 7.66 uW without the logic (7.33 uW before the followers went to 0.48 uA), which d_cosim does not power; the logic as kit cells is
        not built
    * - DR-10
      - Simulator error against uV figures

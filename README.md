@@ -52,10 +52,10 @@ d_cosim. Rows read from device parameters (det_op, bbamp_op) are judged on the s
 signoff/leanwake_op.toml. "Worst corner" is the worst of tt, slow_cold and fast_hot. signoff/pending
 lists every row not met and every part not built.
 
-The detector's sinks have since gone from L 8 to L 16 um and its followers from 0.38 to 0.48 uA. The rows
-R3 at fast_hot, R4, R7, the model's agreement and lw_detpair's area were run again on that design with
-`signoff sim` (one bench a corner, outside CI, 2026-12-23), and so were det_op's rows. Every other figure
-is from the L 8 um sinks and was not run again.
+The detector's sinks have since gone from L 8 to L 16 um and its followers from 0.38 to 0.48 uA. R3 at
+fast_hot, R4, R6, R7, the model's agreement, det_pump and bbamp_loop at fast_hot, det_op's rows and
+lw_detpair's area were run again on that design with `signoff sim` or `signoff run` (one bench a corner,
+outside CI, 2026-12-23). Every other figure is from the L 8 um sinks and was not run again.
 
 | # | row | limit | figure (run) | status |
 |---|---|---|---|---|
@@ -64,14 +64,14 @@ is from the L 8 um sinks and was not run again.
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.32 dB at fast_hot with the L 16 um sinks; -0.26 / -0.31 dB at tt / slow_cold with the L 8 um sinks (det_blocker, extracted) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot (model, extracted core, bench model) | met, by 0.08 mV at fast_hot |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 2.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 26.5 / 22.5 / 30.5 uV (null, extracted) | met |
-| R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt, extracted); the flow's estimate of the logic adds 7.86 uW (doc/failures.md) | met without the logic; about 15.2 uW with the estimate, so not met once the logic is counted |
+| R6 | supply power while listening | at most 12 uW | 7.66 uW without the logic's share (listen, tt, extracted, L 16 um sinks; 7.33 uW with the L 8 um sinks); the flow's estimate of the logic adds 7.86 uW (doc/failures.md) | met without the logic; about 15.5 uW with the estimate, so not met once the logic is counted |
 | R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.26 / 2.98 / 3.52 mV (model, extracted core, bench model) | missed at tt and fast_hot |
 | - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, bench model) | met |
 | - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg, worst corner (bbamp_loop, extracted) | met |
 | - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz (bbamp_loop, extracted) | met |
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
 | - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
-| - | detector step after bursts | at most 5 uV | 125.5 uV at fast_hot, below 0.1 uV at tt and slow_cold (det_pump, extracted) | pending |
+| - | detector step after bursts | at most 5 uV | 0.003 uV at fast_hot with the L 16 um sinks, which signoff reports as not measured; 125.5 uV at fast_hot and below 0.1 uV at tt and slow_cold with the L 8 um sinks (det_pump, extracted) | pending |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |

@@ -207,8 +207,12 @@ Each entry: what failed, its cause, its fix. Newest last.
 - What failed: det_pump read 125.5 uV at fast_hot in CI with lw_detpair extracted, against 0.11 uV on the
   schematic; tt and slow_cold stay below 0.1 uV.
 - Cause: not traced yet. The bench runs at reltol 3e-6, which with lw_bbamp as the load left a numerical
-  step on the gate (above); the extracted gate node carries more coupling to the settle lines.
-- Fix: none yet (listed).
+  step on the gate (above); the extracted gate node carries more coupling to the settle lines. With the
+  sinks at L 16 um the same bench reads 0.003 uV at fast_hot, and a copy of the design just before that
+  change still reads 125.5 uV (signoff sim, extracted), so the step follows the extracted netlist.
+  tt and slow_cold were not run again.
+- Fix: none yet (listed). signoff reports a figure as small as 0.003 uV as not measured, taking it for a
+  unit error.
 
 ## A routing marker that the router's own count missed (lw_cal in the OpenROAD flow)
 - What failed: the first routed lw_cal (OR_SEED 7, cells abutting) had 0 violations in the router's last
@@ -260,8 +264,8 @@ Each entry: what failed, its cause, its fix. Newest last.
      at fast_hot (35.3 uV in all). det_op reads IC at most 0.036, sink_ratio at most 0.179 and headroom
      at least 75.3 mV (ss_hot) over the three corners and four crossings (schematic), R3 reads -0.32 dB at
      fast_hot (det_blocker, extracted) and the planted body fault still fails model_agreement with
-     1.47 dB at tt. Kept. It costs about 0.33 uW of supply (two sinks 92 nA higher at
-     tt, estimated from the operating point, listen not rerun).
+     1.47 dB at tt. Kept. It costs 0.33 uW of supply: listen reads 7.66 uW at tt
+     without the logic, against 7.33 uW before.
 
   The margin at fast_hot is 0.08 mV, and part of it is gain2's leaky high-pass corner of 10.8 Hz
   (listed), which cuts the flicker. Integrated from 2.5 Hz, the corner's limit, the same run's noise is

@@ -172,7 +172,7 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - R3 at slow_cold had no DC point: the bench took it with SETTLE_DET low
      - serious
      - the operating point is taken with SETTLE_DET high, as the logic holds it from reset; a 300 us transient fallback where gmin and source stepping fail
-     - det_blocker at slow_cold with lw_detpair and lw_bbamp extracted: -0.31 dB (limit -3). Met
+     - det_blocker at slow_cold with lw_detpair and lw_bbamp extracted: -0.38 dB with the L 16 um sinks (-0.31 dB with L 8 um), limit -3. Met
    * - TR-5
      - Every whole-macro deck took its DC point from ngspice's transient fallback, with every SETTLE line open
      - moderate

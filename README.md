@@ -52,16 +52,16 @@ d_cosim. Rows read from device parameters (det_op, bbamp_op) are judged on the s
 signoff/leanwake_op.toml. "Worst corner" is the worst of tt, slow_cold and fast_hot. signoff/pending
 lists every row not met and every part not built.
 
-The detector's sinks have since gone from L 8 to L 16 um and its followers from 0.38 to 0.48 uA. R3 at
-fast_hot, R4, R6, R7, the model's agreement, det_pump and bbamp_loop at fast_hot, det_op's rows and
-lw_detpair's area were run again on that design with `signoff sim` or `signoff run` (one bench a corner,
-outside CI, 2026-12-23). Every other figure is from the L 8 um sinks and was not run again.
+The detector's sinks have since gone from L 8 to L 16 um and its followers from 0.38 to 0.48 uA. R3, R4,
+R6, R7, the model's agreement, det_pump and bbamp_loop at fast_hot, det_op's rows and lw_detpair's area
+were run again on that design with `signoff sim` or `signoff run` (one bench a corner, outside CI,
+2026-12-23). Every other figure is from the L 8 um sinks and was not run again.
 
 | # | row | limit | figure (run) | status |
 |---|---|---|---|---|
 | R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, and at slow_cold and fast_hot (decode_6mv, extracted core) | met |
 | R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | not measured: no run reached the pattern's end in 30 minutes (decode_blocker) | pending |
-| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.32 dB at fast_hot with the L 16 um sinks; -0.26 / -0.31 dB at tt / slow_cold with the L 8 um sinks (det_blocker, extracted) | met |
+| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot (model, extracted core, bench model) | met, by 0.08 mV at fast_hot |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 2.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 26.5 / 22.5 / 30.5 uV (null, extracted) | met |
 | R6 | supply power while listening | at most 12 uW | 7.66 uW without the logic's share (listen, tt, extracted, L 16 um sinks; 7.33 uW with the L 8 um sinks); the flow's estimate of the logic adds 7.86 uW (doc/failures.md) | met without the logic; about 15.5 uW with the estimate, so not met once the logic is counted |
@@ -120,9 +120,9 @@ from the bbamp, 11.1 uV from the sinks and 7.8 uV from the followers, and it is 
 high-pass corner of 10.8 Hz (listed). Integrated from 2.5 Hz, the corner's limit, the same run's noise
 gives about 4.96 mV, so mending that corner leaves R4 with almost no margin.
 
-The planted fault detector_body_vssa (the followers' bodies on VSSA) reads shift_error_db 1.47 dB at tt
-with these sinks (signoff sim of the model bench on a patched copy), and read 1.41 / 1.42 / 1.46 dB at
-tt / slow_cold / fast_hot with the L 8 um sinks. The shift falls by much less than the whole slope factor
+The planted fault detector_body_vssa (the followers' bodies on VSSA) reads shift_error_db 1.47 / 1.54 /
+1.48 dB at tt / slow_cold / fast_hot with these sinks (signoff sim of the model bench on a patched copy),
+and read 1.41 / 1.42 / 1.46 dB with the L 8 um sinks. The shift falls by much less than the whole slope factor
 of 1.47 (gms/gm of the kit's lvt device is about 1.15), so the fault crosses the 1 dB limit by about
 0.4 dB.
 

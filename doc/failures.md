@@ -262,10 +262,10 @@ Each entry: what failed, its cause, its fix. Newest last.
      4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot (model, extracted core, bench model), with
      20.8 / 11.7 / 17.7 / 3.2 / 18.8 uV from the followers, sinks, bbamp, gain2 and slicer and flicker
      at fast_hot (35.3 uV in all). det_op reads IC at most 0.036, sink_ratio at most 0.179 and headroom
-     at least 75.3 mV (ss_hot) over the three corners and four crossings (schematic), R3 reads -0.32 dB at
-     fast_hot (det_blocker, extracted) and the planted body fault still fails model_agreement with
-     1.47 dB at tt. Kept. It costs 0.33 uW of supply: listen reads 7.66 uW at tt
-     without the logic, against 7.33 uW before.
+     at least 75.3 mV (ss_hot) over the three corners and four crossings (schematic). R3 reads -0.36 /
+     -0.38 / -0.32 dB at tt / slow_cold / fast_hot (det_blocker, extracted), and the planted body fault
+     still fails model_agreement with 1.47 / 1.54 / 1.48 dB. Kept. It costs 0.33 uW of supply: listen
+     reads 7.66 uW at tt without the logic, against 7.33 uW before.
 
   The margin at fast_hot is 0.08 mV, and part of it is gain2's leaky high-pass corner of 10.8 Hz
   (listed), which cuts the flicker. Integrated from 2.5 Hz, the corner's limit, the same run's noise is

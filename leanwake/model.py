@@ -1,11 +1,6 @@
-"""leanwake's model of the detector's conversion, its noise and the receiver's sensitivity.
-
-The detector is a subthreshold source follower M1 whose drain current a sink holds at Ibias, so
-Id0 * I0(a*Vs/V0) = Ibias and the output rises by V0 * ln I0(a*Vs/V0) ("Envelope detector sensitivity and
+"""The detector's conversion, its noise and the receiver's sensitivity ("Envelope detector sensitivity and
 blocking characteristics", sections II and II-A; "Sensitivity analysis for AM detectors", sections II and
-III). Vs is the peak at the 300 ohm pin as the specification defines it (half the EMF of a 300 ohm
-source) and a is the pin-to-gate gain. Voltages are in volts, currents in amperes, densities in V/rtHz.
-"""
+III). Vs is the peak at the 300 ohm pin (half the EMF of a 300 ohm source) and a the pin-to-gate gain."""
 
 import numpy as np
 from scipy import special

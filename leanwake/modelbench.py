@@ -1,28 +1,5 @@
-"""leanwake's model bench (rows R4, R7 and the model's agreement with the transistors).
-
-A command bench: signoff runs it once per corner with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in which
-lw_detpair and lw_bbamp are extracted. Two ngspice decks:
-
-  model_det.sp: lw_bias and lw_detpair, each output loaded by a 2 pF kit MIM (the bbamp's Cin1 into its
-    virtual ground, as in det_op). The followers' Id and gm from .op, a .dc sweep of a current drawn from
-    DET_OUT for gm/gm', the pin-to-gate gain and the gate's RF noise at 433.92 MHz, the output impedance
-    for the beat response H, and two transients (no carrier, 5 mV peak) for the transistors' shift.
-  model_chain.sp: lw_bias, lw_detpair, lw_bbamp, lw_gain2 and lw_slicer (held in reset) with every SETTLE
-    line open, a test source in series with DET_OUT; in each speed the chain's gain from .ac and the
-    noise of OUT2 from .noise, every device's part referred to DET_OUT.
-
-The followers are found in the netlist by their connections (gate on G1 or G2, source on DET_OUT or
-REP_OUT), so the same code reads the schematic and the extracted cell.
-
-Figures: id_over_gm_mv (V0), gm_us, gm_over_gm_prime_mv and gm_ratio (their ratio, 1 in weak inversion);
-gate_gain (a); shift_model_uv, shift_tran_uv and shift_error_db at 5 mV peak; blocker_gain_db and
-blocker_noise_estimate_nv for the 36 mV peak blocker; per speed (fast, slow) hp_*_hz (the chain's
-high-pass corner), the contribution table detector / sinks / bbamp / gain2_slicer / flicker in uV rms,
-noise_*_uv, sens_*_mv, and sens_*_2qi_mv with the followers' channel noise at 2qI in place of the kit's;
-noise_uv, the noise-limited null spread; cpu_s. The detector row takes the kit's .noise of the followers,
-the gain2_slicer row the budget's 10 nV/rtHz, and the flicker row every 1/f part with the gate network.
-A deck that fails or prints something that can't be read makes the command exit non-zero.
-"""
+"""The model bench: the detector's operating point, the chain's noise and the detector's shift simulated at the
+corner under test, and the model's figures from them (R4, R7 and the model's agreement)."""
 
 import os
 import re

@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lw_*.tcl))
 
 
-.PHONY: all deps netlists layouts rtl check demo logic-bench flow flow-bench rf-slice crossings plots clean
+.PHONY: all deps netlists layouts rtl check demo logic-bench flow flow-bench logic-cells rf-slice crossings plots clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists layouts rtl
 
@@ -38,16 +38,17 @@ build/layout/%.gds: layout/%.tcl
 
 # The logic for ngspice's d_cosim (Icarus).
 rtl: build/rtl/lw_cal_cosim.vvp
-build/rtl/lw_cal_cosim.vvp: sim/lw_cal_cosim.sv rtl/lw_cal.sv
+RTL := rtl/lw_cal.sv rtl/lw_clock_gate.sv
+build/rtl/lw_cal_cosim.vvp: sim/lw_cal_cosim.sv $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ sim/lw_cal_cosim.sv rtl/lw_cal.sv
+	iverilog -g2012 -Wall -o $@ sim/lw_cal_cosim.sv $(RTL)
 
 # The logic's self-checking bench (Icarus): prints cases, failures and unknown_outputs.
 logic-bench: build/rtl/lw_cal_tb.vvp
 	vvp -n build/rtl/lw_cal_tb.vvp
-build/rtl/lw_cal_tb.vvp: tb/lw_cal_tb.sv tb/lw_cal_ref.sv rtl/lw_cal.sv
+build/rtl/lw_cal_tb.vvp: tb/lw_cal_tb.sv tb/lw_cal_ref.sv $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ tb/lw_cal_tb.sv tb/lw_cal_ref.sv rtl/lw_cal.sv
+	iverilog -g2012 -o $@ tb/lw_cal_tb.sv tb/lw_cal_ref.sv $(RTL)
 
 # lw_cal through the kit's stock OpenROAD flow on sky130hd, from scratch, in build/flow (about 3 minutes
 # on 2 cores): routed netlist, odb, GDS and SPEF in FLOW_RESULTS, then one report a corner (flow/report.tcl).
@@ -74,6 +75,18 @@ flow-bench:
 	@/usr/bin/time -f '%U %S' -o build/flow-cpu.txt $(MAKE) --no-print-directory -s flow
 	@$(PYTHON) -m leanwake.flowreport --timing build/flow/slow.rpt build/flow/fast.rpt --layout build/flow/typical.rpt \
 	  --cpu build/flow-cpu.txt
+
+# DR-9, outside CI: the routed lw_cal as kit cells in place of the d_cosim block (build/cells, from
+# flow/cells_spice.py), timed over a 20 us slice of start-up at tt against the same slice with d_cosim.
+# It reads the routed netlist of `make flow`.
+CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+logic-cells: netlists layouts rtl
+	@test -s $(FLOW_RESULTS)/6_final.v || { echo "no $(FLOW_RESULTS)/6_final.v: run make flow first"; exit 1; }
+	$(PYTHON) flow/cells_spice.py $(FLOW_RESULTS)/6_final.v $(CELL_SPICE) build/cells
+	@for bench in logic_slice_cells logic_slice_cosim; do \
+	  signoff sim signoff/cells/leanwake_cells.toml $$bench --corner tt --out build/logic-cells/$$bench || exit 1; \
+	done
+	@grep -h "Total analysis time\|digital_uw" -r build/logic-cells --include=run.log
 
 # What CI runs: the Python tests, then `signoff run` whole on each configuration; the open list last.
 check: netlists layouts rtl

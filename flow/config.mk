@@ -5,7 +5,7 @@ LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = lw_cal
 export PLATFORM = sky130hd
 export WORK_HOME = $(PROJECT_ROOT)/build/flow
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/lw_cal.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/lw_cal.sv $(PROJECT_ROOT)/rtl/lw_clock_gate.sv
 export SDC_FILE = $(FLOW_SOURCE)/lw_cal.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -18,6 +18,12 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # At 800 kHz the clock tree's own power outweighs its speed: small clock buffers only.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
+# The stock CTS balanced the always-on branch against the two gated ones with 12 delay buffers and loaded
+# the trees with dummy cells, all switching every clock. Neither is inserted, and the skew is left to the
+# hold repair, which costs buffers on data paths that rarely switch.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+  -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6

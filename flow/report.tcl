@@ -48,6 +48,54 @@ proc sdc_derate { path direction } {
   return $found
 }
 
+# The pin that drives the net on a pin, or nothing where a port drives it.
+proc net_driver { pin } {
+  foreach other [get_pins -of_objects [get_nets -of_objects $pin]] {
+    if { [get_property $other direction] eq "output" } {
+      return $other
+    }
+  }
+  return {}
+}
+
+# Registers on the ungated clock, registers behind a clock gate, and the clock tree's own cells (buffers,
+# inverters and gates), found by walking back from each register's clock pin to the clock port.
+proc clock_domains { } {
+  set always_on {}
+  set gated {}
+  array set tree {}
+  foreach clock_pin [all_registers -clock_pins] {
+    set behind_gate 0
+    set pin $clock_pin
+    while { [set driver [net_driver $pin]] ne {} } {
+      set cell [get_cells -of_objects $driver]
+      set tree([get_full_name $cell]) $cell
+      set master [get_property $cell ref_name]
+      if { [string match sky130_fd_sc_hd__dlclkp_* $master] } {
+        set behind_gate 1
+        set pin [get_pins -of_objects $cell -filter "lib_pin_name == CLK"]
+      } else {
+        set inputs [get_pins -of_objects $cell -filter "direction == input"]
+        if { [llength $inputs] != 1 } {
+          error "[get_full_name $cell] ($master) on a clock path has [llength $inputs] inputs"
+        }
+        set pin $inputs
+      }
+    }
+    set register [get_cells -of_objects $clock_pin]
+    if { $behind_gate } {
+      lappend gated $register
+    } else {
+      lappend always_on $register
+    }
+  }
+  set cells {}
+  foreach name [lsort [array names tree]] {
+    lappend cells $tree($name)
+  }
+  return [list $always_on $gated $cells]
+}
+
 set results $::env(FLOW_RESULTS)
 read_db $results/6_final.odb
 read_liberty $::env(LIBERTY)
@@ -83,6 +131,23 @@ puts $report [format "derate_early_least_pct %.3f\nderate_early_most_pct %.3f" {
 read_sdc $::env(FLOW_SDC)
 puts $report "registers [llength [all_registers]]"
 
+# the clock gates' own checks: the enable against the edge that closes each gate's latch
+set gate_setup {}
+set gate_hold {}
+foreach cell [get_cells *] {
+  if { [string match sky130_fd_sc_hd__dlclkp_* [get_property $cell ref_name]] } {
+    set enable [get_pins -of_objects $cell -filter "lib_pin_name == GATE"]
+    lappend gate_setup [get_property $enable slack_max]
+    lappend gate_hold [get_property $enable slack_min]
+  }
+}
+if { [llength $gate_setup] == 0 } {
+  error "no clock gate in the routed block"
+}
+puts $report "clock_gates [llength $gate_setup]"
+puts $report [format "clock_gate_setup_slack_ns %.4f" [lindex [lsort -real $gate_setup] 0]]
+puts $report [format "clock_gate_hold_slack_ns %.4f" [lindex [lsort -real $gate_hold] 0]]
+
 if { [info exists ::env(LAYOUT_CHECKS)] && $::env(LAYOUT_CHECKS) } {
   set block [ord::get_db_block]
 
@@ -109,14 +174,31 @@ if { [info exists ::env(LAYOUT_CHECKS)] && $::env(LAYOUT_CHECKS) } {
   }
   puts $report "unrouted_nets $unrouted"
 
-  # power at 800 kHz: the slicer's decisions change about once in eight clocks while a 50 kb/s
-  # Manchester stream arrives; MARGIN, SPEED and RST_N hold still
+  # Power at 800 kHz while listening: the slicer's decisions change about once in eight clocks while a
+  # 50 kb/s Manchester stream arrives, and MARGIN, SPEED and RST_N hold still. The timer takes a gated
+  # clock to switch as often as its source, so each gate's output is given its listening rate: the
+  # sequence's clock is stopped, and the run counter's clock runs once in eight clocks, at each change
+  # of decision (runs are too short to carry out of its low bits).
   set_power_activity -input -activity 0.0
   set_power_activity -input_ports [get_ports d] -activity 0.125 -duty 0.5
+  set_power_activity -pins [get_pins sequence_gate.gate/GCLK] -activity 0.0 -duty 0.0
+  set_power_activity -pins [get_pins run_gate.gate/GCLK] -activity 0.25 -duty 0.0625
   lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
   puts $report [format "power_internal_uw %.4f" [expr { $internal * 1e6 }]]
   puts $report [format "power_switching_uw %.4f" [expr { $switching * 1e6 }]]
   puts $report [format "power_leakage_uw %.4f" [expr { $leakage * 1e6 }]]
   puts $report [format "power_uw %.4f" [expr { $total * 1e6 }]]
+
+  # the same power split among registers on the ungated clock, gated registers and the clock tree
+  lassign [clock_domains] always_on gated tree
+  set parts [list always_on_registers $always_on gated_registers $gated clock_tree $tree]
+  foreach { name cells } $parts {
+    set sum 0.0
+    foreach cell $cells {
+      set sum [expr { $sum + [lindex [sta::instance_power $cell [sta::cmd_scene]] 3] }]
+    }
+    puts $report [format "power_%s_uw %.4f" $name [expr { $sum * 1e6 }]]
+    puts $report "count_$name [llength $cells]"
+  }
 }
 close $report

@@ -3,11 +3,15 @@
 Each report holds one `name value` pair a line, written with one Liberty loaded. The figures are
 
     setup_slack_ns, hold_slack_ns   the worst over the timing reports (the slow and the fast corner)
+    clock_gate_setup_slack_ns, clock_gate_hold_slack_ns
+                                    the same at the clock gates' enables alone (included in the above)
     derate_pct                      the least design-wide derate, late or early, in the flow's last SDC,
                                     once the timer's own (the median change of register output arrivals
                                     when it is removed) agrees with it within DERATE_AGREEMENT_PCT
     violations                      routing DRC markers + antenna nets + unrouted nets (layout report)
-    logic_power_uw                  OpenSTA's power at 800 kHz with an assumed activity (an estimate)
+    logic_power_uw                  OpenSTA's power at 800 kHz while listening, with an assumed activity
+                                    (an estimate), and its split among the registers on the ungated clock,
+                                    the gated registers, the clock tree and the remaining logic
 
 printed as `name = number` lines, each corner's slacks too. A missing or garbled report, a missing
 figure, or a repeated name is an error (exit status 2), so no figure is ever printed for it.
@@ -18,11 +22,14 @@ import math
 import sys
 
 TIMING = ("setup_slack_ns", "hold_slack_ns", "derate_late_pct", "derate_early_pct",
-          "derate_sdc_late_pct", "derate_sdc_early_pct")
-LAYOUT = ("drc_markers", "antenna_nets", "unrouted_nets", "power_uw")
-COUNTS = ("drc_markers", "antenna_nets", "unrouted_nets")
+          "derate_sdc_late_pct", "derate_sdc_early_pct", "clock_gate_setup_slack_ns", "clock_gate_hold_slack_ns")
+PARTS = ("always_on_registers", "gated_registers", "clock_tree")
+LAYOUT = ("drc_markers", "antenna_nets", "unrouted_nets", "power_uw") + \
+    tuple(f"power_{part}_uw" for part in PARTS) + tuple(f"count_{part}" for part in PARTS) + ("registers",)
+COUNTS = ("drc_markers", "antenna_nets", "unrouted_nets") + tuple(f"count_{part}" for part in PARTS)
 TEXT = ("corner", "liberty")
 DERATE_AGREEMENT_PCT = 0.1
+POWER_ROUNDING_UW = 1e-3
 
 
 class FlowReportError(Exception):
@@ -88,13 +95,27 @@ def figures(timing, layout):
     for name in COUNTS:
         if layout[name] < 0 or layout[name] != int(layout[name]):
             raise FlowReportError(f"{name} is not a count: {layout[name]}")
+    if layout["count_always_on_registers"] + layout["count_gated_registers"] != layout["registers"]:
+        raise FlowReportError(f"{layout['count_always_on_registers']:.0f} always-on and "
+                              f"{layout['count_gated_registers']:.0f} gated registers are not the "
+                              f"{layout['registers']:.0f} registers of the block")
+    parts = {part: layout[f"power_{part}_uw"] for part in PARTS}
+    if min(parts.values()) < 0 or sum(parts.values()) > layout["power_uw"] + POWER_ROUNDING_UW:
+        raise FlowReportError(f"the power's parts {parts} do not fit in its total {layout['power_uw']}")
     result = {
-        "violations": int(sum(layout[name] for name in COUNTS)),
+        "violations": int(sum(layout[name] for name in ("drc_markers", "antenna_nets", "unrouted_nets"))),
         "setup_slack_ns": min(report["setup_slack_ns"] for report in timing),
         "hold_slack_ns": min(report["hold_slack_ns"] for report in timing),
+        "clock_gate_setup_slack_ns": min(report["clock_gate_setup_slack_ns"] for report in timing),
+        "clock_gate_hold_slack_ns": min(report["clock_gate_hold_slack_ns"] for report in timing),
         "derate_pct": min(min(report["derate_sdc_late_pct"], report["derate_sdc_early_pct"]) for report in timing),
         "logic_power_uw": layout["power_uw"],
     }
+    for part in PARTS:
+        result[f"logic_power_{part}_uw"] = parts[part]
+    result["logic_power_other_uw"] = max(0.0, layout["power_uw"] - sum(parts.values()))
+    for part in ("always_on_registers", "gated_registers"):
+        result[part] = int(layout[f"count_{part}"])
     for report in timing:
         result[f"setup_slack_{report['corner']}_ns"] = report["setup_slack_ns"]
         result[f"hold_slack_{report['corner']}_ns"] = report["hold_slack_ns"]
@@ -131,9 +152,10 @@ def main(argv=None):
         print(f"flowreport error: {error}", file=sys.stderr)
         return 2
     for name, value in result.items():
-        print(f"{name} = {value}" if name == "violations" else f"{name} = {value:.4f}")
-    print("logic_power_uw is an estimate: OpenSTA at 800 kHz, typical Liberty, SPEF of the routed block, "
-          "activity 0.125 a clock on the slicer's decision and none on the static inputs, propagated")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    print("logic_power_uw is an estimate while listening: OpenSTA at 800 kHz, typical Liberty, SPEF of the "
+          "routed block, activity 0.125 a clock on the slicer's decision and none on the static inputs, "
+          "propagated; the sequence's gated clock stopped and the run counter's running once in eight clocks")
     if cpu is not None:
         print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -41,7 +41,7 @@ module lw_cal #(
         WAIT_BIAS, SET_DET, SET_1, SET_2, SEARCH, COUNT, LISTEN, RESETTLE_0, RESETTLE_1, RESETTLE_2, PROBE, SPD_WAIT
     } state_t;
 
-    // Every flop runs on the falling CLK edge. The slicer decides on the rising edge and holds the
+    // Every register changes on the falling CLK edge. The slicer decides on the rising edge and holds the
     // decision in its latch, so it is settled here, and a new TRIM reaches the trim capacitors while
     // the StrongARM is in reset.
 
@@ -67,8 +67,10 @@ module lw_cal #(
     logic [4:0]      ones;        // ones among this bit's votes, or among a probe's decisions
     logic signed [7:0] acc;       // counting phase up/down accumulator
     logic [CW-1:0]   code_sum;    // sum of the applied codes over the last COUNT_AVG decisions
-    logic [CW-1:0]   run;         // length of the current run of ones (or of zeros)
+    logic [3:0]      run_low;     // length of the current run of ones (or of zeros), low bits
+    logic [CW-5:0]   run_high;
     logic            run_val;     // the value of that run
+    wire  [CW-1:0]   run = {run_high, run_low};
 
     // settle time at the current speed
     function automatic logic [CW-1:0] scaled(input int unsigned t, input logic fast);
@@ -82,7 +84,64 @@ module lw_cal #(
     wire [CW-1:0] deaf_len = spd ? CW'(DEAF_FAST) : CW'(DEAF_SLOW);
     localparam int AVG_BITS = $clog2(COUNT_AVG);
 
-    always_ff @(negedge clk or negedge rst_ok) begin
+    // listening watch
+    wire speed_change = spd != speed_f;
+    wire overload_run = ready && run_val && d && run + 1'b1 > ovl_len;
+    wire deaf_run     = ready && !run_val && !d && run + 1'b1 > deaf_len;
+    wire leave_listen = speed_change || overload_run || deaf_run;
+    wire cal_fail_now = (null_code == 6'd0) || (null_code == 6'd63) || with_margin[6] || (listen_trim == 6'd63);
+    wire probe_low    = (ones + d) * 2 < 5'(PROBE_LEN + 1);
+
+    // Three clocks: the always-on one, one for the run counter's upper bits and run value, and one for
+    // the sequence. While listening the sequence's registers hold, so its clock stops unless the state is
+    // about to leave LISTEN, READY is about to rise, or MARGIN has moved TRIM or CAL_FAIL.
+    wire run_clear = (state == COUNT && timer == 1) ||
+                     ((state == RESETTLE_2 || state == PROBE || state == SPD_WAIT) && timer == 0);
+    wire run_enable = (state == LISTEN) ? (d != run_val || &run_low) : run_clear;
+    wire sequence_enable = state != LISTEN || !ready || leave_listen ||
+                           trim != listen_trim || cal_fail != cal_fail_now;
+    logic run_clk, sequence_clk;
+    lw_clock_gate run_gate (.clk, .enable(run_enable), .gated(run_clk));
+    lw_clock_gate sequence_gate (.clk, .enable(sequence_enable), .gated(sequence_clk));
+
+    // DOUT and the run watch
+    logic [CW-1:0] run_next;
+    logic          run_val_next;
+    always_comb begin
+        run_next     = run;
+        run_val_next = run_val;
+        if (state == LISTEN) begin
+            if (d == run_val) run_next = run + 1'b1;
+            else begin
+                run_next     = 1;
+                run_val_next = d;
+            end
+        end else if (run_clear) begin
+            run_next = '0;
+            if (!(state == PROBE && probe_low)) run_val_next = 1'b0;
+        end
+    end
+
+    always_ff @(negedge clk or negedge rst_ok)
+        if (!rst_ok) begin
+            run_low <= '0;
+            dout    <= 1'b0;
+        end else begin
+            run_low <= run_next[3:0];
+            dout    <= state == LISTEN && !leave_listen && ready && d;
+        end
+
+    always_ff @(posedge run_clk or negedge rst_ok)
+        if (!rst_ok) begin
+            run_high <= '0;
+            run_val  <= 1'b0;
+        end else begin
+            run_high <= run_next[CW-1:4];
+            run_val  <= run_val_next;
+        end
+
+    // the sequence
+    always_ff @(posedge sequence_clk or negedge rst_ok) begin
         if (!rst_ok) begin
             state      <= WAIT_BIAS;
             timer      <= CW'(T_BIAS);
@@ -95,17 +154,13 @@ module lw_cal #(
             cal_fail   <= 1'b0;
             overload   <= 1'b0;
             null_code  <= 6'd0;
-            dout       <= 1'b0;
             bit_idx    <= 3'd5;
             code       <= 6'd0;
             votes_left <= 5'd0;
             ones       <= 5'd0;
             acc        <= 8'sd0;
             code_sum   <= '0;
-            run        <= '0;
-            run_val    <= 1'b0;
         end else begin
-            dout <= 1'b0;
             case (state)
                 WAIT_BIAS: begin
                     speed_f <= spd;
@@ -191,8 +246,6 @@ module lw_cal #(
                         rounded = 7'(total >> AVG_BITS);
                         null_code <= (rounded > 7'd63) ? 6'd63 : rounded[5:0];
                         state     <= LISTEN;
-                        run       <= '0;
-                        run_val   <= 1'b0;
                         timer     <= '0;
                     end else begin
                         code <= next;
@@ -202,14 +255,14 @@ module lw_cal #(
                 end
                 LISTEN: begin
                     trim     <= listen_trim;
-                    cal_fail <= (null_code == 6'd0) || (null_code == 6'd63) || with_margin[6] || (listen_trim == 6'd63);
-                    if (spd != speed_f) begin
+                    cal_fail <= cal_fail_now;
+                    if (speed_change) begin
                         // speed change: NULL and TRIM kept, DOUT gated while the new speed settles
                         speed_f <= spd;
                         ready   <= 1'b0;
                         timer   <= spd ? CW'(SPD_FAST) : CW'(SPD_SLOW);
                         state   <= SPD_WAIT;
-                    end else if (ready && run_val && d && run + 1'b1 > ovl_len) begin
+                    end else if (overload_run) begin
                         // Ones for longer than any legal Manchester run mean the chain has saturated high.
                         overload <= 1'b1;
                         ready    <= 1'b0;
@@ -217,22 +270,14 @@ module lw_cal #(
                         settle_2 <= 1'b1;
                         timer    <= CW'(T_HOLD);
                         state    <= RESETTLE_0;
-                    end else if (ready && !run_val && !d && run + 1'b1 > deaf_len) begin
+                    end else if (deaf_run) begin
                         // A long run of zeros starts a probe of whether the chain is stuck low.
                         ready <= 1'b0;
                         trim  <= probe_trim;
                         timer <= CW'(PROBE_LEN);
                         ones  <= 5'd0;
                         state <= PROBE;
-                    end else begin
-                        ready <= 1'b1;
-                        dout  <= ready & d;
-                    end
-                    if (d == run_val) run <= run + 1'b1;
-                    else begin
-                        run     <= 1;
-                        run_val <= d;
-                    end
+                    end else ready <= 1'b1;
                 end
                 RESETTLE_0: begin
                     // both stages held closed, then released in order as at start-up
@@ -244,11 +289,8 @@ module lw_cal #(
                 end
                 RESETTLE_2: begin
                     trim <= listen_trim;
-                    if (timer == 0) begin
-                        state   <= LISTEN;
-                        run     <= '0;
-                        run_val <= 1'b0;
-                    end else timer <= timer - 1'b1;
+                    if (timer == 0) state <= LISTEN;
+                    else timer <= timer - 1'b1;
                 end
                 PROBE: begin
                     // TRIM sits PROBE_DROP codes below NULL, so a quiet chain gives mostly ones. Fewer than
@@ -257,25 +299,18 @@ module lw_cal #(
                     ones <= ones + d;
                     if (timer == 0) begin
                         trim <= listen_trim;
-                        run  <= '0;
-                        if ((ones + d) * 2 < 5'(PROBE_LEN + 1)) begin
+                        if (probe_low) begin
                             overload <= 1'b1;
                             settle_1 <= 1'b1;
                             settle_2 <= 1'b1;
                             timer    <= CW'(T_HOLD);
                             state    <= RESETTLE_0;
-                        end else begin
-                            run_val <= 1'b0;
-                            state   <= LISTEN;
-                        end
+                        end else state <= LISTEN;
                     end else timer <= timer - 1'b1;
                 end
                 SPD_WAIT: begin
-                    if (timer == 0) begin
-                        state   <= LISTEN;
-                        run     <= '0;
-                        run_val <= 1'b0;
-                    end else timer <= timer - 1'b1;
+                    if (timer == 0) state <= LISTEN;
+                    else timer <= timer - 1'b1;
                 end
                 default: state <= WAIT_BIAS;
             endcase

@@ -55,6 +55,11 @@ module lw_cal_tb;
         end
     end
 
+    // the gated clocks' edges, for the check that they stop while listening
+    int sequence_edges = 0, run_edges = 0;
+    always @(posedge dut.sequence_clk) sequence_edges++;
+    always @(posedge dut.run_clk) run_edges++;
+
     task automatic check(input bit ok, input string what);
         if (!ok) begin
             failures++;
@@ -165,10 +170,16 @@ module lw_cal_tb;
         do_reset();
         wait_ready(2000, ok);
         cases++;
+        @(posedge clk);
+        sequence_edges = 0; run_edges = 0;
         force_d = 1; repeat (16) @(posedge clk); force_d = 0; repeat (16) @(posedge clk);
         force_d = 1; repeat (23) @(posedge clk); force_d = 0; repeat (8) @(posedge clk);  // a 10 mV burst's stretched run
         force_d = -1;
         check(ready && !overload, "legal runs of 16 and 23 ones do not trip the overload watch");
+        // four changes of decision and three carries out of the run counter's low bits
+        check(sequence_edges == 0 && run_edges <= 8,
+              $sformatf("gated clocks while listening: %0d sequence and %0d run counter edges in 63 clocks",
+                        sequence_edges, run_edges));
         // A blocker arriving: ones for good. The watch re-settles, keeps NULL, raises OVERLOAD.
         begin
             logic [5:0] kept;

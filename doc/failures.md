@@ -219,14 +219,28 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: one site of padding between cells at global and detailed placement (CELL_PAD_IN_SITES_*); the
   flow bench counts the markers of check_drc on the final database, not the router's figure.
 
-## The logic's clock power (lw_cal, flow estimate, open)
+## The logic's clock power (lw_cal, flow estimate)
 - What failed: OpenSTA's estimate for the routed lw_cal at 800 kHz (typical Liberty, SPEF, the slicer's
   decision toggling once in eight clocks) was 8.99 uW, against the 0.18 uW (0.1 uA) that the plan gives
   the logic; the listening macro measured 7.33 uW without it, against 12 uW.
 - Cause: all 107 registers are clocked at every edge, also while listening, when only the run counter,
   the output registers and the synchronisers change. Their clock pins (3.8 uW of internal power) and a
   clock tree of clkbuf_16 cells (3.2 uW) make up most of it; the combinational logic takes 1.7 uW.
-- Fix: the clock tree limited to clkbuf_2 and clkbuf_4 gave 7.86 uW (clock tree 2.1 uW, registers
-  4.1 uW, combinational 1.7 uW). Gating the clock of the search, counting and timer registers while
-  listening is not done yet.
+- Fix: the clock tree limited to clkbuf_2 and clkbuf_4 gave 7.86 uW. Two clock gates
+  (rtl/lw_clock_gate.sv, the kit's dlclkp_1 on the inverted clock) now stop the clock of 98 registers
+  while listening: the sequence's 85 unless LISTEN is about to be left, READY is about to rise or MARGIN
+  has moved TRIM or CAL_FAIL, and the run counter's upper 12 bits and run value except at a change of
+  decision or a carry. Nine registers stay on the ungated clock (the two synchronisers, the run
+  counter's low 4 bits, DOUT). The listening estimate is 0.84 uW (flow bench), still over the 0.18 uW
+  budget: nine falling-edge registers on every clock take 0.31 uW and the clock tree with both gates
+  0.31 uW.
 
+## Delay buffers on the ungated clock (lw_cal, CTS with clock gates)
+- What failed: with the clock gates in place, the listening estimate was 1.44 uW, of which the clock
+  tree took 0.90 uW.
+- Cause: the stock CTS balanced the latency of the always-on branch against the two gated trees with
+  12 clkbuf_4 delay buffers on the ungated clock, and loaded every tree with dummy clkbuf_4 cells, all
+  switching at every clock.
+- Fix: CTS runs with -no_insertion_delay, -dont_use_dummy_load and a clkbuf_2 root (flow/config.mk), and
+  the hold repair takes up the skew on data paths. The clock tree fell to 0.31 uW and the estimate to
+  0.84 uW, with 0 violations and positive slack at both Liberty corners.

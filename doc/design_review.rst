@@ -69,9 +69,12 @@ Plan review
    * - DR-9
      - The listening power missed the logic
      - moderate
-     - an always-on overload counter only; the listen bench counts every supply pin and IBIAS
-     - listen at tt: 7.33 uW without the logic, which d_cosim does not power; the logic as kit cells is
-       not built
+     - clock gates stop 98 of lw_cal's 107 registers while listening; the listen bench counts every
+       supply pin and IBIAS
+     - listen at tt: 7.33 uW without the logic, which d_cosim does not power; the flow's listening
+       estimate of the logic 0.84 uW, against 7.86 uW ungated (OpenSTA, assumed activity, not a transistor
+       figure); the routed logic as kit cells in the macro (make logic-cells) did not finish a 20 us slice
+       in 37 CPU-minutes at tt, where the same slice with d_cosim takes 16 s (listed)
    * - DR-10
      - Simulator error against uV figures
      - moderate

@@ -59,7 +59,7 @@ lists every row not met and every part not built.
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.26 / -0.31 / -0.23 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | model not built | pending |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 2.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 26.5 / 22.5 / 30.5 uV (null, extracted) | met |
-| R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt, extracted); the flow's estimate of the logic adds 7.86 uW (doc/failures.md) | met without the logic; about 15.2 uW with the estimate, so not met once the logic is counted |
+| R6 | supply power while listening | at most 12 uW | 7.33 uW without the logic's share (listen, tt, extracted); the flow's listening estimate of the clock-gated logic adds 0.84 uW (flow) | met without the logic; about 8.2 uW with the estimate, which is not a transistor figure |
 | R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | model not built | pending |
 | - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg, worst corner (bbamp_loop, extracted) | met |
 | - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz (bbamp_loop, extracted) | met |
@@ -69,7 +69,7 @@ lists every row not met and every part not built.
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6057 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
-| - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 369.69 ns, hold 0.129 ns (worst of the slow and fast Liberty, 5 % derate); 7.86 uW estimated at 800 kHz (flow, `signoff sim` on 2026-12-23) | met; the power is far over the logic's 0.18 uW budget |
+| - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 367.75 ns, hold 0.178 ns, clock gates' enables 367.75 / 0.517 ns (worst of the slow and fast Liberty, 5 % derate); 0.84 uW estimated while listening at 800 kHz, of which 0.31 uW in the 9 registers on the ungated clock, 0.06 uW in the 98 gated ones and 0.31 uW in the clock tree (flow, `make flow-bench` on 2026-12-23) | met; the power is over the logic's 0.18 uW budget |
 
 CI on 8 cores took 6296 s and 595 CPU-minutes, against the aims of 60 min and 300 (signoff/pending,
 ci_budget). decode_blocker held three of signoff's workers until its time-out, now 10 minutes.
@@ -117,6 +117,10 @@ Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
   (6_final.v), 6_final.odb, 6_final.gds and the SPEF are left in build/flow/results/sky130hd/lw_cal/base,
   and flow/report.tcl writes one report a Liberty corner in build/flow. `make flow-bench` runs it and
   prints the bench's figures and its CPU time.
+- `make logic-cells` (after `make flow`) writes the routed lw_cal as a SPICE subcircuit of sky130_fd_sc_hd
+  cells and the macro with it in place of the d_cosim block (build/cells, by flow/cells_spice.py), and
+  times a 20 us slice of start-up at tt with the cells and with d_cosim (signoff/cells/leanwake_cells.toml,
+  outside CI).
 - `make rf-slice` times a 5 us slice of RF through the whole macro at each corner (DR-7).
 - `make crossings` runs each block's shortest bench at the corner crossings (doc/corner_crossings.md).
 - `signoff sim signoff/leanwake.toml BENCH --corner tt` runs one bench at one corner.
@@ -126,6 +130,7 @@ Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
 | signoff/leanwake.toml | models | every row of the specification and the project's own, with lw_detpair and lw_bbamp extracted |
 | signoff/leanwake_op.toml | models | rows read from device parameters of the operating point (det_op, bbamp_op), on the schematic, which a capacitance-only extraction leaves unchanged at DC |
 | signoff/lw_detpair.toml, signoff/lw_bbamp.toml | analog | DRC, LVS and extraction of each drawn block, with one row on the block alone; the planted layout fault |
+| signoff/cells/leanwake_cells.toml | models | outside CI: 20 us slices of start-up with lw_cal as kit cells and with d_cosim, for their cost and the logic's supply current (make logic-cells) |
 
 ## Layout of the repository
 
@@ -133,8 +138,8 @@ Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
 |---|---|
 | xschem/ | the leaf cells (lw_bias, lw_detpair, lw_bbamp, lw_gain2, lw_slicer), with their parts |
 | spice/leanwake.spice | the macro, hand-written, pin for pin |
-| rtl/lw_cal.sv | the calibration and supervision logic; sim/ its d_cosim wrapper; tb/ its bench and reference model |
-| flow/ | the OpenROAD flow's configuration (config.mk), constraints (lw_cal.sdc) and report script (report.tcl) |
+| rtl/lw_cal.sv | the calibration and supervision logic, with its clock gate (rtl/lw_clock_gate.sv); sim/ its d_cosim wrapper; tb/ its bench and reference model |
+| flow/ | the OpenROAD flow's configuration (config.mk), constraints (lw_cal.sdc), report script (report.tcl), and the routed netlist's conversion to kit cells (cells_spice.py) |
 | benches/ | ngspice decks; benches/lib/harness.sp feeds the whole macro |
 | leanwake/ | the project's measurements (decoder, start-up, null bench), each with tests in tests/ |
 | signoff/ | the configuration, the locked limits copy, and the pending list |

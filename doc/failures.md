@@ -244,3 +244,14 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Fix: CTS runs with -no_insertion_delay, -dont_use_dummy_load and a clkbuf_2 root (flow/config.mk), and
   the hold repair takes up the skew on data paths. The clock tree fell to 0.31 uW and the estimate to
   0.84 uW, with 0 violations and positive slack at both Liberty corners.
+
+## lw_cal as kit cells in the macro (open)
+- What failed: the macro with the routed lw_cal as sky130_fd_sc_hd cells in place of the d_cosim block
+  spent 10 CPU-minutes in dynamic gmin stepping at tt with the supplies up from the start, and the
+  logic alone 2 minutes, without an operating point.
+- Cause: about 800 cells of latches and flip-flops with no defined state before reset, solved at gmin
+  1e-15, which the analog benches need.
+- Fix: the slices ramp the supplies from 0 V (s0 = 0), so the operating point is the unpowered circuit.
+  With it, neither the macro's 20 us slice nor the logic alone had finished after 37 CPU-minutes, where
+  the slice with d_cosim takes 16 s, so the cells stay out of CI and the listening power still leaves
+  out the logic's share.

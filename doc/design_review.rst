@@ -74,7 +74,8 @@ Plan review
      - listen at tt: 7.33 uW without the logic, which d_cosim does not power; the flow's listening
        estimate of the logic 0.84 uW, against 7.86 uW ungated (OpenSTA, assumed activity, not a transistor
        figure); the routed logic as kit cells in the macro (make logic-cells) did not finish a 20 us slice
-       in 37 CPU-minutes at tt, where the same slice with d_cosim takes 16 s (listed)
+       of start-up in signoff's 60 minutes (about 57 CPU-minutes) at tt, where the same slice with
+       d_cosim takes 12 s of CPU (listed)
    * - DR-10
      - Simulator error against uV figures
      - moderate

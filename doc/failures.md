@@ -252,6 +252,6 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Cause: about 800 cells of latches and flip-flops with no defined state before reset, solved at gmin
   1e-15, which the analog benches need.
 - Fix: the slices ramp the supplies from 0 V (s0 = 0), so the operating point is the unpowered circuit.
-  With it, neither the macro's 20 us slice nor the logic alone had finished after 37 CPU-minutes, where
-  the slice with d_cosim takes 16 s, so the cells stay out of CI and the listening power still leaves
-  out the logic's share.
+  With it, the macro's 20 us slice hit signoff's 60-minute limit (about 57 CPU-minutes) and the logic
+  alone had not finished after 39 CPU-minutes, where the slice with d_cosim takes 12 s of CPU, so the
+  cells stay out of CI and the listening power still leaves out the logic's share.

@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lw_*.tcl))
 
 
-.PHONY: all netlists layouts rtl check demo logic-bench rf-slice crossings plots clean
+.PHONY: all netlists layouts rtl check demo decode-slow logic-bench rf-slice crossings plots clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists layouts rtl
 
@@ -59,6 +59,13 @@ check: netlists layouts rtl
 demo: netlists rtl
 	signoff sim signoff/leanwake.toml decode_6mv --corner tt --out build/demo
 	@grep -h "bits sent" -r build/demo --include=post.log
+
+# Slow mode end to end at tt, outside CI: calibration, then 1001 at 5 kb/s and 6 mV peak (hours of CPU).
+SLOW_RUN := build/decode-slow/spec/decode_slow/tt
+decode-slow: netlists layouts rtl
+	signoff sim signoff/leanwake.toml decode_slow --corner tt --out build/decode-slow
+	$(PYTHON) -m leanwake.decode $(SLOW_RUN)/dout.txt --burst-start 1000e-6 --chip 100e-6 --vdd 1.8
+	@grep -h "ready_time_us\|null_code\|overload_trips\|Total analysis time" $(SLOW_RUN)/run.log
 
 # DR-7: a timed 5 us RF slice of the whole macro at each corner (outside CI; recorded in doc/).
 rf-slice: netlists rtl

@@ -36,8 +36,10 @@ def level_at(time, signal, when):
     return signal[index]
 
 
-def decode(time, dout, ready, burst_start, chip, pattern, threshold):
-    """{bit_errors, idle_ones, decoded, aligned_at}; aligned_at is None where DOUT never rose."""
+def decode(time, dout, ready, burst_start, chip, pattern, threshold, until=None):
+    """{bit_errors, idle_ones, decoded, aligned_at}; aligned_at is None where DOUT never rose.
+
+    Only a rise before `until` (the next burst's start) can align the pattern."""
     if chip <= 0:
         raise DecodeError("the chip time must be positive")
     high = dout > threshold
@@ -46,6 +48,8 @@ def decode(time, dout, ready, burst_start, chip, pattern, threshold):
     idle_ones = int(np.count_nonzero(high & listening))
     rising = np.flatnonzero(~high[:-1] & high[1:]) + 1
     rising = rising[time[rising] >= burst_start]
+    if until is not None:
+        rising = rising[time[rising] < until]
     if rising.size == 0:
         return {"bit_errors": len(pattern), "idle_ones": idle_ones, "decoded": "", "aligned_at": None}
     start = time[rising[0]]
@@ -59,10 +63,29 @@ def decode(time, dout, ready, burst_start, chip, pattern, threshold):
     return {"bit_errors": errors, "idle_ones": idle_ones, "decoded": "".join(decoded), "aligned_at": start}
 
 
+def decode_bursts(time, dout, ready, burst_starts, chip, pattern, threshold):
+    """One decode() result for each burst, in time order; idle ones count before the first burst only."""
+    starts = sorted(burst_starts)
+    if not starts:
+        raise DecodeError("no burst start given")
+    if any(later - earlier < 2 * len(pattern) * chip for earlier, later in zip(starts, starts[1:])):
+        raise DecodeError("two bursts overlap: their starts are closer than one pattern")
+    results = []
+    for index, start in enumerate(starts):
+        until = starts[index + 1] if index + 1 < len(starts) else None
+        result = decode(time, dout, ready, start, chip, pattern, threshold, until)
+        if index:
+            result["idle_ones"] = 0
+        result["burst_start"] = start
+        results.append(result)
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("wrdata", help="ngspice wrdata file: time, v(dout), time, v(ready)")
-    parser.add_argument("--burst-start", type=float, required=True, help="seconds")
+    parser.add_argument("--burst-start", type=float, required=True, action="append",
+                        help="seconds; repeat it for several bursts of the same pattern")
     parser.add_argument("--chip", type=float, default=10e-6, help="chip time in seconds (fast mode: 10 us)")
     parser.add_argument("--pattern", default="1001")
     parser.add_argument("--vdd", type=float, required=True, help="the digital supply; the threshold is half of it")
@@ -70,17 +93,21 @@ def main(argv=None):
     try:
         manchester_chips(args.pattern)
         time, dout, ready = read_wrdata(args.wrdata)
-        result = decode(time, dout, ready, args.burst_start, args.chip, args.pattern, args.vdd / 2)
+        results = decode_bursts(time, dout, ready, args.burst_start, args.chip, args.pattern, args.vdd / 2)
     except DecodeError as error:
         print(f"decode error: {error}", file=sys.stderr)
         return 2
-    print(f"bits sent: {args.pattern}; bits decoded: {result['decoded'] or 'none'}")
-    if result["aligned_at"] is None:
-        print("DOUT never rose after the burst started")
-    else:
-        print(f"aligned on DOUT rising at {result['aligned_at'] * 1e6:.3f} us")
-    print(f"bit_errors = {result['bit_errors']}")
-    print(f"idle_ones = {result['idle_ones']}")
+    # one bit_errors line a burst, each judged
+    for result in results:
+        if len(results) > 1:
+            print(f"burst at {result['burst_start'] * 1e6:.3f} us")
+        print(f"bits sent: {args.pattern}; bits decoded: {result['decoded'] or 'none'}")
+        if result["aligned_at"] is None:
+            print("DOUT never rose after the burst started")
+        else:
+            print(f"aligned on DOUT rising at {result['aligned_at'] * 1e6:.3f} us")
+        print(f"bit_errors = {result['bit_errors']}")
+    print(f"idle_ones = {results[0]['idle_ones']}")
     return 0
 
 

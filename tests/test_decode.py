@@ -97,3 +97,76 @@ def test_record_ending_before_the_last_chip_fails():
 def test_bad_pattern_fails():
     with pytest.raises(decode.DecodeError):
         decode.manchester_chips("10a1")
+
+
+def two_bursts(first, second, starts=(50e-6, 150e-6), step=1.25e-6):
+    time = np.arange(0, 250e-6, step)
+    dout = np.zeros_like(time)
+    for start, chips in zip(starts, (first, second)):
+        shifted = time - start - 3.1e-6
+        index = np.floor(shifted / 10e-6).astype(int)
+        inside = (shifted >= 0) & (index < len(chips))
+        dout[inside] = 1.8 * np.array(chips)[index[inside]]
+    ready = np.where(time >= 10e-6, 1.8, 0.0)
+    return time, dout, ready
+
+
+def test_two_bursts_decode_exactly_and_align_each_on_its_own_rise():
+    sent = decode.manchester_chips("1001")
+    results = decode.decode_bursts(*two_bursts(sent, sent), [50e-6, 150e-6], 10e-6, "1001", 0.9)
+    assert [r["bit_errors"] for r in results] == [0, 0]
+    assert results[1]["aligned_at"] - results[0]["aligned_at"] == pytest.approx(100e-6, abs=1.3e-6)
+
+
+def test_swapped_edge_counts_against_its_own_burst_in_either_position():
+    sent = decode.manchester_chips("1001")
+    swapped = list(sent)
+    swapped[4], swapped[5] = swapped[5], swapped[4]
+    early = decode.decode_bursts(*two_bursts(swapped, sent), [50e-6, 150e-6], 10e-6, "1001", 0.9)
+    late = decode.decode_bursts(*two_bursts(sent, swapped), [50e-6, 150e-6], 10e-6, "1001", 0.9)
+    assert [r["decoded"] for r in early] == ["1011", "1001"]
+    assert [r["decoded"] for r in late] == ["1001", "1011"]
+
+
+def test_burst_starts_in_either_order_give_the_same_answer():
+    sent = decode.manchester_chips("1001")
+    stream_in = two_bursts(sent, [0] * 8)
+    forward = decode.decode_bursts(*stream_in, [50e-6, 150e-6], 10e-6, "1001", 0.9)
+    backward = decode.decode_bursts(*stream_in, [150e-6, 50e-6], 10e-6, "1001", 0.9)
+    assert forward == backward
+    assert [r["bit_errors"] for r in forward] == [0, 4]
+
+
+def test_a_silent_first_burst_does_not_borrow_the_second_ones_rise():
+    sent = decode.manchester_chips("1001")
+    results = decode.decode_bursts(*two_bursts([0] * 8, sent), [50e-6, 150e-6], 10e-6, "1001", 0.9)
+    assert results[0]["aligned_at"] is None and results[0]["bit_errors"] == 4
+    assert results[1]["bit_errors"] == 0
+
+
+def test_idle_ones_count_before_the_first_burst_only():
+    sent = decode.manchester_chips("1001")
+    time, dout, ready = two_bursts(sent, sent)
+    dout[(time >= 20e-6) & (time < 25e-6)] = 1.8
+    results = decode.decode_bursts(time, dout, ready, [50e-6, 150e-6], 10e-6, "1001", 0.9)
+    assert [r["idle_ones"] for r in results] == [4, 0]
+
+
+def test_overlapping_bursts_fail():
+    sent = decode.manchester_chips("1001")
+    with pytest.raises(decode.DecodeError):
+        decode.decode_bursts(*two_bursts(sent, sent), [50e-6, 100e-6], 10e-6, "1001", 0.9)
+
+
+def test_file_case_with_two_bursts_prints_each(capsys):
+    args = [str(CASES / "dout_two_bursts.txt"), "--burst-start", "50e-6", "--burst-start", "170e-6", "--vdd", "1.8"]
+    assert decode.main(args) == 0
+    out = capsys.readouterr().out
+    assert out.count("bit_errors = ") == 2
+    assert out.index("bit_errors = 0") < out.index("bit_errors = 1")
+
+
+def test_garbled_file_with_two_bursts_fails(capsys):
+    args = [str(CASES / "dout_garbled.txt"), "--burst-start", "50e-6", "--burst-start", "150e-6", "--vdd", "1.8"]
+    assert decode.main(args) == 2
+    assert "bit_errors" not in capsys.readouterr().out

@@ -109,6 +109,8 @@ Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
   (Icarus), runs the Python tests, runs `signoff run` whole on each configuration in signoff/, and prints
   signoff/pending. `.ci/run` installs what the project uses, calls it, and prints its wall and CPU time.
 - `make demo` runs decode_6mv at tt and prints the bits sent and decoded.
+- `make decode-slow` runs decode_slow at tt, outside CI: slow mode from reset, then 1001 at 5 kb/s and
+  6 mV peak, decoded (hours of CPU; see Slow mode end to end).
 - `make logic-bench` runs the calibration logic's self-checking bench.
 - `make rf-slice` times a 5 us slice of RF through the whole macro at each corner (DR-7).
 - `make crossings` runs each block's shortest bench at the corner crossings (doc/corner_crossings.md).

@@ -66,6 +66,7 @@ lists every row not met and every part not built.
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
 | - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
 | - | detector step after bursts | at most 5 uV | 125.5 uV at fast_hot, below 0.1 uV at tt and slow_cold (det_pump, extracted) | pending |
+| - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | not measured: the first run at tt stopped at its 60-minute time-out (decode_strong, 2026-12-23) | pending |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 82 cases, 0 unknown outputs (logic, Icarus) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6057 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
@@ -98,6 +99,18 @@ reltol 3e-6 was cheaper but overstated the detector's conversion by up to 12 % (
 decode benches pay for reltol 1e-6. rf_slice itself at the final settings with KLU took 74.6 s for 5 us
 on the loaded machine. The aim of 6 s a microsecond at tt on an idle machine is not reached
 (signoff/pending, rf_slice_cost).
+
+### Slow mode end to end
+
+decode_slow holds SPEED low from reset, so the calibration runs with the slow settle times and READY
+rises about 961 us after RST_N. The pattern 1001 at 5 kb/s (100 us chips) and 6 mV peak starts at
+1000 us and is decoded by leanwake/decode.py. The deck carries 400 us of carrier, two to three and a half
+CPU-hours at tt by the costs above, so it runs outside CI (`make decode-slow`) with a time-out of 480
+minutes.
+
+No run has finished. The first at tt on 2026-12-23 (extracted core, loaded machine) was stopped after
+58 CPU-minutes, before its end, to raise the time-out from 180 minutes; the second was started the same
+day.
 
 ## Building and testing
 

@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lw_*.tcl))
 
 
-.PHONY: all deps netlists layouts rtl check demo logic-bench flow flow-bench logic-cells rf-slice crossings plots clean
+.PHONY: all deps netlists layouts rtl check demo decode-strong decode-slow logic-bench flow flow-bench logic-cells rf-slice crossings plots clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists layouts rtl
 
@@ -103,6 +103,20 @@ demo: deps
 	$(MAKE) netlists layouts rtl
 	signoff sim signoff/leanwake.toml decode_6mv --corner tt --out build/demo
 	@grep -h "bits sent" -r build/demo --include=post.log
+
+# The second review's strong wanted signal at tt, outside CI: 1001 at 10 mV, then at 36 mV peak.
+STRONG_RUN := build/decode-strong/spec/decode_strong/tt
+decode-strong: netlists layouts rtl
+	signoff sim signoff/leanwake.toml decode_strong --corner tt --out build/decode-strong
+	$(PYTHON) -m leanwake.decode $(STRONG_RUN)/dout.txt --burst-start 740e-6 --burst-start 860e-6 --vdd 1.8
+	@grep -h "ready_time_us\|null_code\|overload_trips\|Total analysis time" $(STRONG_RUN)/run.log
+
+# Slow mode end to end at tt, outside CI: calibration, then 1001 at 5 kb/s and 6 mV peak (hours of CPU).
+SLOW_RUN := build/decode-slow/spec/decode_slow/tt
+decode-slow: netlists layouts rtl
+	signoff sim signoff/leanwake.toml decode_slow --corner tt --out build/decode-slow
+	$(PYTHON) -m leanwake.decode $(SLOW_RUN)/dout.txt --burst-start 1000e-6 --chip 100e-6 --vdd 1.8
+	@grep -h "ready_time_us\|null_code\|overload_trips\|Total analysis time" $(SLOW_RUN)/run.log
 
 # DR-7: a timed 5 us RF slice of the whole macro at each corner (outside CI; recorded in doc/).
 rf-slice: netlists rtl

@@ -72,6 +72,7 @@ were run again on that design with `signoff sim` or `signoff run` (one bench a c
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
 | - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
 | - | detector step after bursts | at most 5 uV | 0.0012 / 0.0023 / 0.055 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, `signoff sim` on 2026-12-23) | met |
+| - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | SR1_FIGURE | SR1_STATUS |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
@@ -151,6 +152,18 @@ decode benches pay for reltol 1e-6. rf_slice itself at the final settings with K
 on the loaded machine. The aim of 6 s a microsecond at tt on an idle machine is not reached
 (signoff/pending, rf_slice_cost).
 
+### Slow mode end to end
+
+decode_slow holds SPEED low from reset, so the calibration runs with the slow settle times and READY
+rises about 961 us after RST_N. The pattern 1001 at 5 kb/s (100 us chips) and 6 mV peak starts at
+1000 us and is decoded by leanwake/decode.py. The deck carries 400 us of carrier, two to three and a half
+CPU-hours at tt by the costs above, so it runs outside CI (`make decode-slow`) with a time-out of 480
+minutes.
+
+No run has finished. The first at tt on 2026-12-23 (extracted core, loaded machine) was stopped after
+58 CPU-minutes, before its end, to raise the time-out from 180 minutes; the second was started the same
+day.
+
 ## Building and testing
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, and ngspice, xschem,
@@ -161,6 +174,8 @@ Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
   (Icarus), runs the Python tests, runs `signoff run` whole on each configuration in signoff/, and prints
   signoff/pending. `.ci/run` installs what the project uses, calls it, and prints its wall and CPU time.
 - `make demo` runs decode_6mv at tt and prints the bits sent and decoded.
+- `make decode-slow` runs decode_slow at tt, outside CI: slow mode from reset, then 1001 at 5 kb/s and
+  6 mV peak, decoded (hours of CPU; see Slow mode end to end).
 - `make logic-bench` runs the calibration logic's self-checking bench, which compares every output at
   every clock with a reference model of the sequence (tb/lw_cal_ref.sv).
 - `make flow` takes lw_cal through the stock OpenROAD flow (ORFS under FLOW_HOME, default /opt/orfs/flow)

@@ -26,7 +26,7 @@ IBIAS ─► lw_bias ─► mirror gates, VG, VCM1, VCM2
 | lw_bbamp | capacitively coupled folded cascode, gain 40, load bank for the two speeds | 2.0 uA |
 | lw_gain2 | capacitively coupled second stage, gain 10 | 0.75 uA |
 | lw_slicer | StrongARM comparator with SR latch and 6-bit capacitive threshold trim | 0.2 uA at 800 kHz |
-| lw_cal | calibration search and supervision logic, clocked on the falling CLK edge | |
+| lw_cal | calibration search and supervision logic, clocked on the falling CLK edge, clock-gated while listening | 0.84 uW estimated (flow) |
 
 ## Pins
 
@@ -92,16 +92,17 @@ slow mode) while the baseband settles.
 
 ## Electrical characteristics
 
-The figures below are from `signoff run signoff/leanwake.toml` in CI on a clean clone (2026-12-23)
-unless the table names another run. "Extracted" means that lw_detpair and lw_bbamp were simulated from
-their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire
-loads. "Worst" is the worst of the three sign-off corners (tt, slow_cold and fast_hot), and a figure
-marked unmet is listed in signoff/pending.
+The figures below are from the benches named in the source column, run on 2026-12-23 with `signoff sim`
+one corner at a time or by `signoff run` in CI. "Extracted" means that lw_detpair and lw_bbamp were
+simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with
+estimated wire loads. The detector's sinks were lengthened from L 8 to L 16 um that day. R1, R2, R5 and
+the null figures come from runs with the L 8 um sinks, and every other figure from runs with the L 16 um
+sinks. A figure marked unmet is listed in signoff/pending.
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
 | decode, 6 mV peak | pattern 1001 at 50 kb/s after calibration, fast mode | 0 bit errors | 0 at tt, slow_cold and fast_hot | transistors, extracted (decode_6mv) |
-| decode with a blocker | as above with a 36 mV peak CW blocker 2 MHz away | 0 bit errors at every corner | BLOCKER_FIGURE | transistors, extracted (decode_blocker) |
+| decode with a blocker | as above with a 36 mV peak CW blocker 2 MHz away | 0 bit errors at every corner | 0 at tt and fast_hot, slow_cold not finished (unmet in CI, which can't hold a run) | transistors, extracted, L 8 um sinks (decode_blocker run to its end outside CI, 2026-12-23) |
 | conversion gain change under the blocker | 6 mV wanted, 36 mV blocker 2 MHz away | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot | transistors, extracted (det_blocker) |
 | sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot | model, extracted core (model) |
 | sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.26 / 2.98 / 3.52 mV (unmet at tt and fast_hot) | model, extracted core (model) |
@@ -120,7 +121,7 @@ marked unmet is listed in signoff/pending.
 | slicer threshold span | code 0 to code 63 | | -38.5 to +119.1 mV at tt, -30.9 to +92.2 at slow_cold, -45.9 to +143.8 at fast_hot | schematic (slicer_trim) |
 | slicer trim step | codes 16 to 48 | | 2.47 / 1.93 / 2.97 mV at tt / slow_cold / fast_hot | schematic (slicer_trim) |
 | calibration logic | self-checking bench | 0 failures, at least 64 cases, 0 unknown outputs | 0 failures in 97 cases, every output compared with a reference model at every clock, 0 unknown outputs | RTL (logic) |
-| logic, routed | OpenROAD flow, sky130hd, slow and fast corners, 5 % derate | no violation, no negative slack | FLOW_FIGURE | flow |
+| logic, routed | OpenROAD flow, sky130hd, slow and fast corners, 5 % derate | no violation, no negative slack | 0 violations, setup slack 367.75 ns, hold slack 0.178 ns | flow (`signoff sim`, 2026-12-23) |
 
 ## Curves
 

@@ -1,12 +1,5 @@
 """lw_cal's routed netlist as a SPICE subcircuit of sky130_fd_sc_hd cells, and the macro with it in place of
-the d_cosim block.
-
-    python3 flow/cells_spice.py NETLIST.v CELLS.spice OUT_DIR
-
-writes OUT_DIR/lw_cal_cells.spice (.subckt lw_cal_cells VPWR VGND, then the module's ports in their
-declared order, buses MSB first), OUT_DIR/leanwake.spice and OUT_DIR/harness.sp. A construct it can't
-read, a cell the kit's SPICE lacks, or a macro without its calibration block is an error (exit status 2).
-"""
+the d_cosim block: python3 flow/cells_spice.py NETLIST.v CELLS.spice OUT_DIR."""
 
 import argparse
 import re

@@ -1,6 +1,3 @@
-# Run by `make flow` with FLOW_RESULTS, FLOW_SDC, LIBERTY, CORNER and REPORT_FILE set, and LAYOUT_CHECKS=1
-# for the violation counts and the power. Writes "name value" lines.
-
 # Latency plus clock-to-Q at every register output, late then early, counted from the clock edge
 # before each arrival (the clock has an edge every half period).
 proc register_output_delays { } {

@@ -1,21 +1,5 @@
-"""Figures of lw_cal's run through the kit's OpenROAD flow, read from the reports of flow/report.tcl.
-
-Each report holds one `name value` pair a line, written with one Liberty loaded. The figures are
-
-    setup_slack_ns, hold_slack_ns   the worst over the timing reports (the slow and the fast corner)
-    clock_gate_setup_slack_ns, clock_gate_hold_slack_ns
-                                    the same at the clock gates' enables alone (included in the above)
-    derate_pct                      the least design-wide derate, late or early, in the flow's last SDC,
-                                    once the timer's own (the median change of register output arrivals
-                                    when it is removed) agrees with it within DERATE_AGREEMENT_PCT
-    violations                      routing DRC markers + antenna nets + unrouted nets (layout report)
-    logic_power_uw                  OpenSTA's power at 800 kHz while listening, with an assumed activity
-                                    (an estimate), and its split among the registers on the ungated clock,
-                                    the gated registers, the clock tree and the remaining logic
-
-printed as `name = number` lines, each corner's slacks too. A missing or garbled report, a missing
-figure, or a repeated name is an error (exit status 2), so no figure is ever printed for it.
-"""
+"""lw_cal's flow figures (slacks, derate, violations and the estimated listening power) from the reports
+of flow/report.tcl. A missing or garbled report or figure exits with status 2."""
 
 import argparse
 import math

@@ -1,6 +1,3 @@
-// Reference model of lw_cal's sequence for the logic bench. It is written as the sequence itself
-// (waits, the search bit by bit, the counting phase, the listening loop) rather than as a state
-// machine, and predicts every output at every falling edge of CLK. Not synthesisable.
 `timescale 1ns/1ps
 module lw_cal_ref #(
     parameter int T_BIAS     = 80,

@@ -1,12 +1,3 @@
-// Self-checking bench of lw_cal around a model of the slicer chain, with every output compared at
-// every clock against the reference model of the sequence (tb/lw_cal_ref.sv).
-//
-// The chain model: the slicer input sits at the chain's null, expressed in trim codes (null_pos, with a
-// fraction); a trial at code c decides 1 when null_pos + noise > c, noise being Gaussian with
-// sigma_lsb codes (0 for the noiseless cases; 6 codes is the chain noise of DR-5, about 30 uV rms
-// at the detector for a 5 uV code). Seeds are fixed, so every run is the same.
-// Prints: cases, failures (model mismatches among them), model_mismatches, unknown_outputs, and the
-// noisy residual spread.
 `timescale 1ns/1ps
 module lw_cal_tb;
     logic clk = 1'b0, rst_n = 1'b0, speed = 1'b1, d = 1'b0;
@@ -28,6 +19,7 @@ module lw_cal_tb;
 
     int failures = 0, cases = 0, unknown = 0, mismatches = 0;
     bit compare_on = 1'b0;     // set once the first reset has been checked
+    // chain model: a trial at code c decides 1 when null_pos + noise > c (noise in codes, 6 is DR-5's 30 uV)
     real null_pos = 20.3, sigma_lsb = 0.0;
     int  force_d = -1;        // -1: the model decides; 0 or 1: d held there
     int  seed = 12345;

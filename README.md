@@ -28,21 +28,6 @@ RFIN ─┬─ 300 Ω kit poly ─ VSSA
    IBIAS (100 nA in) ─► lw_bias ─► mirror gates, VG, VCM1, VCM2, the detector's reference
 ```
 
-## Pins
-
-| pin | dir | function |
-|---|---|---|
-| RFIN | in | 433.92 MHz OOK, 300 ohm to VSSA on chip |
-| IBIAS | in | 100 nA reference current sunk by the macro |
-| SPEED | in | 1: fast (100 kHz baseband, 50 kb/s Manchester); 0: slow (10 kHz, 5 kb/s); synchronised |
-| CLK | in | 800 kHz slicer and logic clock |
-| RST_N | in | active low; held low until the supplies and IBIAS are valid |
-| MARGIN[5:0] | in | threshold margin above the null, in trim codes |
-| DOUT | out | one slicer decision per CLK (the chip stream); 0 while READY is low |
-| READY, CAL_FAIL, OVERLOAD | out | listening; null at a trim rail; re-settled since READY |
-| NULL[5:0] | out | the null code found |
-| VDDA/VSSA, VDDD/VSSD | supply | 1.62 to 1.98 V |
-
 ## Results
 
 Figures from `signoff run` of .ci/run on a clean clone on 2026-12-23, with lw_detpair and lw_bbamp simulated
@@ -163,6 +148,17 @@ minutes.
 No run has finished. The first at tt on 2026-12-23 (extracted core, loaded machine) was stopped after
 58 CPU-minutes, before its end, to raise the time-out from 180 minutes; the second was started the same
 day.
+
+## Getting started
+
+On a machine with the tools listed below and the sky130A PDK under PDK_ROOT:
+
+```
+make demo     # installs what the project uses, builds, and decodes the 6 mV pattern at tt (about 30 CPU-minutes)
+make check    # the test command that CI runs: every configuration in signoff/, then signoff/pending
+```
+
+The macro's pins, operating conditions, timing and curves are in doc/datasheet.md.
 
 ## Building and testing
 

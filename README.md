@@ -45,7 +45,7 @@ were run again on that design with `signoff sim` or `signoff run` (one bench a c
 | # | row | limit | figure (run) | status |
 |---|---|---|---|---|
 | R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, and at slow_cold and fast_hot (decode_6mv, extracted core) | met |
-| R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | 0 errors at tt and fast_hot, slow_cold not finished, each corner about 125 CPU-minutes (decode_blocker run to its end outside CI on 2026-12-23, extracted core with the L 8 um sinks); CI stops it at 2 minutes | pending |
+| R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | 0 errors at tt, slow_cold and fast_hot, each corner 125 to 127 CPU-minutes (decode_blocker run to its end outside CI on 2026-12-23, extracted core with the L 8 um sinks); CI stops it at 2 minutes | met outside CI, pending in CI |
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot (model, extracted core, bench model) | met, by 0.08 mV at fast_hot |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 2.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 26.5 / 22.5 / 30.5 uV (null, extracted) | met |

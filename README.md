@@ -57,7 +57,7 @@ were run again on that design with `signoff sim` or `signoff run` (one bench a c
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
 | - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
 | - | detector step after bursts | at most 5 uV | 0.0012 / 0.0023 / 0.055 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, `signoff sim` on 2026-12-23) | met |
-| - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | no run had finished on 2026-12-23: a run at tt needs more than an hour of CPU (decode_strong, make decode-strong, outside CI) | pending |
+| - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | 0 bit errors in both patterns, 0 overload trips, READY at 701 us, NULL 20 (decode_strong at tt, extracted core, `signoff sim` on 2026-12-24, 57 CPU-minutes, outside CI) | met outside CI |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |

@@ -103,6 +103,7 @@ sinks. A figure marked unmet is listed in signoff/pending.
 |---|---|---|---|---|
 | decode, 6 mV peak | pattern 1001 at 50 kb/s after calibration, fast mode | 0 bit errors | 0 at tt, slow_cold and fast_hot | transistors, extracted (decode_6mv) |
 | decode with a blocker | as above with a 36 mV peak CW blocker 2 MHz away | 0 bit errors at every corner | 0 at tt, slow_cold and fast_hot (not judged in CI, which can't hold a run) | transistors, extracted, L 8 um sinks (decode_blocker run to its end outside CI, 2026-12-23) |
+| decode, strong wanted signal | pattern 1001 at 10 mV, then at 36 mV peak, tt | 0 bit errors, no overload trip | 0 bit errors in both, no trip | transistors, extracted (decode_strong, outside CI, 2026-12-24) |
 | conversion gain change under the blocker | 6 mV wanted, 36 mV blocker 2 MHz away | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot | transistors, extracted (det_blocker) |
 | sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot | model, extracted core (model) |
 | sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.26 / 2.98 / 3.52 mV (unmet at tt and fast_hot) | model, extracted core (model) |

@@ -308,3 +308,13 @@ Each entry: what failed, its cause, its fix. Newest last.
   With it, the macro's 20 us slice hit signoff's 60-minute limit (about 57 CPU-minutes) and the logic
   alone had not finished after 39 CPU-minutes, where the slice with d_cosim takes 12 s of CPU, so the
   cells stay out of CI and the listening power still leaves out the logic's share.
+
+## The planted gain2 settle fault stops the start-up run at tt (open)
+- What failed: in CI on a clean clone (2026-12-24) the faulted start-up (gain2's settle switch gate on
+  VDDA) read 1100 us at slow_cold and 1071 us at fast_hot, over the row's 1000 us, but the run at tt
+  stopped at 154 us with Timestep too small on the bridge node of the logic's outputs, so signoff took
+  the fault as not caught. Before the detector's sinks were lengthened and lw_cal was clock-gated it
+  read 1100 us at tt.
+- Cause: not traced. The unfaulted start-up runs at every corner (731 us), so the stop comes with the
+  faulted circuit, where out2 sits at a rail.
+- Fix: none yet. The fault stays in and is listed in signoff/pending.

@@ -30,25 +30,21 @@ RFIN ─┬─ 300 Ω kit poly ─ VSSA
 
 ## Results
 
-Figures from `signoff run` of .ci/run on a clean clone on 2026-12-23, with lw_detpair and lw_bbamp simulated
-from their extracted layouts (capacitance only) in every whole-macro bench and in bbamp_loop and
-det_blocker; lw_bias, lw_gain2 and lw_slicer are schematics with estimated wire loads; the logic runs in
-d_cosim. Rows read from device parameters (det_op, bbamp_op) are judged on the schematic in
-signoff/leanwake_op.toml. "Worst corner" is the worst of tt, slow_cold and fast_hot. signoff/pending
-lists every row not met and every part not built.
-
-The detector's sinks have since gone from L 8 to L 16 um and its followers from 0.38 to 0.48 uA. R3, R4,
-R6, R7, the model's agreement, det_pump and bbamp_loop at fast_hot, det_op's rows and lw_detpair's area
-were run again on that design with `signoff sim` or `signoff run` (one bench a corner, outside CI,
-2026-12-23). Every other figure is from the L 8 um sinks and was not run again.
+Figures from `signoff run` of .ci/run on a clean clone of commit 335e947 (2026-12-23 to 24), with lw_detpair
+and lw_bbamp simulated from their extracted layouts (capacitance only) in every whole-macro bench and in
+bbamp_loop, det_blocker, det_pump and the model; lw_bias, lw_gain2 and lw_slicer are schematics with
+estimated wire loads; the logic runs in d_cosim. Rows read from device parameters (det_op, bbamp_op) are
+judged on the schematic in signoff/leanwake_op.toml. "Worst corner" is the worst of tt, slow_cold and
+fast_hot. R2 and the strong wanted signal were run outside CI, as their rows say. signoff/pending lists
+every row not met and every part not built.
 
 | # | row | limit | figure (run) | status |
 |---|---|---|---|---|
-| R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, and at slow_cold and fast_hot (decode_6mv, extracted core) | met |
+| R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, and at slow_cold and fast_hot (decode_6mv, extracted core, CI) | met |
 | R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | 0 errors at tt, slow_cold and fast_hot, each corner 125 to 127 CPU-minutes (decode_blocker run to its end outside CI on 2026-12-23, extracted core with the L 8 um sinks); CI stops it at 2 minutes | met outside CI, pending in CI |
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot (model, extracted core, bench model) | met, by 0.08 mV at fast_hot |
-| R5 | residual null error after trim | at most 10 uV | at most 2.5 / 2.25 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 26.5 / 22.5 / 30.5 uV (null, extracted) | met |
+| R5 | residual null error after trim | at most 10 uV | at most 2.5 / 1.5 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 35.0 / 29.75 / 51.5 uV (null, extracted, CI) | met |
 | R6 | supply power while listening | at most 12 uW | 7.66 uW without the logic's share (listen, tt, extracted, L 16 um sinks; 7.33 uW with the L 8 um sinks); the flow's listening estimate of the clock-gated logic adds 0.84 uW (flow, OpenSTA, not a transistor figure) | met without the logic; about 8.5 uW with the estimate |
 | R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.26 / 2.98 / 3.52 mV (model, extracted core, bench model) | missed at tt and fast_hot |
 | - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, bench model) | met |
@@ -56,15 +52,17 @@ were run again on that design with `signoff sim` or `signoff run` (one bench a c
 | - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz (bbamp_loop, extracted) | met |
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
 | - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
-| - | detector step after bursts | at most 5 uV | 0.0012 / 0.0023 / 0.055 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, `signoff sim` on 2026-12-23) | met |
+| - | detector step after bursts | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, CI) | met |
 | - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | 0 bit errors in both patterns, 0 overload trips, READY at 701 us, NULL 20 (decode_strong at tt, extracted core, `signoff sim` on 2026-12-24, 57 CPU-minutes, outside CI) | met outside CI |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
 | - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 367.75 ns, hold 0.178 ns, clock gates' enables 367.75 / 0.517 ns (worst of the slow and fast Liberty, 5 % derate); 0.84 uW estimated while listening at 800 kHz, of which 0.31 uW in the 9 registers on the ungated clock, 0.06 uW in the 98 gated ones and 0.31 uW in the clock tree (flow, `make flow-bench` on 2026-12-23) | met; the power is over the logic's 0.18 uW budget |
 
-CI on 8 cores took 6296 s and 595 CPU-minutes, against the aims of 60 min and 300 (signoff/pending,
-ci_budget). decode_blocker held three of signoff's workers until its time-out, now 10 minutes.
+CI on 8 cores took 5467 s of wall time and 449 CPU-minutes, against the aims of 60 min and 300
+(signoff/pending, ci_budget). Its verdict was SIGNOFF FAIL for leanwake only because the planted fault
+gain2_settle_open was not counted as caught (its start-up run stopped at tt); that miss is now listed,
+and the three other configurations ended SIGNOFF PASS.
 
 ### Model of the detector and the sensitivity
 

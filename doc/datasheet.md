@@ -92,12 +92,12 @@ slow mode) while the baseband settles.
 
 ## Electrical characteristics
 
-The figures below are from the benches named in the source column, run on 2026-12-23 with `signoff sim`
-one corner at a time or by `signoff run` in CI. "Extracted" means that lw_detpair and lw_bbamp were
-simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with
-estimated wire loads. The detector's sinks were lengthened from L 8 to L 16 um that day. R1, R2, R5 and
-the null figures come from runs with the L 8 um sinks, and every other figure from runs with the L 16 um
-sinks. A figure marked unmet is listed in signoff/pending.
+The figures below are from `signoff run` in CI on a clean clone of commit 335e947 (2026-12-23 to 24),
+unless the source column names another run. "Extracted" means that lw_detpair and lw_bbamp were simulated
+from their extracted layouts (capacitance only) and the other blocks from their schematics with
+estimated wire loads. The decode with a blocker was run before the detector's sinks were lengthened from
+L 8 to L 16 um, and every other figure with the L 16 um sinks. A figure marked unmet is listed in
+signoff/pending.
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
@@ -108,8 +108,8 @@ sinks. A figure marked unmet is listed in signoff/pending.
 | sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot | model, extracted core (model) |
 | sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.26 / 2.98 / 3.52 mV (unmet at tt and fast_hot) | model, extracted core (model) |
 | model against transistors | detector output shift at 5 mV peak | within 1 dB | 0.30 / 0.39 / 0.27 dB | model and transistors (model) |
-| residual null error after trim | 20 mismatch seeds, before the margin code | at most 10 uV at the detector | 2.5 / 2.25 / 3.5 uV at tt / slow_cold / fast_hot | transistors, extracted (null) |
-| untrimmed null error | at the trim's zero-imbalance code | printed only | up to 26.5 / 22.5 / 30.5 uV | transistors, extracted (null) |
+| residual null error after trim | 20 mismatch seeds, before the margin code | at most 10 uV at the detector | 2.5 / 1.5 / 3.5 uV at tt / slow_cold / fast_hot | transistors, extracted (null) |
+| untrimmed null error | at the trim's zero-imbalance code | printed only | up to 35.0 / 29.75 / 51.5 uV | transistors, extracted (null) |
 | supply power while listening | tt, fast mode, IBIAS counted | at most 12 uW | 7.66 uW without the logic | transistors, extracted (listen) |
 | start-up | supply ramp to READY with every output settled | at most 1000 us | 731 us at every corner | transistors, extracted (startup) |
 | lw_bbamp phase margin | fast / slow / while SETTLE_1 is closed | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg worst | extracted (bbamp_loop) |
@@ -118,11 +118,11 @@ sinks. A figure marked unmet is listed in signoff/pending.
 | lw_bbamp high-pass corner | | at most 2.5 Hz | 1.27 Hz worst | extracted (bbamp_loop) |
 | lw_gain2 phase margin, bandwidth | | 55 deg, at least 300 kHz | 98.4 deg, 368 kHz worst | schematic (gain2_loop) |
 | lw_gain2 high-pass corner | | at most 2.5 Hz | 0.11 / 0.024 / 10.6 Hz at tt / slow_cold / fast_hot (unmet at fast_hot) | schematic (gain2_loop) |
-| detector step after bursts | three 10 us bursts at 6 mV peak | at most 5 uV | 0.0012 / 0.0023 / 0.055 uV at tt / slow_cold / fast_hot | extracted (det_pump, `signoff sim`, 2026-12-23) |
+| detector step after bursts | three 10 us bursts at 6 mV peak | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot | extracted (det_pump) |
 | slicer threshold span | code 0 to code 63 | | -38.5 to +119.1 mV at tt, -30.9 to +92.2 at slow_cold, -45.9 to +143.8 at fast_hot | schematic (slicer_trim) |
 | slicer trim step | codes 16 to 48 | | 2.47 / 1.93 / 2.97 mV at tt / slow_cold / fast_hot | schematic (slicer_trim) |
 | calibration logic | self-checking bench | 0 failures, at least 64 cases, 0 unknown outputs | 0 failures in 97 cases, every output compared with a reference model at every clock, 0 unknown outputs | RTL (logic) |
-| logic, routed | OpenROAD flow, sky130hd, slow and fast corners, 5 % derate | no violation, no negative slack | 0 violations, setup slack 367.75 ns, hold slack 0.178 ns | flow (`signoff sim`, 2026-12-23) |
+| logic, routed | OpenROAD flow, sky130hd, slow and fast corners, 5 % derate | no violation, no negative slack | 0 violations, setup slack 367.75 ns, hold slack 0.178 ns | flow |
 
 ## Curves
 

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from leanwake import modelbench, wrdata
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 THRESHOLD_LINE = re.compile(r"^threshold code (\d+) : ([-+0-9.eE]+) V\s*$")
-FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 SENS_LIMITS = {"fast": 5.0, "slow": 3.0}
 
 
@@ -26,26 +27,13 @@ def bench_folder(runs, bench, corner):
     return found[0]
 
 
-def read_columns(path, columns):
-    """The numeric table that ngspice's wrdata wrote, with exactly `columns` columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"missing: {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as err:
-        raise PlotError(f"{path}: {err}") from None
-    if table.shape[0] < 2 or table.shape[1] != columns:
-        raise PlotError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected {columns} columns")
-    return table
-
-
 def loop_gain(path):
     """Frequency (Hz), loop gain (dB) and phase (deg) from bbamp_loop's loop_fast.txt or loop_slow.txt."""
-    table = read_columns(path, 4)
-    if not np.allclose(table[:, 0], table[:, 2]):
-        raise PlotError(f"{path}: the two frequency columns differ")
-    return table[:, 0], table[:, 1], table[:, 3]
+    try:
+        freq, (gain, phase) = wrdata.read(path, 2)
+    except wrdata.WrdataError as error:
+        raise PlotError(str(error)) from None
+    return freq, gain, phase
 
 
 def thresholds(log):
@@ -65,15 +53,10 @@ def bench_figures(log, names):
     path = Path(log)
     if not path.is_file():
         raise PlotError(f"missing: {path}")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
-    return {name: found[name] for name in names}
+    try:
+        return modelbench.parse(path.read_text(), names)
+    except modelbench.BenchError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def plot_loop(runs, png):

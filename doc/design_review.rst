@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each line is a fault found in the design, by the plan's review (DR), by the second review of the plan
-(SR) or by the review of the first transistor cut (TR). A line gives the failing case, its severity, the
+(SR), by the review of the first transistor cut (TR) or by the review of the two-step SETTLE_2 plan (TS). A line gives the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it with that run's latest result. Severity
 is *serious* where the macro misses a row or its function, *moderate* where a margin or a figure's
 trust is lost, and *minor* otherwise. Figures come from the schematic unless a line says extracted,
@@ -133,8 +133,8 @@ Second review of the plan
    * - SR-4
      - Opening SETTLE_2 freezes chain noise into the null
      - moderate
-     - SETTLE_2 opened in two steps through an intermediate resistance
-     - not built
+     - SETTLE_2 opened in two steps through an intermediate resistance; the plan was reviewed (TS-1 to TS-8)
+     - not built (listed)
    * - SR-5
      - The two-code counting phase cannot repair a search misled by noise
      - serious
@@ -238,3 +238,64 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - minor
      - listed; the review estimates 13 to 15 dB SNR at 5 mV, so R4 keeps 3 to 5 dB
      - the model bench (R4): the bbamp is 15.5 / 17.7 uV rms of 33.6 / 35.3 uV at tt / fast_hot; R4 is met at fast_hot by 0.08 mV
+
+Review of the two-step SETTLE_2 plan
+------------------------------------
+
+The plan for SR-4 adds a pin SETTLE_2R to lw_gain2 and lw_cal. A second path across Cf2, a switch MR in
+series with a weak-inversion resistance Ri near 1 Gohm, stays closed for T_2R clocks after SETTLE_2
+opens, so that what is frozen is OUT1's noise low-passed at Ri*Cf2 instead of its full bandwidth. The
+plan was reviewed against the specification alone before any of it was built. The figures in this table
+are the review's hand estimates, because nothing of the plan has been simulated, and the plan is not built
+(sr4_settle2_two_step in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - TS-1
+     - The frozen sample is 20 to 24 uV rms at the detector (55 nV/rtHz over 80 to 120 kHz), about 65 uV at 3 sigma against a half-eye near 92 uV at 5 mV peak, and it lasts R_leak*Cf2 (17 ms at fast_hot, seconds when cold); no row catches it because R5 is read after calibration and the transients are noiseless
+     - moderate
+     - a project row, marked as an estimate, on the offset frozen at a re-settle
+     - the model integrates CI's .noise of OUT1 through the release's filter at every corner. Not built
+   * - TS-2
+     - The plan's 3x gain holds for white noise only: at fc = 10 kHz the frozen sample is still 6.9 uV rms; with a 5 kHz flicker corner the gain is 2x
+     - moderate
+     - fc near 5 kHz (Ri about 2 Gohm, tau 34 us) chosen from the integral, T_2R of about 3 tau (80 clocks, start-up near 830 us)
+     - as TS-1. Not built
+   * - TS-3
+     - MR's charge injection, about 0.5 fC with no dummy, is 30 mV at OUT2 (70 uV at the detector); NULL absorbs it only if every re-settle repeats calibration's sequence and levels
+     - serious
+     - both release steps at calibration and at every re-settle, a half-size dummy on MR, MR placed at the input node
+     - calibrate quiet, force a re-settle with the 36 mV blocker, null shift at most 2 uV at every corner (transistors). Not built
+   * - TS-4
+     - A single weak-inversion Ri rectifies: its mean current is zero at sigma^2/(2 UT), 1.6 mV at OUT2 for 9 mV rms (3.8 uV at the detector), and differs between a quiet calibration and a noisy re-settle
+     - moderate
+     - a symmetric back-to-back pseudo-resistor, or a stack of k devices
+     - a tone giving 9 mV rms at OUT2 during T_2R, null shift. Not built
+   * - TS-5
+     - MR's and Ri's junctions add leakage to gain2's input node, whose high-pass row already fails at fast_hot
+     - moderate
+     - MR shares its drain with MS, Ri sits beyond MR so that its junctions never touch the input node
+     - input-node conductance at ff, 70 C no higher than before, and gain2_highpass. Not built
+   * - TS-6
+     - Ri follows UT/I, so tau spreads by 30 to 50 % over corners; in slow mode fc equals the bandwidth and a 10x T_2R would blank reception for 800 us
+     - moderate
+     - T_2R sized for 3 tau at the slowest corner, kept at a fixed count (not scaled) in slow mode or skipped there
+     - AC of gain2 with MR closed at every corner (fc), one logic case a mode. Not built
+   * - TS-7
+     - Ri's bias gate (50 fF at about 10 pA) needs about 2.5 ms to settle after power-up
+     - minor
+     - none planned; its power is under 0.02 uW
+     - a start-up run at slow_cold showing the gate settled before the first release. Not built
+   * - TS-8
+     - The logic needs guards: SETTLE_2R asserted whenever SETTLE_2 is and released after it, an overload during T_2R restarts the sequence, the release away from the slicer's evaluating edge
+     - minor
+     - in lw_cal
+     - a self-checking case for each guard in the logic bench. Not built
+

@@ -70,11 +70,12 @@ Plan review
    * - DR-9
      - The listening power missed the logic
      - moderate
-     - clock gates stop 98 of lw_cal's 107 registers while listening; the listen bench counts every
-       supply pin and IBIAS
+     - nested clock gates leave 2 of lw_cal's 107 registers on the ungated clock while listening; the
+       listen bench counts every supply pin and IBIAS
      - listen at tt: 7.66 uW without the logic (7.33 uW before the followers went to 0.48 uA), which d_cosim does not power; the flow's listening
-       estimate of the logic 0.84 uW, against 7.86 uW ungated (OpenSTA, assumed activity, not a transistor
-       figure); the routed logic as kit cells in the macro (make logic-cells) did not finish a 20 us slice
+       estimate of the logic 0.54 uW with a quiet pin, against the plan's 0.18 uW and 7.86 uW ungated
+       (OpenSTA, the run counter's bits and the gated clocks at their listening rates, not a transistor
+       figure; `make flow-bench` on 2026-12-24); the routed logic as kit cells in the macro (make logic-cells) did not finish a 20 us slice
        of start-up in signoff's 60 minutes (about 57 CPU-minutes) at tt, where the same slice with
        d_cosim takes 12 s of CPU (listed)
    * - DR-10

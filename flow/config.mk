@@ -22,8 +22,11 @@ export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 # The stock CTS balanced the always-on branch against the two gated ones with 12 delay buffers and loaded
 # the trees with dummy cells, all switching every clock. Neither is inserted, and the skew is left to the
 # hold repair, which costs buffers on data paths that rarely switch.
+# Only the sequence's clock gets a tree: the ungated clock and the other gates' outputs drive three to
+# twelve sinks each, and the trees CTS built for them switched at every clock for no timing gain.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
-  -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
+  -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+  -clk_nets sequence_clk
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6

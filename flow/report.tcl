@@ -171,15 +171,38 @@ if { [info exists ::env(LAYOUT_CHECKS)] && $::env(LAYOUT_CHECKS) } {
   }
   puts $report "unrouted_nets $unrouted"
 
-  # Power at 800 kHz while listening: the slicer's decisions change about once in eight clocks while a
-  # 50 kb/s Manchester stream arrives, and MARGIN, SPEED and RST_N hold still. The timer takes a gated
-  # clock to switch as often as its source, so each gate's output is given its listening rate: the
-  # sequence's clock is stopped, and the run counter's clock runs once in eight clocks, at each change
-  # of decision (runs are too short to carry out of its low bits).
+  # Power at 800 kHz while listening with a quiet pin, as in the listen bench. The threshold sits MARGIN
+  # above the null, so the slicer's decision stays low and the run counter counts zeros at every clock,
+  # until a deafness probe after DEAF_FAST (1024) of them holds the decision high for 8 clocks and runs
+  # the sequence's clock for 11 clocks in every 1035. The timer takes a gated clock or a register output
+  # to switch as often as its source, so each gate's output and each run counter bit is given its own
+  # rate: bit k toggles once in 2^k clocks, and the counter's gate opens at each carry out of bit 0.
+  set probe_period 1035.0
   set_power_activity -input -activity 0.0
-  set_power_activity -input_ports [get_ports d] -activity 0.125 -duty 0.5
-  set_power_activity -pins [get_pins sequence_gate.gate/GCLK] -activity 0.0 -duty 0.0
-  set_power_activity -pins [get_pins run_gate.gate/GCLK] -activity 0.25 -duty 0.0625
+  set_power_activity -input_ports [get_ports d] -activity [expr { 2 / $probe_period }] -duty [expr { 8 / $probe_period }]
+  foreach { gate pulses } [list count_gate 0.5 run_gate [expr { 1 / 16.0 }] \
+                              watch_gate [expr { 11 / $probe_period }] sequence_gate [expr { 11 / $probe_period }]] {
+    set_power_activity -pins [get_pins $gate.gate/GCLK] -activity [expr { 2 * $pulses }] -duty [expr { $pulses / 2 }]
+  }
+  set counter_bits 0
+  foreach cell [all_registers] {
+    set name [get_full_name $cell]
+    if { [regexp {^run_first\$} $name] } {
+      set bit 0
+    } elseif { [regexp {^run_low\[(\d+)\]\$} $name -> index] } {
+      set bit [expr { $index + 1 }]
+    } elseif { [regexp {^run_high\[(\d+)\]\$} $name -> index] } {
+      set bit [expr { $index + 4 }]
+    } else {
+      continue
+    }
+    set_power_activity -pins [get_pins -of_objects $cell -filter "direction == output"] \
+      -activity [expr { 1.0 / (1 << $bit) }] -duty 0.5
+    incr counter_bits
+  }
+  if { $counter_bits != 16 } {
+    error "found $counter_bits of the run counter's 16 registers"
+  }
   lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
   puts $report [format "power_internal_uw %.4f" [expr { $internal * 1e6 }]]
   puts $report [format "power_switching_uw %.4f" [expr { $switching * 1e6 }]]

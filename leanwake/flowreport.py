@@ -137,9 +137,9 @@ def main(argv=None):
         return 2
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    print("logic_power_uw is an estimate while listening: OpenSTA at 800 kHz, typical Liberty, SPEF of the "
-          "routed block, activity 0.125 a clock on the slicer's decision and none on the static inputs, "
-          "propagated; the sequence's gated clock stopped and the run counter's running once in eight clocks")
+    print("logic_power_uw is an estimate while listening with a quiet pin: OpenSTA at 800 kHz, typical Liberty, "
+          "SPEF of the routed block, the decision low but for a deafness probe every 1035 clocks, each run counter "
+          "bit and gated clock at its own rate, the rest propagated")
     if cpu is not None:
         print(f"cpu_s = {cpu:.1f}")
     return 0

@@ -45,20 +45,6 @@ module lw_cal #(
     // decision in its latch, so it is settled here, and a new TRIM reaches the trim capacitors while
     // the StrongARM is in reset.
 
-    // reset, asserted at once and released on the clock
-    logic [1:0] rst_sync;
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) rst_sync <= 2'b00;
-        else        rst_sync <= {rst_sync[0], 1'b1};
-    wire rst_ok = rst_sync[1];
-
-    // SPEED synchroniser
-    logic [1:0] spd_sync;
-    always_ff @(negedge clk or negedge rst_ok)
-        if (!rst_ok) spd_sync <= 2'b11;
-        else         spd_sync <= {spd_sync[0], speed};
-    wire spd = spd_sync[1];
-
     state_t          state;
     logic [CW-1:0]   timer;       // clocks left in a wait, or decisions left in a phase
     logic [2:0]      bit_idx;     // search bit under trial
@@ -67,10 +53,15 @@ module lw_cal #(
     logic [4:0]      ones;        // ones among this bit's votes, or among a probe's decisions
     logic signed [7:0] acc;       // counting phase up/down accumulator
     logic [CW-1:0]   code_sum;    // sum of the applied codes over the last COUNT_AVG decisions
-    logic [3:0]      run_low;     // length of the current run of ones (or of zeros), low bits
+    logic            run_first;   // length of the current run of ones (or of zeros), bit 0
+    logic [2:0]      run_low;     // bits 1 to 3
     logic [CW-5:0]   run_high;
     logic            run_val;     // the value of that run
-    wire  [CW-1:0]   run = {run_high, run_low};
+    wire  [CW-1:0]   run = {run_high, run_low, run_first};
+    logic [1:0]      rst_sync;
+    wire             rst_ok = rst_sync[1];
+    logic            spd_sync;    // first stage of the SPEED synchroniser
+    logic            spd;
 
     // settle time at the current speed
     function automatic logic [CW-1:0] scaled(input int unsigned t, input logic fast);
@@ -92,19 +83,10 @@ module lw_cal #(
     wire cal_fail_now = (null_code == 6'd0) || (null_code == 6'd63) || with_margin[6] || (listen_trim == 6'd63);
     wire probe_low    = (ones + d) * 2 < 5'(PROBE_LEN + 1);
 
-    // Three clocks: the always-on one, one for the run counter's upper bits and run value, and one for
-    // the sequence. While listening the sequence's registers hold, so its clock stops unless the state is
-    // about to leave LISTEN, READY is about to rise, or MARGIN has moved TRIM or CAL_FAIL.
+    // DOUT and the run watch
+    wire dout_next = state == LISTEN && !leave_listen && ready && d;
     wire run_clear = (state == COUNT && timer == 1) ||
                      ((state == RESETTLE_2 || state == PROBE || state == SPD_WAIT) && timer == 0);
-    wire run_enable = (state == LISTEN) ? (d != run_val || &run_low) : run_clear;
-    wire sequence_enable = state != LISTEN || !ready || leave_listen ||
-                           trim != listen_trim || cal_fail != cal_fail_now;
-    logic run_clk, sequence_clk;
-    lw_clock_gate run_gate (.clk, .enable(run_enable), .gated(run_clk));
-    lw_clock_gate sequence_gate (.clk, .enable(sequence_enable), .gated(sequence_clk));
-
-    // DOUT and the run watch
     logic [CW-1:0] run_next;
     logic          run_val_next;
     always_comb begin
@@ -122,22 +104,59 @@ module lw_cal #(
         end
     end
 
-    always_ff @(negedge clk or negedge rst_ok)
+    // Only the SPEED synchroniser's first stage and the run counter's bit 0 take every falling edge.
+    // Every other register sits behind a clock gate on the inverted clock that opens only for an edge
+    // that changes it, and a gate that rarely opens hangs below one that opens more often, so it sees
+    // only its parent's edges.
+    // While listening the sequence's registers hold, so its gate opens only when the state is about to
+    // leave LISTEN, READY is about to rise, or MARGIN has moved TRIM or CAL_FAIL.
+    wire sequence_enable = state != LISTEN || !ready || leave_listen ||
+                           trim != listen_trim || cal_fail != cal_fail_now;
+    wire watch_enable = !rst_ok || spd != spd_sync || dout != dout_next || run_val != run_val_next ||
+                        sequence_enable;
+    wire run_enable = run_high != run_next[CW-1:4];
+    wire count_enable = run_low != run_next[3:1] || run_enable || watch_enable;
+    wire clk_inverted = ~clk;
+    logic count_clk, run_clk, watch_clk, sequence_clk;
+    lw_clock_gate count_gate (.clk(clk_inverted), .enable(count_enable), .gated(count_clk));
+    lw_clock_gate run_gate (.clk(count_clk), .enable(run_enable), .gated(run_clk));
+    lw_clock_gate watch_gate (.clk(count_clk), .enable(watch_enable), .gated(watch_clk));
+    lw_clock_gate sequence_gate (.clk(watch_clk), .enable(sequence_enable), .gated(sequence_clk));
+
+    // registers on every falling edge
+    always_ff @(posedge clk_inverted or negedge rst_ok)
         if (!rst_ok) begin
-            run_low <= '0;
-            dout    <= 1'b0;
+            spd_sync  <= 1'b1;
+            run_first <= 1'b0;
         end else begin
-            run_low <= run_next[3:0];
-            dout    <= state == LISTEN && !leave_listen && ready && d;
+            spd_sync  <= speed;
+            run_first <= run_next[0];
         end
 
+    // run counter, bits 1 to 3
+    always_ff @(posedge count_clk or negedge rst_ok)
+        if (!rst_ok) run_low <= '0;
+        else         run_low <= run_next[3:1];
+
     always_ff @(posedge run_clk or negedge rst_ok)
+        if (!rst_ok) run_high <= '0;
+        else         run_high <= run_next[CW-1:4];
+
+    // reset, asserted at once and released on the clock
+    always_ff @(posedge watch_clk or negedge rst_n)
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+
+    // SPEED's second stage, DOUT and the run value
+    always_ff @(posedge watch_clk or negedge rst_ok)
         if (!rst_ok) begin
-            run_high <= '0;
-            run_val  <= 1'b0;
+            spd     <= 1'b1;
+            dout    <= 1'b0;
+            run_val <= 1'b0;
         end else begin
-            run_high <= run_next[CW-1:4];
-            run_val  <= run_val_next;
+            spd     <= spd_sync;
+            dout    <= dout_next;
+            run_val <= run_val_next;
         end
 
     // the sequence

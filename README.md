@@ -45,7 +45,7 @@ every row not met and every part not built.
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot (model, extracted core, bench model) | met, by 0.08 mV at fast_hot |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 1.5 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 35.0 / 29.75 / 51.5 uV (null, extracted, CI) | met |
-| R6 | supply power while listening | at most 12 uW | 7.66 uW without the logic's share (listen, tt, extracted, L 16 um sinks; 7.33 uW with the L 8 um sinks); the flow's listening estimate of the clock-gated logic adds 0.84 uW (flow, OpenSTA, not a transistor figure) | met without the logic; about 8.5 uW with the estimate |
+| R6 | supply power while listening | at most 12 uW | 7.66 uW without the logic's share (listen, tt, extracted, L 16 um sinks; 7.33 uW with the L 8 um sinks); the flow's listening estimate of the clock-gated logic adds 0.54 uW (flow, OpenSTA, not a transistor figure) | met without the logic; about 8.2 uW with the estimate |
 | R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.26 / 2.98 / 3.52 mV (model, extracted core, bench model) | missed at tt and fast_hot |
 | - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, bench model) | met |
 | - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg, worst corner (bbamp_loop, extracted) | met |
@@ -57,7 +57,7 @@ every row not met and every part not built.
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
-| - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 367.75 ns, hold 0.178 ns, clock gates' enables 367.75 / 0.517 ns (worst of the slow and fast Liberty, 5 % derate); 0.84 uW estimated while listening at 800 kHz, of which 0.31 uW in the 9 registers on the ungated clock, 0.06 uW in the 98 gated ones and 0.31 uW in the clock tree (flow, `make flow-bench` on 2026-12-23) | met; the power is over the logic's 0.18 uW budget |
+| - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 366.63 ns, hold 0.139 ns, clock gates' enables 366.63 / 0.221 ns (worst of the slow and fast Liberty, 5 % derate); 0.54 uW estimated while listening with a quiet pin at 800 kHz, of which 0.11 uW in the 2 registers on the ungated clock, 0.14 uW in the 105 gated ones and 0.14 uW in the clock tree with its four gates (flow, `make flow-bench` on 2026-12-24, 249 s of CPU) | met; the power is over the logic's 0.18 uW budget |
 
 CI on 8 cores took 5467 s of wall time and 449 CPU-minutes, against the aims of 60 min and 300
 (signoff/pending, ci_budget). Its verdict was SIGNOFF FAIL for leanwake only because the planted fault
@@ -199,7 +199,7 @@ Magic, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a last line of SI
 |---|---|
 | xschem/ | the leaf cells (lw_bias, lw_detpair, lw_bbamp, lw_gain2, lw_slicer), with their parts |
 | spice/leanwake.spice | the macro, hand-written, pin for pin |
-| rtl/lw_cal.sv | the calibration and supervision logic, with its clock gate (rtl/lw_clock_gate.sv); sim/ its d_cosim wrapper; tb/ its bench and reference model |
+| rtl/lw_cal.sv | the calibration and supervision logic, with its clock gates (rtl/lw_clock_gate.sv); sim/ its d_cosim wrapper; tb/ its bench and reference model |
 | flow/ | the OpenROAD flow's configuration (config.mk), constraints (lw_cal.sdc), report script (report.tcl), and the routed netlist's conversion to kit cells (cells_spice.py) |
 | benches/ | ngspice decks; benches/lib/harness.sp feeds the whole macro |
 | leanwake/ | the project's measurements (decoder, start-up, null bench) and the model with its bench, each with tests in tests/ |

@@ -26,7 +26,7 @@ IBIAS ─► lw_bias ─► mirror gates, VG, VCM1, VCM2
 | lw_bbamp | capacitively coupled folded cascode, gain 40, load bank for the two speeds | 2.0 uA |
 | lw_gain2 | capacitively coupled second stage, gain 10 | 0.75 uA |
 | lw_slicer | StrongARM comparator with SR latch and 6-bit capacitive threshold trim | 0.2 uA at 800 kHz |
-| lw_cal | calibration search and supervision logic, clocked on the falling CLK edge, clock-gated while listening | 0.84 uW estimated (flow) |
+| lw_cal | calibration search and supervision logic, clocked on the falling CLK edge, clock-gated while listening | 0.54 uW estimated with a quiet pin (flow) |
 
 ## Pins
 

@@ -298,6 +298,29 @@ Each entry: what failed, its cause, its fix. Newest last.
   the hold repair takes up the skew on data paths. The clock tree fell to 0.31 uW and the estimate to
   0.84 uW, with 0 violations and positive slack at both Liberty corners.
 
+## The logic's listening power against its 0.18 uW budget (lw_cal, flow estimate)
+- What failed: with two clock gates the flow's listening estimate was 0.84 uW, against the 0.18 uW that
+  the plan gives the logic (DR-9). The estimate also took the decision to change once in eight clocks
+  and left the run counter's bits to OpenSTA's propagation, which put bit 0's switching at 1.3 nW,
+  although the counter counts at every clock in any listening state.
+- Cause: nine registers took every edge, driven by three clkbuf_2. Moving seven of them behind nested
+  gates whose enables are true only when a register would change gave 0.77 uW (quiet pin, below): CTS
+  built three clkbuf_2 on the ungated clock and three on the counter's gate for three and five sinks,
+  and three hold buffers on bit 0's fanout switched at every clock. With those trees gone, 0.54 uW
+  remains, nearly all of it the run counter: bit 0 with its fanout 75 nW, the counter's gate 68 nW,
+  bits 1 to 3 at every second edge 77 nW, a hold buffer on bit 0 25 nW and the next-state logic, plus
+  32 nW for the SPEED synchroniser's first stage. One flip-flop's clock pin alone takes 32 nW at
+  800 kHz in sky130_fd_sc_hd at 1.8 V, so a counter of every clock can't fit 0.18 uW.
+- Fix: only the SPEED synchroniser's first stage and the run counter's bit 0 stay on the ungated clock.
+  Bits 1 to 3 sit behind a gate that opens at a carry out of bit 0, and below it, one gate for bits 4
+  up and one for the reset and SPEED second stages, DOUT and the run value, with the sequence's gate
+  below that (rtl/lw_cal.sv). CTS builds a tree for the sequence's clock only (flow/config.mk).
+  flow/report.tcl now gives the listen bench's quiet pin: the decision low, a deafness probe every 1035
+  clocks, each counter bit and gated clock at its rate (an Icarus count of the gated clocks over 103500
+  listening clocks agreed within 1 %). The estimate is 0.54 uW (flow bench, 2026-12-24), about
+  0.64 uW with the decision changing once in eight clocks (OpenSTA on the same block, run by hand), and
+  the former logic reads 0.84 uW under the quiet pin too. The budget stays listed in signoff/pending.
+
 ## lw_cal as kit cells in the macro (open)
 - What failed: the macro with the routed lw_cal as sky130_fd_sc_hd cells in place of the d_cosim block
   spent 10 CPU-minutes in dynamic gmin stepping at tt with the supplies up from the start, and the

@@ -319,7 +319,9 @@ Each entry: what failed, its cause, its fix. Newest last.
   clocks, each counter bit and gated clock at its rate (an Icarus count of the gated clocks over 103500
   listening clocks agreed within 1 %). The estimate is 0.54 uW (flow bench, 2026-12-24), about
   0.64 uW with the decision changing once in eight clocks (OpenSTA on the same block, run by hand), and
-  the former logic reads 0.84 uW under the quiet pin too. The budget stays listed in signoff/pending.
+  the former logic reads 0.84 uW under the quiet pin too. With no buffer at its root, the ungated clock's
+  net (10.2 fF in the SPEF) is charged by the CLK source, about 26 nW that the estimate leaves out. The
+  budget stays listed in signoff/pending.
 
 ## lw_cal as kit cells in the macro (open)
 - What failed: the macro with the routed lw_cal as sky130_fd_sc_hd cells in place of the d_cosim block

@@ -1,8 +1,10 @@
-"""Residual null error after the trim (row R5), for one corner and mismatch sample.
+"""Residual null error after the trim (row R5), for one corner and mismatch sample, or with --drift how far
+the threshold at the trimmed code moves over 450 us of listening (DR-4).
 
 The transient is noiseless, so the chain's noise is left to the model.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -16,6 +18,8 @@ STEP_CODES = 4
 # Clocks waited before each bisection decision. They shrink with the step, so that the chain (tau up
 # to 2 us) leaves under 0.8 uV of any step unsettled.
 SETTLE_CLOCKS = (6, 5, 4, 4, 3, 3, 3)
+NULL_NAMES = ("search_code", "step_code", "threshold_null_uv", "threshold_step_uv")
+DRIFT_NAMES = ("search_code", "threshold_null_uv", "threshold_late_uv")
 
 
 class BenchError(Exception):
@@ -51,9 +55,24 @@ def run_and_read(clocks, indent):
     return "".join(f"{indent}{line}\n" for line in lines)
 
 
-def deck(header, netlist, vdd, waits):
-    apply_trial, apply_c = set_code("trial"), set_code("c")
-    decide_2, decide_step = run_and_read(2, "  "), run_and_read("settle[s]", "    ")
+def bisection(phase, decide_step):
+    """Control lines that bisect the threshold of one phase and echo it: at the search's code (null), four
+    codes up (step), or at the search's code again after 450 us of listening (late)."""
+    code = "stepcode" if phase == "step" else "code"
+    lines = [f"let c = {code}", set_code("c").rstrip("\n")]
+    if phase == "late":
+        # The clock runs on, as it does while listening, because its kickback holds part of the chain's DC.
+        lines += ["let t = t + 450u + 12 * tclk", "stop when time > $&t", "resume", "delete all"]
+    lines += ["let lo = -64e-6", "let hi = 64e-6", "let s = 0", f"while s < {len(SETTLE_CLOCKS)}",
+              "  let mid = (lo + hi) / 2", "  alter vtap dc = $&mid", decide_step.rstrip("\n"),
+              "  if d > vdd / 2", "    let hi = mid", "  else", "    let lo = mid", "  end", "  let s = s + 1", "end",
+              "let thr = (lo + hi) / 2 * 1e6", f'echo "threshold_{phase}_uv = $&thr"', "alter vtap dc = 0"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, netlist, vdd, waits, phases=("null", "step")):
+    apply_trial = set_code("trial")
+    decide_2, decide_step = run_and_read(2, "  "), run_and_read("settle[s]", "  ")
     t_sdet = 20e-6
     t_s1 = t_sdet + waits["T_DET"] * TCLK
     t_s2 = t_s1 + waits["T_1"] * TCLK
@@ -62,9 +81,8 @@ def deck(header, netlist, vdd, waits):
     # state when SETTLE_2 opens.
     t_clk = t_s1 - 10 * TCLK
     # One transient, stopped and resumed by the control script. The search takes one decision a bit,
-    # which is enough without noise, and then NULL and NULL + 4 are bisected on vtap over +-64 uV.
-    # The clock then stops for 450 us, while the chain's feedback junctions go on relaxing, and the
-    # threshold at NULL is bisected again for the drift.
+    # which is enough without noise, and then the threshold of each phase is bisected on vtap over
+    # +-64 uV.
     return f"""* leanwake null bench (written by leanwake/nullbench.py)
 .include "{header}"
 .include "{netlist}"
@@ -78,7 +96,7 @@ vsdet settle_det 0 pwl(0 {vdd} {{t_sdet}} {vdd} {{t_sdet+2n}} 0)
 vs1 settle_1 0 pwl(0 {vdd} {{t_s1}} {vdd} {{t_s1+2n}} 0)
 vs2 settle_2 0 pwl(0 {vdd} {{t_s2}} {vdd} {{t_s2+2n}} 0)
 vsf speed_f 0 {vdd}
-* The clock, 800 kHz with 2 ns edges through 50 ohm, gated by a switchable level (vclk_en).
+* The clock, 800 kHz with 2 ns edges through 50 ohm, on from t_clk.
 vclk_raw clk_raw 0 pulse(0 {vdd} 0.3125u 2n 2n 0.623u 1.25u)
 vclk_en clk_en 0 pwl(0 0 {{t_clk}} 0 {{t_clk+1n}} 1)
 bclk clk_s 0 V = v(clk_en) * v(clk_raw)
@@ -98,7 +116,7 @@ xdet vdda 0 rfin vg ibdet settle_det det_out rep_out lw_detpair
 xbb vdda 0 det_in rep_out out1 out1 vcm1 vbn vbnc vbp vbpc settle_1 speed_f lw_bbamp
 xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 lw_gain2
 xsl vddd 0 out2 vcm2 clk trim5 trim4 trim3 trim2 trim1 trim0 dec lw_slicer
-.save v(dec) v(clk_en)
+.save v(dec)
 .control
 set num_threads=1
 let vdd = {vdd}
@@ -119,69 +137,20 @@ while bit >= 1
   let bit = floor(bit / 2)
 end
 echo "search_code = $&code"
-let k = 0
-let thr0 = 0
-let thr1 = 0
-let thr2 = 0
 let stepcode = code + {STEP_CODES}
 if stepcode > 63
   let stepcode = 63
 end
-while k < 3
-  let c = code
-  if k eq 1
-    let c = stepcode
-  end
-{apply_c}  if k eq 2
-    alter vclk_en dc = 0
-    let t = t + 450u
-    stop when time > $&t
-    resume
-    delete all
-    alter vclk_en dc = 1
-    let t = t + 12 * tclk
-    stop when time > $&t
-    resume
-    delete all
-  end
-  let lo = -64e-6
-  let hi = 64e-6
-  let s = 0
-  while s < {len(SETTLE_CLOCKS)}
-    let mid = (lo + hi) / 2
-    alter vtap dc = $&mid
-{decide_step}    if d > vdd / 2
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let s = s + 1
-  end
-  if k eq 0
-    let thr0 = (lo + hi) / 2 * 1e6
-  end
-  if k eq 1
-    let thr1 = (lo + hi) / 2 * 1e6
-  end
-  if k eq 2
-    let thr2 = (lo + hi) / 2 * 1e6
-  end
-  alter vtap dc = 0
-  let k = k + 1
-end
-echo "threshold_null_uv = $&thr0"
-echo "threshold_step_uv = $&thr1"
-echo "threshold_late_uv = $&thr2"
 echo "step_code = $&stepcode"
-.endc
+{"".join(bisection(phase, decide_step) for phase in phases)}.endc
 .end
 """
 
 
-def parse(text):
+def parse(text, names=NULL_NAMES):
     """{name: float} of the lines the deck echoes; a missing or non-numeric one is an error."""
     found = {}
-    for name in ("search_code", "threshold_null_uv", "threshold_step_uv", "threshold_late_uv", "step_code"):
+    for name in names:
         match = re.search(rf"(?m)^{name} = (\S+)\s*$", text)
         if not match:
             raise BenchError(f"the simulation printed no {name}")
@@ -192,11 +161,16 @@ def parse(text):
     return found
 
 
+def check_range(raw, bound):
+    for name, value in raw.items():
+        if name.startswith("threshold_") and abs(value) > bound * 0.98:
+            raise BenchError(f"{name} = {value:.1f} uV: the threshold lies outside +-{bound:g} uV")
+
+
 def figures(raw, bound=64.0):
-    """The figures from the thresholds. A threshold at the edge of the bisection's range is outside it."""
-    for name in ("threshold_null_uv", "threshold_step_uv", "threshold_late_uv"):
-        if abs(raw[name]) > bound * 0.98:
-            raise BenchError(f"{name} = {raw[name]:.1f} uV: the threshold lies outside +-{bound:g} uV")
+    """The null bench's figures from the thresholds. A threshold at the edge of the bisection's range is
+    outside it."""
+    check_range(raw, bound)
     null = int(raw["search_code"])
     step = int(raw["step_code"]) - null
     if step <= 0:
@@ -208,11 +182,19 @@ def figures(raw, bound=64.0):
     if null < 63 and abs(first + lsb) < abs(first):
         null, first = null + 1, first + lsb
     return {"null_code": null, "residual_uv": abs(first), "lsb_uv": lsb,
-            "untrimmed_uv": abs(first + (ZERO_IMBALANCE - null) * lsb),
-            "drift_uv": raw["threshold_late_uv"] - raw["threshold_null_uv"]}
+            "untrimmed_uv": abs(first + (ZERO_IMBALANCE - null) * lsb)}
 
 
-def main():
+def drift_figures(raw, bound=64.0):
+    """The drift bench's figure: how far the threshold at the search's code moved over 450 us of listening."""
+    check_range(raw, bound)
+    return {"drift_uv": raw["threshold_late_uv"] - raw["threshold_null_uv"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m leanwake.nullbench")
+    parser.add_argument("--drift", action="store_true", help="read the threshold again after 450 us")
+    drift = parser.parse_args(argv).drift
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -221,12 +203,16 @@ def main():
         print(f"null bench: the environment lacks {error}", file=sys.stderr)
         return 2
     try:
-        (folder / "null.sp").write_text(deck(header, netlist, vdd, logic_waits()))
+        phases = ("null", "late") if drift else ("null", "step")
+        (folder / "null.sp").write_text(deck(header, netlist, vdd, logic_waits(), phases))
         done = subprocess.run(["ngspice", "-b", "null.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "null.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise BenchError(f"ngspice exited with {done.returncode}; see null.log")
-        result = figures(parse(done.stdout))
+        if drift:
+            result = drift_figures(parse(done.stdout, DRIFT_NAMES))
+        else:
+            result = figures(parse(done.stdout))
     except BenchError as error:
         print(f"null bench: {error}", file=sys.stderr)
         return 1

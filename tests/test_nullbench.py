@@ -1,6 +1,6 @@
-"""Short tests of the null bench's reading and arithmetic (leanwake/nullbench.py): known thresholds, the
-choice of the nearer code in both orders, a threshold at the edge of the range, and missing or garbled
-output that must fail."""
+"""Short tests of the null and drift benches' reading and arithmetic (leanwake/nullbench.py): known
+thresholds, the choice of the nearer code in both orders, the drift's sign both ways, a threshold at the
+edge of the range, and missing or garbled output that must fail."""
 import pytest
 
 from leanwake import nullbench
@@ -9,8 +9,13 @@ OUT = """ngspice chatter
 search_code = 17
 threshold_null_uv = -2.0
 threshold_step_uv = 18.0
-threshold_late_uv = -1.0
 step_code = 21
+"""
+DRIFT_OUT = """ngspice chatter
+search_code = 17
+step_code = 21
+threshold_null_uv = -2.0
+threshold_late_uv = 1.0
 """
 
 
@@ -19,7 +24,25 @@ def test_known_thresholds():
     assert result["lsb_uv"] == pytest.approx(5.0)           # (18 - (-2)) / 4
     assert result["null_code"] == 17 and result["residual_uv"] == pytest.approx(2.0)
     assert result["untrimmed_uv"] == pytest.approx(3.0)     # |-2 + (18 - 17) * 5|
-    assert result["drift_uv"] == pytest.approx(1.0)
+    assert "drift_uv" not in result
+
+
+def test_drift_keeps_its_sign():
+    up = nullbench.drift_figures(nullbench.parse(DRIFT_OUT, nullbench.DRIFT_NAMES))
+    assert up == {"drift_uv": pytest.approx(3.0)}
+    swapped = DRIFT_OUT.replace("null_uv = -2.0", "null_uv = X").replace("late_uv = 1.0", "late_uv = -2.0")
+    down = nullbench.drift_figures(nullbench.parse(swapped.replace("X", "1.0"), nullbench.DRIFT_NAMES))
+    assert down == {"drift_uv": pytest.approx(-3.0)}
+
+
+def test_drift_outside_the_range_or_missing_fails():
+    with pytest.raises(nullbench.BenchError):
+        nullbench.drift_figures(nullbench.parse(DRIFT_OUT.replace("late_uv = 1.0", "late_uv = -63.5"),
+                                                nullbench.DRIFT_NAMES))
+    with pytest.raises(nullbench.BenchError):
+        nullbench.parse(DRIFT_OUT.replace("threshold_late_uv = 1.0\n", ""), nullbench.DRIFT_NAMES)
+    with pytest.raises(nullbench.BenchError):
+        nullbench.parse(OUT, nullbench.DRIFT_NAMES)
 
 
 def test_the_next_code_up_is_taken_when_nearer_zero():
@@ -47,9 +70,9 @@ def test_step_at_the_top_code_fails():
 
 def test_missing_and_garbled_output_fail():
     with pytest.raises(nullbench.BenchError):
-        nullbench.parse(OUT.replace("threshold_late_uv = -1.0\n", ""))
+        nullbench.parse(OUT.replace("threshold_step_uv = 18.0\n", ""))
     with pytest.raises(nullbench.BenchError):
-        nullbench.parse(OUT.replace("threshold_late_uv = -1.0", "threshold_late_uv = nan?"))
+        nullbench.parse(OUT.replace("threshold_step_uv = 18.0", "threshold_step_uv = nan?"))
 
 
 def test_logic_waits_are_read_from_the_rtl(tmp_path):
@@ -71,3 +94,16 @@ def test_deck_waits_less_as_the_bisection_narrows():
     text = nullbench.deck("h.spice", "n.spice", 1.8, {"T_DET": 16, "T_1": 16, "T_2": 8})
     assert "compose settle values 6 5 4 4 3 3 3" in text and "while s < 7" in text
     assert list(nullbench.SETTLE_CLOCKS) == sorted(nullbench.SETTLE_CLOCKS, reverse=True)
+
+
+def test_only_the_drift_deck_waits_and_reads_late():
+    waits = {"T_DET": 16, "T_1": 16, "T_2": 8}
+    null, drift = nullbench.deck("h", "n", 1.8, waits), nullbench.deck("h", "n", 1.8, waits, ("null", "late"))
+    assert "450u" not in null and "threshold_step_uv" in null and "threshold_late_uv" not in null
+    assert "450u" in drift and "threshold_late_uv" in drift and "threshold_step_uv" not in drift
+    assert drift.index("threshold_null_uv") < drift.index("450u") < drift.index("threshold_late_uv")
+
+
+def test_unknown_argument_fails():
+    with pytest.raises(SystemExit):
+        nullbench.main(["--drfit"])

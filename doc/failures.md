@@ -25,6 +25,17 @@ Each entry: what failed, its cause, its fix. Newest last.
   deck's own control script (stop, alter, resume), about 330 clocks in all; the logic's own search is
   checked by the logic bench.
 
+## The null bench's clock never stopped for the drift (bench design)
+- What failed: the null bench was meant to stop the clock for the 450 us before the drift's threshold,
+  through `alter vclk_en dc = 0`. On a source with a PWL waveform ngspice's alter changes only the DC
+  value, so the clock ran on, and each of the 60 runs spent about two thirds of its 220 CPU-seconds in
+  those 372 clocks. A copy that truly stopped the clock and removed the time-step guard's points read a
+  threshold 34 uV higher after 12 clocks (tt, one seed), because the slicer's kickback holds part of the
+  chain's DC, so the stopped clock is not the listening state.
+- Cause: the alter had no effect and no test looked at the clock during the drift.
+- Fix: the drift runs clocked, as while listening, in its own bench (null_drift, four seeds a corner,
+  with its own row of +-5 uV), and the null bench stops after the step's bisection.
+
 ## Bias mirrors: fingers are not units (lw_bias, lw_bbamp, lw_slicer)
 - What failed: mirror copies drawn as one device with nf = k gave 67 nA (PMOS lvt, W 36 um, nf 18) or
   112 nA (NMOS, W 20 um, nf 10) per finger against the 100 nA unit; trim units with nf stopped ngspice on

@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lw_*.tcl))
 
 
-.PHONY: all deps netlists layouts rtl check demo decode-strong decode-slow logic-bench flow flow-bench logic-cells rf-slice crossings plots clean
+.PHONY: all deps netlists layouts rtl check demo decode-strong decode-leaving decode-slow logic-bench flow flow-bench logic-cells rf-slice crossings plots clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists layouts rtl
 
@@ -110,6 +110,14 @@ decode-strong: netlists layouts rtl
 	signoff sim signoff/leanwake.toml decode_strong --corner tt --out build/decode-strong
 	$(PYTHON) -m leanwake.decode $(STRONG_RUN)/dout.txt --burst-start 740e-6 --burst-start 860e-6 --vdd 1.8
 	@grep -h "ready_time_us\|null_code\|overload_trips\|Total analysis time" $(STRONG_RUN)/run.log
+
+# The second review's blocker that leaves after READY, at tt, outside CI: the deafness probe re-settles
+# the chain and 1001 at 6 mV peak decodes after it.
+LEAVING_RUN := build/decode-leaving/spec/decode_blocker_leaving/tt
+decode-leaving: netlists layouts rtl
+	signoff sim signoff/leanwake.toml decode_blocker_leaving --corner tt --out build/decode-leaving
+	$(PYTHON) -m leanwake.decode $(LEAVING_RUN)/dout.txt --burst-start 2150e-6 --vdd 1.8
+	@grep -h "ready_time_us\|overload_us\|after_ready_us\|probe_us\|ready_third_us\|probe_resettled\|out2_probe_mv\|Total analysis time" $(LEAVING_RUN)/run.log
 
 # Slow mode end to end at tt, outside CI: calibration, then 1001 at 5 kb/s and 6 mV peak (hours of CPU).
 SLOW_RUN := build/decode-slow/spec/decode_slow/tt

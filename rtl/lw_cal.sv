@@ -14,7 +14,7 @@ module lw_cal #(
     parameter int unsigned OVL_SLOW   = 320,  // the same in slow mode (a legal run is 160)
     parameter int unsigned DEAF_FAST  = 1024, // zeros in a row before a deafness probe, fast mode
     parameter int unsigned DEAF_SLOW  = 10240,
-    parameter int unsigned PROBE_LEN  = 8,    // decisions in a deafness probe
+    parameter int unsigned PROBE_LEN  = 8,    // a deafness probe takes PROBE_LEN + 1 decisions
     parameter int unsigned PROBE_DROP = 16,   // codes below NULL during the probe
     parameter int unsigned SPD_FAST   = 64,   // clocks DOUT is gated after a change to fast mode
     parameter int unsigned SPD_SLOW   = 640   // ... to slow mode

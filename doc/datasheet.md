@@ -85,7 +85,7 @@ While listening, lw_cal watches the decisions. A run of ones longer than 32 cloc
 longer than any legal Manchester run and means that a step, such as a blocker's arrival, has saturated
 the chain. READY is then dropped, SETTLE_1 and SETTLE_2 are closed for 8 clocks and released in order,
 OVERLOAD is set, NULL is kept, and READY returns. A run of zeros longer than 1024 clocks (10240 in slow
-mode) starts a probe. The trim is set 16 codes below NULL for 8 decisions. A quiet chain answers mostly
+mode) starts a probe. The trim is set 16 codes below NULL for 9 decisions. A quiet chain answers mostly
 ones and listening resumes, and a chain held low (a blocker that has left) is re-settled as for an
 overload. A change of SPEED keeps NULL and the trim and gates DOUT for 64 clocks (640 when changing to
 slow mode) while the baseband settles.

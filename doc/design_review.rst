@@ -66,13 +66,13 @@ Plan review
      - The sensitivity budget was worked at 27 C
      - serious
      - budget worked at fast_hot with every term; sinks quieter than M1; bbamp at most 60 nV/rtHz
-     - .noise at every corner: det_op noise_nv 67.6 / 61.4 / 77.4 nV/rtHz (detector pair and sinks, schematic); bbamp_loop noise_nv 54.8 / 61.2 nV/rtHz at tt / fast_hot with lw_bbamp extracted, against 60 (listed); the model's contribution table and sens_fast_mv: 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot against 5.0 (model, extracted core, bench model), after the sinks went to L 16 um and the followers to 0.48 uA (doc/failures.md). Met, by 0.08 mV at fast_hot
+     - .noise at every corner: det_op noise_nv 67.6 / 61.4 / 77.4 nV/rtHz (detector pair and sinks, schematic); bbamp_loop noise_nv 51.4 / 47.4 / 57.6 nV/rtHz at tt / slow_cold / fast_hot with lw_bbamp extracted and its tail at 2.0 uA, against 60; the model's contribution table and sens_fast_mv: 4.15 / 3.67 / 4.87 mV at tt / slow_cold / fast_hot against 5.0 (model, extracted core, bench model, `signoff sim` on 2026-12-24), after the sinks went to L 16 um and the followers to 0.48 uA (doc/failures.md). Met, by 0.13 mV at fast_hot
    * - DR-9
      - The listening power missed the logic
      - moderate
      - nested clock gates leave 2 of lw_cal's 107 registers on the ungated clock while listening; the
        listen bench counts every supply pin and IBIAS
-     - listen at tt: 7.66 uW without the logic (7.33 uW before the followers went to 0.48 uA), which d_cosim does not power; the flow's listening
+     - listen at tt: 7.84 uW without the logic with the bbamp at 2.1 uA (7.66 uW at 2.0 uA, 7.33 uW before the followers went to 0.48 uA), which d_cosim does not power; the flow's listening
        estimate of the logic 0.54 uW with a quiet pin, against the plan's 0.18 uW and 7.86 uW ungated
        (OpenSTA, the run counter's bits and the gated clocks at their listening rates, not a transistor
        figure; `make flow-bench` on 2026-12-24); the routed logic as kit cells in the macro (make logic-cells) did not finish a 20 us slice
@@ -192,8 +192,8 @@ logic's glue, the planted fault). That review was made after the changes were bu
    * - TR-7
      - bbamp noise 67 nV/rtHz at fast_hot against 60
      - moderate
-     - folding sinks W 0.7 um with VCM1 raised by a three-unit diode
-     - 59.2 nV/rtHz on the schematic, 61.2 extracted at fast_hot (listed with five attempts)
+     - folding sinks W 0.7 um with VCM1 raised by a three-unit diode; then a tail of 2.0 uA with the load sources at 50 nA and the load bank resized
+     - 59.2 nV/rtHz on the schematic, 61.2 extracted at fast_hot after the sinks; 57.6 extracted at fast_hot and 57.7 at the worst crossing after the tail (bbamp_loop, `signoff sim` on 2026-12-24). Met
    * - TR-8
      - SR-4 was left open: SETTLE_2 stores instantaneous noise in the null
      - moderate
@@ -237,8 +237,8 @@ logic's glue, the planted fault). That review was made after the changes were bu
    * - TR-16
      - The extracted bbamp noise exceeds its 60 nV/rtHz budget by 1.2 nV at fast_hot
      - minor
-     - listed; the review estimates 13 to 15 dB SNR at 5 mV, so R4 keeps 3 to 5 dB
-     - the model bench (R4): the bbamp is 15.5 / 17.7 uV rms of 33.6 / 35.3 uV at tt / fast_hot; R4 is met at fast_hot by 0.08 mV
+     - the tail of lw_bbamp at 2.0 uA with its load sources at 50 nA (doc/failures.md)
+     - 57.6 nV/rtHz at fast_hot extracted; the model bench (R4): the bbamp is 14.5 / 16.5 uV rms of 33.0 / 34.6 uV at tt / fast_hot, and R4 is met at fast_hot by 0.13 mV
 
 Review of the two-step SETTLE_2 plan
 ------------------------------------

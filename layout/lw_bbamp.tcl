@@ -2,12 +2,12 @@
 # The pair's W is the whole device, drawn as 8 fingers.
 set size {
     pair    {pfet_01v8_lvt 80 1 8}
-    tail    {pfet_01v8_lvt 2 4 18}
-    tailc   {pfet_01v8_lvt 2 1 18}
-    load    {pfet_01v8_lvt 2 4 1}
+    tail    {pfet_01v8_lvt 2 4 20}
+    tailc   {pfet_01v8_lvt 2 1 20}
+    load    {pfet_01v8_lvt 2 4 2}
     loadc   {pfet_01v8_lvt 2 1 1}
-    sink    {nfet_01v8 0.7 20 1}
-    ncas    {nfet_01v8 10 0.5 1}
+    sink    {nfet_01v8 0.735 20 1}
+    ncas    {nfet_01v8 5 0.5 1}
     logicp  {pfet_01v8 0.42 0.15 1}
     logicn  {nfet_01v8 0.42 0.15 1}
     slowsw  {nfet_01v8 2 0.15 1}
@@ -15,8 +15,8 @@ set size {
     dummy   {pfet_01v8_lvt 0.42 0.35 1}
     cunit   {5 5}
     cin     42
-    cfast   {5 5}
-    cslow   {21.4 21.4 5}
+    cfast   {3.6 3.6}
+    cslow   {20.4 20.4 5}
 }
 
 load lw_bbamp
@@ -153,7 +153,7 @@ proc tie {g} {
 # pmos row, left of the riser zone: tail, pair and loads
 set x 2.0
 
-# tail source and cascode: 18 unit fingers each
+# tail source and cascode: 20 unit fingers each
 lassign [dict get $size tail] type w l nf
 set m [mos $type $w $l $nf $x P]
 for {set k 0} {$k <= $nf} {incr k} { sd $m $k [expr {$k % 2 ? "t1" : "VDDA"}] }
@@ -246,15 +246,16 @@ drop N fr $col(fr) [expr {$yc1 - 0.3 * $w}]
 set ypair [expr {$yc1 + $hy + 0.3}]
 set x [expr {$col(gn) + 1.6}]
 
-# load sources: one two-finger device on a shared VDDA source, cascodes mirrored beside it
+# load sources: each side two units in series, drawn as one four-finger device on a shared VDDA source,
+# cascodes mirrored beside it
 lassign [dict get $size loadc] type w l nf
 set m [mos $type $w $l $nf $x P]
 inv $m nl VBPC a1
 body $m VDDA
 set x [expr {[gv $m right] + 1.4}]
 lassign [dict get $size load] type w l nf
-set m [mos $type $w $l 2 $x P]
-sd $m 0 a1; sd $m 1 VDDA; sd $m 2 a2
+set m [mos $type $w $l [expr {2 * $nf}] $x P]
+sd $m 0 a1; sd $m $nf VDDA; sd $m [expr {2 * $nf}] a2
 gate $m VBP
 body $m VDDA
 set x [expr {[gv $m right] + 1.4}]

@@ -20,7 +20,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MT
 L=4
 W=2
 nf=1
-mult=18
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -34,12 +34,12 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {tail source: 18 contract units (W=2 L=4) = 1.8 uA, 90 % of the budget in the pair; mult keeps each unit in the W=2 model bin (nf=18 gives 67 nA a finger)} 60 40 0 0 0.15 0.15 {}
+T {tail source: 20 contract units (W=2 L=4) = 2.0 uA, 95 % of the OTA current in the pair; mult keeps each unit in the W=2 model bin (nf=18 gives 67 nA a finger)} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MTC
 L=1
 W=2
 nf=1
-mult=18
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {tail cascode: 18 contract cascode units} 660 40 0 0 0.15 0.15 {}
+T {tail cascode: 20 contract cascode units} 660 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M1
 L=1
 W=80
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 sig_type=std_logic lab=fr}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=INM}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l12 sig_type=std_logic lab=tail}
-T {input pair, inverting side: W/L=80 for weak inversion (gm 16 uA/V at 0.86 uA), 80 um2 for flicker; n-well on the tail for headroom} 1260 40 0 0 0.15 0.15 {}
+T {input pair, inverting side: W/L=80 for weak inversion (gm 19 uA/V at 1.0 uA), 80 um2 for flicker; n-well on the tail for headroom} 1260 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M2
 L=1
 W=80
@@ -108,9 +108,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l17 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l18 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 2420 -30 0 1 {name=l19 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l19 sig_type=std_logic lab=a1s}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-T {left output-branch source: one contract unit, 100 nA (little current off the pair; its noise is 8 % of the pair)} 2460 40 0 0 0.15 0.15 {}
+T {left output-branch source, drain side of two units in series: 50 nA, so the cascodes stay on while the pair takes the rest of the current} 2460 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MP1C
 L=1
 W=2
@@ -146,9 +146,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 330 0 1 {name=l25 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=a2s}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-T {right output-branch source: one contract unit, 100 nA} 60 340 0 0 0.15 0.15 {}
+T {right output-branch source, drain side of two units in series: 50 nA} 60 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MP2C
 L=1
 W=2
@@ -167,10 +167,10 @@ C {devices/lab_pin.sym} 620 330 0 1 {name=l29 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l30 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l31 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l32 sig_type=std_logic lab=VDDA}
-T {right branch cascode: one contract cascode unit; output resistance with MN2C gives A0 = 68 dB} 660 340 0 0 0.15 0.15 {}
+T {right branch cascode: one contract cascode unit; output resistance with MN2C gives A0 = 67 dB} 660 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN1C
 L=0.5
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -186,10 +186,10 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l33 sig_type=std_logic lab=nl}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l34 sig_type=std_logic lab=nl}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l35 sig_type=std_logic lab=fl}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l36 sig_type=std_logic lab=VSSA}
-T {self-biased cascode (gate on the mirror node): wide and short so its Vgs at 100 nA sits a Vth below the sink gate, leaving the sink 0.3 V of Vds} 1260 340 0 0 0.15 0.15 {}
+T {self-biased cascode (gate on the mirror node): wide and short so its Vgs at 50 nA sits a Vth below the sink gate; W halved with the current, so the headroom under OUT splits evenly between sink and cascode} 1260 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MN2C
 L=0.5
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 1820 300 0 1 {name=l40 sig_type=std_logic lab=VSSA}
 T {output cascode: matches MN1C} 1860 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MN1
 L=20
-W=0.7
+W=0.735
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,10 +224,10 @@ C {devices/lab_pin.sym} 2420 270 0 1 {name=l41 sig_type=std_logic lab=fl}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l42 sig_type=std_logic lab=nl}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l43 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-T {folding sink and mirror (1 uA): W=0.7 L=20, deep in strong inversion, so its gm and channel noise are low (at W=2 the sinks gave 55 % of the noise power); flicker falls as 1/L^2 at this current} 2460 340 0 0 0.15 0.15 {}
+T {folding sink and mirror (1.05 uA): W=0.735 L=20 (W scaled with the current, so Vgs is that of W=0.7 at 1 uA), deep in strong inversion, so its gm and channel noise are low (at W=2 the sinks gave 55 % of the noise power); flicker falls as 1/L^2 at this current} 2460 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MN2
 L=20
-W=0.7
+W=0.735
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -510,14 +510,14 @@ C {devices/lab_pin.sym} 2380 1200 0 0 {name=l108 sig_type=std_logic lab=spd}
 C {devices/lab_pin.sym} 2420 1230 0 1 {name=l109 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2420 1200 0 1 {name=l110 sig_type=std_logic lab=VSSA}
 T {NAND: slow load on while SETTLE_1 is high or SPEED_F is low (DR-12)} 2460 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1200 0 0 {name=CFAST model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1200 0 0 {name=CFAST model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 1170 0 1 {name=l111 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3000 1230 0 1 {name=l112 sig_type=std_logic lab=VSSA}
-T {fast load: one 5 x 5 um unit (54 fF), the Cin1 unit. OUT also carries the lw_gain2 input (0.19 pF) and about 0.1 pF of drawn load bank and wiring, mostly the slow load bottom plates seen through CSLOW; with them the extracted block reaches 90 to 102 kHz over the corners} 3060 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CSLOW model=cap_mim_m3_1 W=21.4 L=21.4 MF=5 spiceprefix=X}
+T {fast load: one 3.6 x 3.6 um MIM (29 fF). OUT also carries the lw_gain2 input (0.19 pF) and about 0.1 pF of drawn load bank and wiring, mostly the slow load bottom plates seen through CSLOW; sized so the extracted block stays inside 80 to 120 kHz at the corners and their crossings} 3060 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CSLOW model=cap_mim_m3_1 W=20.4 L=20.4 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l113 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l114 sig_type=std_logic lab=bot}
-T {slow load 5 x 0.93 pF: ten times the fast loading, 10 kHz} 60 1540 0 0 0.15 0.15 {}
+T {slow load 5 x 0.85 pF: ten times the fast loading, 10 kHz} 60 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MSS
 L=0.15
 W=2
@@ -537,3 +537,41 @@ C {devices/lab_pin.sym} 580 1500 0 0 {name=l116 sig_type=std_logic lab=slow}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l117 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l118 sig_type=std_logic lab=VSSA}
 T {bottom-plate switch: source at VSSA so it sees the full gate drive; 2 um keeps its zero (Ron x 4.7 pF) far above the loop crossover} 660 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MP1S
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l204 sig_type=std_logic lab=a1s}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l205 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l206 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l207 sig_type=std_logic lab=VDDA}
+T {left output-branch source, source side of the two-unit stack} 60 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MP2S
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1830 0 1 {name=l208 sig_type=std_logic lab=a2s}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l209 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 620 1770 0 1 {name=l210 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 620 1800 0 1 {name=l211 sig_type=std_logic lab=VDDA}
+T {right output-branch source, source side of the two-unit stack} 660 1840 0 0 0.15 0.15 {}

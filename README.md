@@ -38,25 +38,30 @@ judged on the schematic in signoff/leanwake_op.toml. "Worst corner" is the worst
 fast_hot. R2 and the strong wanted signal were run outside CI, as their rows say. signoff/pending lists
 every row not met and every part not built.
 
+lw_bbamp's tail then went from 1.8 to 2.0 uA with its load sources at 50 nA (doc/failures.md, bbamp noise
+at the hot corner). The rows that name a `signoff sim` run of 2026-12-24 (the bbamp rows, R4, R6, R7 and
+the model's agreement) were run again after that change, and the other whole-macro rows are from the CI
+run before it.
+
 | # | row | limit | figure (run) | status |
 |---|---|---|---|---|
 | R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, and at slow_cold and fast_hot (decode_6mv, extracted core, CI) | met |
 | R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | 0 errors at tt, slow_cold and fast_hot, each corner 125 to 127 CPU-minutes (decode_blocker run to its end outside CI on 2026-12-23, extracted core with the L 8 um sinks); CI stops it at 2 minutes | met outside CI, pending in CI |
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
-| R4 | sensitivity, fast mode | at most 5.0 mV | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot (model, extracted core, bench model) | met, by 0.08 mV at fast_hot |
+| R4 | sensitivity, fast mode | at most 5.0 mV | 4.15 / 3.67 / 4.87 mV at tt / slow_cold / fast_hot (model, extracted core, bench model, `signoff sim` on 2026-12-24) | met, by 0.13 mV at fast_hot |
 | R5 | residual null error after trim | at most 10 uV | at most 2.5 / 1.5 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 35.0 / 29.75 / 51.5 uV (null, extracted, CI) | met |
-| R6 | supply power while listening | at most 12 uW | 7.66 uW without the logic's share (listen, tt, extracted, L 16 um sinks; 7.33 uW with the L 8 um sinks); the flow's listening estimate of the clock-gated logic adds 0.54 uW (flow, OpenSTA, not a transistor figure) | met without the logic; about 8.2 uW with the estimate |
-| R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.26 / 2.98 / 3.52 mV (model, extracted core, bench model) | missed at tt and fast_hot |
-| - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, bench model) | met |
-| - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg, worst corner (bbamp_loop, extracted) | met |
-| - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz (bbamp_loop, extracted) | met |
-| - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 61.2 nV/rtHz and 1.27 Hz at fast_hot (bbamp_loop, extracted) | noise pending |
+| R6 | supply power while listening | at most 12 uW | 7.84 uW without the logic's share (listen, tt, extracted, `signoff sim` on 2026-12-24, with the bbamp at 2.1 uA; 7.66 uW with the bbamp at 2.0 uA); the flow's listening estimate of the clock-gated logic adds 0.54 uW (flow, OpenSTA, not a transistor figure) | met without the logic; about 8.4 uW with the estimate |
+| R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.23 / 2.96 / 3.49 mV (model, extracted core, bench model, `signoff sim` on 2026-12-24) | missed at tt and fast_hot |
+| - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, bench model, `signoff sim` on 2026-12-24) | met |
+| - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.3 / 91.3 / 81.5 deg, worst corner (bbamp_loop, extracted, `signoff sim` on 2026-12-24) | met |
+| - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 93.2 to 104.7 / 9.47 to 10.20 kHz (bbamp_loop, extracted, `signoff sim` on 2026-12-24) | met |
+| - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 51.4 / 47.4 / 57.6 nV/rtHz at tt / slow_cold / fast_hot, 1.28 Hz at fast_hot (bbamp_loop, extracted, `signoff sim` on 2026-12-24) | met |
 | - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
 | - | detector step after bursts | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, CI) | met |
 | - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | 0 bit errors in both patterns, 0 overload trips, READY at 701 us, NULL 20 (decode_strong at tt, extracted core, `signoff sim` on 2026-12-24, 57 CPU-minutes, outside CI) | met outside CI |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
-| - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 33669 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
+| - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 35367 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
 | - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 366.63 ns, hold 0.139 ns, clock gates' enables 366.63 / 0.221 ns (worst of the slow and fast Liberty, 5 % derate); 0.54 uW estimated while listening with a quiet pin at 800 kHz, of which 0.11 uW in the 2 registers on the ungated clock, 0.14 uW in the 105 gated ones and 0.14 uW in the clock tree with its four gates (flow, `make flow-bench` on 2026-12-24, 249 s of CPU) | met; the power is over the logic's 0.18 uW budget |
 
 CI on 8 cores took 5467 s of wall time and 449 CPU-minutes, against the aims of 60 min and 300
@@ -78,7 +83,7 @@ detector-referred density is integrated from the chain's own high-pass corner to
 row is the budget's 10 nV/rtHz, and the blocker-folded noise is an estimate from .noise at the carrier.
 
 The figures below are from the model, extracted core, bench model at each corner (`signoff sim
-signoff/leanwake.toml model --corner CORNER`, one run a corner on 2026-12-23, outside CI).
+signoff/leanwake.toml model --corner CORNER`, one run a corner on 2026-12-24, outside CI).
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -89,20 +94,21 @@ signoff/leanwake.toml model --corner CORNER`, one run a corner on 2026-12-23, ou
 | shift at 5 mV peak, model / transistors (uV) | 151.5 / 146.4 | 185.7 / 177.5 | 115.3 / 111.8 |
 | shift_error_db | 0.30 | 0.39 | 0.27 |
 | chain's high-pass corner (Hz) | 0.114 | 0.024 | 10.8 |
-| noise in 100 kHz: detector / sinks / bbamp / gain2 and slicer / flicker (uV rms) | 18.3 / 9.8 / 15.5 / 3.2 / 21.2 | 16.6 / 8.5 / 14.1 / 3.2 / 21.9 | 20.8 / 11.7 / 17.7 / 3.2 / 18.8 |
-| total noise, fast / slow (uV rms) | 33.6 / 20.4 | 32.2 / 20.9 | 35.3 / 18.1 |
-| sens_fast_mv (R4) / with 2qI | 4.19 / 4.06 | 3.70 / 3.60 | 4.92 / 4.73 |
-| sens_slow_mv (R7) | 3.26 | 2.98 | 3.52 |
-| noise_uv, null spread over 256 decisions | 5.3 | 5.0 | 5.5 |
+| noise in 100 kHz: detector / sinks / bbamp / gain2 and slicer / flicker (uV rms) | 18.3 / 9.8 / 14.5 / 3.2 / 20.9 | 16.6 / 8.6 / 13.2 / 3.2 / 21.5 | 20.8 / 11.7 / 16.5 / 3.2 / 18.5 |
+| total noise, fast / slow (uV rms) | 33.0 / 20.1 | 31.6 / 20.6 | 34.6 / 17.7 |
+| sens_fast_mv (R4) / with 2qI | 4.15 / 4.01 | 3.67 / 3.56 | 4.87 / 4.67 |
+| sens_slow_mv (R7) | 3.23 | 2.96 | 3.49 |
+| noise_uv, null spread over 256 decisions | 5.1 | 4.9 | 5.4 |
 | blocker: gain change (dB), folded noise estimate (nV/rtHz) | -0.05, 0.88 | -0.06, 0.98 | -0.04, 0.77 |
-| CPU (s) | 119 | 94 | 107 |
+| CPU (s) | 101 | 118 | 101 |
 
 The sinks' bottom devices are W 0.42 / L 16 um and copy IBDET 1 : 9.6 from a reference of nine such units
 in series, so the followers run at 0.47 to 0.49 uA. This was the third of three attempts on R4, which read
-5.43 mV at fast_hot with L 8 um sinks at 0.38 uA (doc/failures.md). At fast_hot the flicker row is 12.6 uV
-from the bbamp, 11.1 uV from the sinks and 7.8 uV from the followers, and it is cut short by gain2's leaky
-high-pass corner of 10.8 Hz (listed). Integrated from 2.5 Hz, the corner's limit, the same run's noise
-gives about 4.96 mV, so mending that corner leaves R4 with almost no margin.
+5.43 mV at fast_hot with L 8 um sinks at 0.38 uA (doc/failures.md). In the runs of 2026-12-23, with the
+bbamp's tail at 1.8 uA, the flicker row at fast_hot was 12.6 uV from the bbamp, 11.1 uV from the sinks
+and 7.8 uV from the followers. It is cut short by gain2's leaky high-pass corner of 10.8 Hz (listed), and
+integrated from 2.5 Hz, the corner's limit, those runs gave about 4.96 mV, so mending that corner leaves
+R4 with little margin.
 
 The planted fault detector_body_vssa (the followers' bodies on VSSA) reads shift_error_db 1.47 / 1.54 /
 1.48 dB at tt / slow_cold / fast_hot with these sinks (signoff sim of the model bench on a patched copy),

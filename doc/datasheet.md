@@ -23,7 +23,7 @@ IBIAS ─► lw_bias ─► mirror gates, VG, VCM1, VCM2
 |---|---|---|
 | lw_bias | cascoded mirrors from IBIAS, detector gate bias VG, references VCM1 and VCM2 | 0.4 uA |
 | lw_detpair | detector and replica, 300 ohm termination, MIM coupling and hold capacitors | 0.95 uA |
-| lw_bbamp | capacitively coupled folded cascode, gain 40, load bank for the two speeds | 2.0 uA |
+| lw_bbamp | capacitively coupled folded cascode, gain 40, load bank for the two speeds | 2.1 uA |
 | lw_gain2 | capacitively coupled second stage, gain 10 | 0.75 uA |
 | lw_slicer | StrongARM comparator with SR latch and 6-bit capacitive threshold trim | 0.2 uA at 800 kHz |
 | lw_cal | calibration search and supervision logic, clocked on the falling CLK edge, clock-gated while listening | 0.54 uW estimated with a quiet pin (flow) |
@@ -96,8 +96,9 @@ The figures below are from `signoff run` in CI on a clean clone of commit 335e94
 unless the source column names another run. "Extracted" means that lw_detpair and lw_bbamp were simulated
 from their extracted layouts (capacitance only) and the other blocks from their schematics with
 estimated wire loads. The decode with a blocker was run before the detector's sinks were lengthened from
-L 8 to L 16 um, and every other figure with the L 16 um sinks. A figure marked unmet is listed in
-signoff/pending.
+L 8 to L 16 um, and every other figure with the L 16 um sinks. The figures that name a `signoff sim` run
+of 2026-12-24 were run after lw_bbamp's tail went from 1.8 to 2.0 uA with its load sources at 50 nA, and
+the others before. A figure marked unmet is listed in signoff/pending.
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
@@ -105,17 +106,17 @@ signoff/pending.
 | decode with a blocker | as above with a 36 mV peak CW blocker 2 MHz away | 0 bit errors at every corner | 0 at tt, slow_cold and fast_hot (not judged in CI, which can't hold a run) | transistors, extracted, L 8 um sinks (decode_blocker run to its end outside CI, 2026-12-23) |
 | decode, strong wanted signal | pattern 1001 at 10 mV, then at 36 mV peak, tt | 0 bit errors, no overload trip | 0 bit errors in both, no trip | transistors, extracted (decode_strong, outside CI, 2026-12-24) |
 | conversion gain change under the blocker | 6 mV wanted, 36 mV blocker 2 MHz away | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot | transistors, extracted (det_blocker) |
-| sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.19 / 3.70 / 4.92 mV at tt / slow_cold / fast_hot | model, extracted core (model) |
-| sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.26 / 2.98 / 3.52 mV (unmet at tt and fast_hot) | model, extracted core (model) |
+| sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.15 / 3.67 / 4.87 mV at tt / slow_cold / fast_hot | model, extracted core (model, `signoff sim` on 2026-12-24) |
+| sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.23 / 2.96 / 3.49 mV (unmet at tt and fast_hot) | model, extracted core (model, `signoff sim` on 2026-12-24) |
 | model against transistors | detector output shift at 5 mV peak | within 1 dB | 0.30 / 0.39 / 0.27 dB | model and transistors (model) |
 | residual null error after trim | 20 mismatch seeds, before the margin code | at most 10 uV at the detector | 2.5 / 1.5 / 3.5 uV at tt / slow_cold / fast_hot | transistors, extracted (null) |
 | untrimmed null error | at the trim's zero-imbalance code | printed only | up to 35.0 / 29.75 / 51.5 uV | transistors, extracted (null) |
-| supply power while listening | tt, fast mode, IBIAS counted | at most 12 uW | 7.66 uW without the logic | transistors, extracted (listen) |
+| supply power while listening | tt, fast mode, IBIAS counted | at most 12 uW | 7.84 uW without the logic | transistors, extracted (listen, `signoff sim` on 2026-12-24) |
 | start-up | supply ramp to READY with every output settled | at most 1000 us | 731 us at every corner | transistors, extracted (startup) |
-| lw_bbamp phase margin | fast / slow / while SETTLE_1 is closed | 55 / 55 / 45 deg | 100.6 / 91.5 / 82.5 deg worst | extracted (bbamp_loop) |
-| lw_bbamp closed-loop bandwidth | fast / slow | 80 to 120 / 8 to 12 kHz | 91.5 to 105.8 / 9.13 to 10.24 kHz | extracted (bbamp_loop) |
-| lw_bbamp input noise | 50 kHz, detector source impedance | at most 60 nV/rtHz | 54.8 at tt, 61.2 at fast_hot (unmet) | extracted (bbamp_loop) |
-| lw_bbamp high-pass corner | | at most 2.5 Hz | 1.27 Hz worst | extracted (bbamp_loop) |
+| lw_bbamp phase margin | fast / slow / while SETTLE_1 is closed | 55 / 55 / 45 deg | 100.3 / 91.3 / 81.5 deg worst | extracted (bbamp_loop, `signoff sim` on 2026-12-24) |
+| lw_bbamp closed-loop bandwidth | fast / slow | 80 to 120 / 8 to 12 kHz | 93.2 to 104.7 / 9.47 to 10.20 kHz | extracted (bbamp_loop, `signoff sim` on 2026-12-24) |
+| lw_bbamp input noise | 50 kHz, detector source impedance | at most 60 nV/rtHz | 51.4 / 47.4 / 57.6 at tt / slow_cold / fast_hot | extracted (bbamp_loop, `signoff sim` on 2026-12-24) |
+| lw_bbamp high-pass corner | | at most 2.5 Hz | 1.28 Hz worst | extracted (bbamp_loop, `signoff sim` on 2026-12-24) |
 | lw_gain2 phase margin, bandwidth | | 55 deg, at least 300 kHz | 98.4 deg, 368 kHz worst | schematic (gain2_loop) |
 | lw_gain2 high-pass corner | | at most 2.5 Hz | 0.11 / 0.024 / 10.6 Hz at tt / slow_cold / fast_hot (unmet at fast_hot) | schematic (gain2_loop) |
 | detector step after bursts | three 10 us bursts at 6 mV peak | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot | extracted (det_pump) |
@@ -127,7 +128,9 @@ signoff/pending.
 ## Curves
 
 The curves are drawn by `make plots` (leanwake/plots.py and layout/plot_layout.py) from runs of the
-benches named in each title, at tt, slow_cold and fast_hot.
+benches named in each title, at tt, slow_cold and fast_hot. After lw_bbamp's tail went to 2.0 uA, the
+loop gain, the conversion, the sensitivity and the lw_bbamp layout were drawn again by the same functions
+from the `signoff sim` runs of 2026-12-24, and the slicer curve is from the run before.
 
 ![lw_bbamp loop gain](bbamp_loop_gain.png)
 
@@ -159,7 +162,7 @@ p-well, the sinks interdigitated.
 
 ![lw_bbamp layout](lw_bbamp_layout.png)
 
-lw_bbamp (33669 um2): the PMOS input pair in a common-centroid array with dummies, and the unit-capacitor
+lw_bbamp (35367 um2): the PMOS input pair in a common-centroid array with dummies, and the unit-capacitor
 arrays of Cin1 and Cf1.
 
 ## Known limitations

@@ -174,9 +174,26 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Attempts at fast_hot (schematic): sinks W 1 (61.3 nV/rtHz); sinks W 0.7 or 0.5 with VCM1 unchanged
   (the output cascode left saturation); pair L 0.5 (61.4); sinks W 0.8 with a W 0.42 VCM1 diode (the
   model's parameter check failed at slow_cold); sinks W 0.8 with two diode units (59.9, 57 mV headroom).
-- Fix: sinks W 0.7 um, VCM1 from three W 1 / L 20 um units in series: 59.2 / 53.1 / 49.2 nV/rtHz on the
-  schematic, 61.2 / 54.8 / 52.0 extracted (fast_hot / tt / lowest crossing). Still 1.2 nV over at
-  fast_hot extracted: listed. Moving 50 nA from the loads into the tail is the next step (about 56 nV).
+- First fix: sinks W 0.7 um, VCM1 from three W 1 / L 20 um units in series: 59.2 / 53.1 / 49.2 nV/rtHz on
+  the schematic, 61.2 / 54.8 / 52.0 extracted (fast_hot / tt / lowest crossing), still 1.2 nV over at
+  fast_hot extracted.
+- Fourth attempt, extracted at fast_hot: .noise put 48 % of the noise power in the pair, 42 % in the sinks
+  and 7 % in the load sources. The sinks already used their share of the headroom under OUT (60 mV each
+  to sink and output cascode), so only more current in the pair was left. Variants on the extracted
+  netlist: one more tail unit with each load as two units in series (50 nA) gave 58.8, but the output
+  cascodes at half the current lost 27 mV of Vds and A0 fell 3.4 dB. With the cascodes halved to W 5
+  (the old current density) A0 came back, and the slow bandwidth fell to 8.35 kHz at slow_cold. Two more
+  tail units with the loads at 100 nA gave 58.1 with the fast bandwidth at 115.8 kHz at fast_hot.
+- Cause of the lost bandwidth: at the folding node the pair's gds (0.47 uS at fast_hot) competes with the
+  output cascode's gm, which falls with the branch current, so less of the pair's current reaches OUT.
+  Two more tail units with 50 nA loads put 1.05 uA in the W 0.7 sinks, and the output cascode's margin
+  fell to 49 mV (bbamp_op, fast_hot, against 50).
+- Fix: a tail of 20 units (2.0 uA), each load source two units in series (50 nA), cascodes W 5 and sinks
+  W 0.735 (the Vgs of W 0.7 at 1 uA). The fast load went from 5 x 5 to 3.6 x 3.6 um and the slow units
+  from 21.4 to 20.4 um a side, which recentres both bandwidths over the corners and the crossings.
+  The block draws 2.1 uA. Extracted: 57.6 / 51.4 / 47.4 nV/rtHz at fast_hot / tt / slow_cold, 57.7 at
+  the worst crossing (ff_low_hot); bandwidths 83.1 to 117.6 and 8.25 to 11.71 kHz over corners and
+  crossings; bbamp_op headroom at least 61.1 mV (signoff sim on 2026-12-24).
 
 ## lw_detpair layout
 - Settle lines left an offset: with no carrier DET_OUT - REP_OUT read +12.0 uV at tt extracted against

@@ -1,7 +1,6 @@
 """The model bench: the detector's operating point, the chain's noise and the detector's shift simulated at the
 corner under test, and the model's figures from them (R4, R7 and the model's agreement)."""
 
-import os
 import re
 import resource
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leanwake import model, wrdata
+from leanwake import benchenv, model, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CARRIER = 433.92e6
@@ -453,9 +452,7 @@ def figures(op, gain_fast, gain_slow, noise_fast, noise_slow, detpair, decisions
 def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = benchenv.read()
     except (KeyError, ValueError) as error:
         print(f"model bench: the environment lacks {error}", file=sys.stderr)
         return 2

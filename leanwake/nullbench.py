@@ -5,11 +5,12 @@ The transient is noiseless, so the chain's noise is left to the model.
 """
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from leanwake import benchenv
 
 ROOT = Path(__file__).resolve().parent.parent
 TCLK = 1.25e-6
@@ -196,9 +197,7 @@ def main(argv=None):
     parser.add_argument("--drift", action="store_true", help="read the threshold again after 450 us")
     drift = parser.parse_args(argv).drift
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = benchenv.read()
     except (KeyError, ValueError) as error:
         print(f"null bench: the environment lacks {error}", file=sys.stderr)
         return 2

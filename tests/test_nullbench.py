@@ -107,3 +107,12 @@ def test_only_the_drift_deck_waits_and_reads_late():
 def test_unknown_argument_fails():
     with pytest.raises(SystemExit):
         nullbench.main(["--drfit"])
+
+
+def test_missing_or_garbled_environment_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert nullbench.main([]) == 2
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "1.8 V")):
+        monkeypatch.setenv(name, value)
+    assert nullbench.main([]) == 2

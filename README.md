@@ -61,8 +61,11 @@ every row not met and every part not built.
 
 CI on 8 cores took 5467 s of wall time and 449 CPU-minutes, against the aims of 60 min and 300
 (signoff/pending, ci_budget). Its verdict was SIGNOFF FAIL for leanwake only because the planted fault
-gain2_settle_open was not counted as caught (its start-up run stopped at tt); that miss is now listed,
-and the three other configurations ended SIGNOFF PASS.
+gain2_settle_open was not counted as caught (its start-up run stopped at tt), and the three other
+configurations ended SIGNOFF PASS. The stop came from lw_cal's bridges driving gates as ideal sources
+(doc/failures.md). With 1 kohm in each line from the logic into the analog blocks, the faulted start-up at
+tt runs to its end and reads 1100 us (caught), and the unfaulted one still reads 731 us (`signoff sim` at
+tt, 2026-12-24).
 
 ### Model of the detector and the sensitivity
 

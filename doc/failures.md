@@ -309,12 +309,25 @@ Each entry: what failed, its cause, its fix. Newest last.
   alone had not finished after 39 CPU-minutes, where the slice with d_cosim takes 12 s of CPU, so the
   cells stay out of CI and the listening power still leaves out the logic's share.
 
-## The planted gain2 settle fault stops the start-up run at tt (open)
+## The planted gain2 settle fault stopped the start-up run at tt (lw_cal's bridges)
 - What failed: in CI on a clean clone (2026-12-24) the faulted start-up (gain2's settle switch gate on
   VDDA) read 1100 us at slow_cold and 1071 us at fast_hot, over the row's 1000 us, but the run at tt
-  stopped at 154 us with Timestep too small on the bridge node of the logic's outputs, so signoff took
-  the fault as not caught. Before the detector's sinks were lengthened and lw_cal was clock-gated it
-  read 1100 us at tt.
-- Cause: not traced. The unfaulted start-up runs at every corner (731 us), so the stop comes with the
-  faulted circuit, where out2 sits at a rail.
-- Fix: none yet. The fault stays in and is listed in signoff/pending.
+  stopped at 154.068 us with Timestep too small on a.xlw.acal_hi#branch_1_0, the branch of the bridge
+  that drives TRIM5, so signoff took the fault as not caught.
+- Cause: the bridges of lw_cal's outputs drove the trim drivers, the settle switches and the bbamp's load
+  bank as ideal sources straight onto gates, so each branch current carried the gates' charge current and
+  was held to abstol (1e-14 A). At 154.0685 us, 6 ns after a rising CLK edge, a step ended 9 fs short of a
+  point of the slicer's step guard, and ngspice took a 9 fs step to reach it. Over that step the branch
+  current did not settle within 1e-14 A, even with itl4 raised from 10 to 100, so the step was cut to
+  3e-19 s and the run stopped. Such a near miss depends on the whole run's step history, which is why
+  only the faulted circuit at tt met it: the same deck with a 14 ns largest step ran past it.
+- Fix: each of the ten lines from the logic into the analog blocks passes through 1 kohm, near a small
+  logic cell's output resistance (spice/leanwake.spice). To check the cause, a source with a breakpoint
+  10 fs after every point of the guard was added to the start-up deck at tt from 100 us on. With bare
+  bridges the faulted and the unfaulted circuit both stopped in the first clock, and with the resistors
+  both ran to 130 us (the faulted one through 3672 such steps). Note that the node ngspice names is the
+  first one out of tolerance at the last, 3e-19 s attempt; in the forced runs it was vclk_src's branch.
+- Result (`signoff sim`, schematic with lw_detpair and lw_bbamp extracted): the faulted start-up runs to
+  its end at tt, READY rises at 1071 us and out2 never settles, so the row reads 1100 us and the fault is
+  caught. It reads 1100 us at slow_cold and 1071 us at fast_hot, as before. The unfaulted start-up at tt
+  reads 731 us before and after, with every settle time unchanged.

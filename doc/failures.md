@@ -330,4 +330,5 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Result (`signoff sim`, schematic with lw_detpair and lw_bbamp extracted): the faulted start-up runs to
   its end at tt, READY rises at 1071 us and out2 never settles, so the row reads 1100 us and the fault is
   caught. It reads 1100 us at slow_cold and 1071 us at fast_hot, as before. The unfaulted start-up at tt
-  reads 731 us before and after, with every settle time unchanged.
+  reads 731 us before and after, with every settle time unchanged, and decode_6mv at tt decodes with 0 bit
+  errors, READY at 700.94 us and NULL 20 (39 CPU-minutes).

@@ -147,6 +147,9 @@ Each entry: what failed, its cause, its fix. Newest last.
   clocks after SETTLE_1 opened), and a copy of it at 37.8 us.
 - Cause: the KLU solver, added for speed; the same deck with the default sparse solver runs through.
 - Fix: the decode benches and rf_slice run without KLU.
+- Note: the stop of the planted gain2 settle fault's start-up (below) came from the logic's bridges
+  driving gates as ideal sources, which now pass through 1 kohm. Whether KLU's stop had the same cause
+  was not checked.
 
 ## Detector gate step after RF bursts (simulation set-up)
 - What failed: in decode_6mv at fast_hot, det_out - rep_out kept about 72, 125 and 250 uV after the

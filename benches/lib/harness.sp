@@ -48,3 +48,7 @@ rm0 m0_s m0 1k
 * the macro
 xlw rfin ibias spd clk rst_n m5 m4 m3 m2 m1 m0 dout ready cal_fail overload
 + null5 null4 null3 null2 null1 null0 vdda vssa vddd vssd leanwake
+
+* The slicer's output latch holds its state with the clock low, so a DC point finds it at its metastable
+* balance (both sides near vdd/2). The DC point is taken with it held at DOUT low, the state after reset.
+.ic v(xlw.xsl.sq)=0 v(xlw.xsl.sqb)={s0*vdd}

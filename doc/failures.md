@@ -133,7 +133,16 @@ Each entry: what failed, its cause, its fix. Newest last.
 - Cause, second part, not fixed: with the reset levels right, the same netlist with the logic's lines
   driven by sources converges by gmin stepping, but with any XSPICE device present ngspice's event-driven
   operating point (EVTop) still fails gmin and source stepping and falls back to the transient point,
-  now from the reset state. Listed in signoff/pending.
+  now from the reset state.
+- Later runs (2026-12-24): the fallback no longer appears. decode_6mv's DC point converged by true gmin
+  stepping at tt with the logic and netlists of c23114b, and a 2 us copy of the deck (dc_probe, a
+  throw-away configuration) did so at tt, slow_cold and fast_hot on the current tree; no log printed
+  "Transient op started". Which change ended the fallback was not traced. That true DC point left the
+  slicer's output latch at its metastable balance (sq = sqb = 0.86 V at tt, 0.91 V at fast_hot), which the
+  transient fallback had hidden.
+- Fix: the harness holds the latch at DOUT low (.ic on sq and sqb) for the DC point, the state after
+  reset; with it the DC point has every SETTLE line high, TRIM at its reset code and DEC at 0 V at the
+  three corners.
 
 ## det_blocker at slow_cold: no DC point (bench)
 - What failed: det_blocker stopped at slow_cold with DET_OUT near 0 V.

@@ -178,7 +178,20 @@ Each entry: what failed, its cause, its fix. Newest last.
   Cf2 of 15.5 fF allows. Attempts for gain2: an lvt pseudo-resistor pair with gates on VDDA and a floating
   well (12.0 Hz, and the well is kicked at start-up), the diode path alone (10.6 Hz), the dummy's well on
   VCM2 through a new port (4.66 Hz), a smaller switch and dummy (no model bin below L 0.35 um for lvt).
-  Still open: Cf2 of 25 fF or more with the bbamp's fast load rebalanced.
+- Cause, by device at fast_hot: the switch's drain junction 4.3e-13 S, mostly its gate-edge sidewall,
+  and the dummy's two junctions 3.0e-13 S each.
+- Fifth attempt, the dummy's well on VCM2 with Cf2 of two units and Cin2 of 20: 2.38 Hz at fast_hot, but
+  the larger Cin2 cut the bbamp's fast bandwidth from 104.7 to 79.0 kHz at fast_hot. A tail of 3.0 uA,
+  scaled in the extracted netlist, brought it back to 101.9 kHz for 1.0 uA more supply current. Not kept.
+- Sixth attempt, the dummy's n-well on VCM2 inside lw_gain2, the settle switch as two W 0.42 fingers
+  around one shared drain (1.7e-13 S), switch and dummy at L 0.5 and Cf2 one 2.85 um plate: 1.80 / 0.023 /
+  0.0076 Hz at fast_hot / tt / slow_cold and 1.85 Hz at ff_low_hot (gain2_loop, schematic, `signoff sim`
+  on 2026-12-24). Not kept: the dummy's junctions then tie the input node to VCM2 at DC, so the OTA's
+  offset reaches OUT 4.5 times at fast_hot (3.9 at tt) and OUT moves by 3.5 Vos over the high-pass time
+  constant after every trim. The pair (W 8, L 1) alone gives about 1.6 mV of Vos (sigma), some 14 uV at
+  the detector, more than the residual null's 10 uV, and nothing corrects it until the next calibration.
+  A T network across Cf2 was not tried: it needs a floating n-well, whose diode to the substrate leaks
+  about 9e-14 A at ff, 70 C into the node it would guard.
 
 ## bbamp noise at the hot corner (lw_bbamp, lw_bias)
 - What failed: noise_nv 67.2 at fast_hot, 60.1 at tt against 60 (bbamp_loop, schematic).

@@ -188,7 +188,7 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - At fast_hot gain2's 52 Hz high-pass corner moves a 32-bit slow packet's baseline by 0.44 of the step
      - serious
      - the pseudo-resistors removed in lw_bbamp and lw_gain2; the settle switch's drain diode is the only DC path
-     - bbamp met (SR-3); gain2 10.6 Hz at fast_hot and 7.5 to 11.0 Hz at the hot crossings after four attempts (listed)
+     - bbamp met (SR-3); gain2 10.6 Hz at fast_hot and 7.5 to 11.0 Hz at the hot crossings after six attempts (listed); the sixth reached 1.80 Hz but multiplied gain2's offset by 4.5 at DC and was not kept
    * - TR-7
      - bbamp noise 67 nV/rtHz at fast_hot against 60
      - moderate

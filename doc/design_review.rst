@@ -41,7 +41,7 @@ Plan review
      - One SETTLE line released everything at once
      - serious
      - SETTLE_DET, SETTLE_1, SETTLE_2 released in order; dummy-compensated switches
-     - null_drift row, at most 5 uV either way over 4 seeds a corner: the threshold at the search's code read again 500 us after the first, with the clock running as while listening (null_drift in CI, extracted); the null bench of 335e947 read 0 uV at tt and slow_cold and -2 to +3 uV at fast_hot over 20 seeds a corner, 1 uV resolution
+     - null_drift row, at most 5 uV either way over 4 seeds a corner: the threshold at the search's code read again 500 us after the first, with the clock running as while listening (null_drift in CI, extracted): 0 uV on every seed at tt and slow_cold and 0 to +2 uV at fast_hot (CI of 8c947e7); the null bench of 335e947 read 0 uV at tt and slow_cold and -2 to +3 uV at fast_hot over 20 seeds a corner, 1 uV resolution
    * - DR-5
      - Noise decides the last bits of the search
      - serious

@@ -49,7 +49,7 @@ run before it.
 | R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | 0 errors at tt, slow_cold and fast_hot, each corner 125 to 127 CPU-minutes (decode_blocker run to its end outside CI on 2026-12-23, extracted core with the L 8 um sinks); CI stops it at 2 minutes | met outside CI, pending in CI |
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | 4.15 / 3.67 / 4.87 mV at tt / slow_cold / fast_hot (model, extracted core, bench model, `signoff sim` on 2026-12-24) | met, by 0.13 mV at fast_hot |
-| R5 | residual null error after trim | at most 10 uV | at most 2.5 / 1.5 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 35.0 / 29.75 / 51.5 uV (null, extracted, CI) | met |
+| R5 | residual null error after trim | at most 10 uV | at most 3.0 / 1.5 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 29.75 / 27.0 / 45.0 uV (null, extracted, CI) | met |
 | R6 | supply power while listening | at most 12 uW | 7.84 uW without the logic's share (listen, tt, extracted, `signoff sim` on 2026-12-24, with the bbamp at 2.1 uA; 7.66 uW with the bbamp at 2.0 uA); the flow's listening estimate of the clock-gated logic adds 0.54 uW (flow, OpenSTA, not a transistor figure) | met without the logic; about 8.4 uW with the estimate |
 | R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.23 / 2.96 / 3.49 mV (model, extracted core, bench model, `signoff sim` on 2026-12-24) | missed at tt and fast_hot |
 | - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, bench model, `signoff sim` on 2026-12-24) | met |
@@ -57,6 +57,7 @@ run before it.
 | - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 93.2 to 104.7 / 9.47 to 10.20 kHz (bbamp_loop, extracted, `signoff sim` on 2026-12-24) | met |
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 51.4 / 47.4 / 57.6 nV/rtHz at tt / slow_cold / fast_hot, 1.28 Hz at fast_hot (bbamp_loop, extracted, `signoff sim` on 2026-12-24) | met |
 | - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
+| - | null drift (DR-4): the threshold read again 500 us after the first, clock running | -5 to +5 uV | 0 uV on every seed at tt and slow_cold, 0 to +2 uV at fast_hot, 4 seeds a corner, 1 uV resolution (null_drift, extracted, CI) | met |
 | - | detector step after bursts | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, CI) | met |
 | - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | 0 bit errors in both patterns, 0 overload trips, READY at 701 us, NULL 20 (decode_strong at tt, extracted core, `signoff sim` on 2026-12-24, 57 CPU-minutes, outside CI) | met outside CI |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |

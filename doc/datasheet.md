@@ -109,8 +109,9 @@ the others before. A figure marked unmet is listed in signoff/pending.
 | sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.15 / 3.67 / 4.87 mV at tt / slow_cold / fast_hot | model, extracted core (model, `signoff sim` on 2026-12-24) |
 | sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.23 / 2.96 / 3.49 mV (unmet at tt and fast_hot) | model, extracted core (model, `signoff sim` on 2026-12-24) |
 | model against transistors | detector output shift at 5 mV peak | within 1 dB | 0.30 / 0.39 / 0.27 dB | model and transistors (model) |
-| residual null error after trim | 20 mismatch seeds, before the margin code | at most 10 uV at the detector | 2.5 / 1.5 / 3.5 uV at tt / slow_cold / fast_hot | transistors, extracted (null) |
-| untrimmed null error | at the trim's zero-imbalance code | printed only | up to 35.0 / 29.75 / 51.5 uV | transistors, extracted (null) |
+| residual null error after trim | 20 mismatch seeds, before the margin code | at most 10 uV at the detector | 3.0 / 1.5 / 3.5 uV at tt / slow_cold / fast_hot | transistors, extracted (null) |
+| null drift | threshold read again 500 us after the first, clock running, 4 mismatch seeds | -5 to +5 uV at the detector | 0 / 0 / 0 to +2 uV at tt / slow_cold / fast_hot | transistors, extracted (null_drift) |
+| untrimmed null error | at the trim's zero-imbalance code | printed only | up to 29.75 / 27.0 / 45.0 uV | transistors, extracted (null) |
 | supply power while listening | tt, fast mode, IBIAS counted | at most 12 uW | 7.84 uW without the logic | transistors, extracted (listen, `signoff sim` on 2026-12-24) |
 | start-up | supply ramp to READY with every output settled | at most 1000 us | 731 us at every corner | transistors, extracted (startup) |
 | lw_bbamp phase margin | fast / slow / while SETTLE_1 is closed | 55 / 55 / 45 deg | 100.3 / 91.3 / 81.5 deg worst | extracted (bbamp_loop, `signoff sim` on 2026-12-24) |
@@ -181,4 +182,4 @@ arrays of Cin1 and Cf1.
 - The simulated null is noiseless. In silicon the residual null error is limited by the chain's noise
   (5.0 to 5.5 uV detector-referred over the counting phase's 256 decisions, from the model bench).
 - The null's drift as the settle switches' pedestals leak off after the trim has been simulated over
-  530 us only.
+  500 us only.

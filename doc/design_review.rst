@@ -228,7 +228,7 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - Release pedestals (charge injection, kT/C) leak off the floating nodes over 15 ms to 57 s after the trim; gain2's kT/C alone is about 4.4 uV rms at the detector
      - moderate
      - none yet
-     - drift_uv reads the threshold only 530 us after the first; a model estimate of the long drift is not built (listed as pedestal_drift)
+     - null_drift reads the threshold only 500 us after the first; a model estimate of the long drift is not built (listed as pedestal_drift)
    * - TR-15
      - The quoted high-pass corners would not hold at ngspice's default gmin of 1e-12 S
      - minor

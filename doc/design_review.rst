@@ -124,8 +124,11 @@ Second review of the plan
      - serious
      - after 1024 zeros (10240 slow) lw_cal probes 16 codes below NULL for 9 decisions and re-settles a
        chain that answers mostly zeros
-     - logic bench: an idle chain passes, a stuck one is re-settled (passes). A transistor run of a
-       blocker leaving: not built
+     - logic bench: an idle chain passes, a stuck one is re-settled (passes). Transistors
+       (decode_blocker_leaving at tt, `make decode-leaving` on commit 12efdc9, extracted core, 164 CPU-minutes, outside CI, 2026-12-24): the 36 mV blocker trips the overload watch 42.2 us after it arrives and READY returns
+       87.2 us after it; the blocker leaves 12.8 us later and out2 sits 257.5 mV below VCM2; the probe
+       1280 us after READY re-settles the chain, READY returns 56.3 us later, and the 6 mV pattern then
+       decodes with 0 bit errors
    * - SR-3
      - Baseline wander over a 32-bit slow-mode packet (6.4 ms)
      - serious
@@ -218,7 +221,7 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - A blocker edge after READY drives each stage the slow way; with only a junction across Cf the stage drifts back at Is/Cf, tens of seconds
      - serious
      - none needed while the overload watch re-settles the chain on a blocker's arrival (DR-2) and the deafness probe on its leaving (SR-2): the settle switches reset the nodes
-     - decode_blocker at every corner (R2, arrival); decode_blocker_leaving not built (listed)
+     - decode_blocker at every corner (R2, arrival); decode_blocker_leaving at tt outside CI (leaving, 0 bit errors after the probe's re-settle)
    * - TR-13
      - The planted gain2 fault might not fail the start-up row if the DC point already has out2 at its reset level
      - moderate

@@ -20,7 +20,7 @@ STEP_CODES = 4
 # to 2 us) leaves under 0.8 uV of any step unsettled.
 SETTLE_CLOCKS = (6, 5, 4, 4, 3, 3, 3)
 NULL_NAMES = ("search_code", "step_code", "threshold_null_uv", "threshold_step_uv")
-DRIFT_NAMES = ("search_code", "threshold_null_uv", "threshold_late_uv")
+DRIFT_NAMES = ("search_code", "threshold_null_uv", "threshold_late_uv", "detector_offset_uv")
 
 
 class BenchError(Exception):
@@ -68,6 +68,10 @@ def bisection(phase, decide_step):
               "  let mid = (lo + hi) / 2", "  alter vtap dc = $&mid", decide_step.rstrip("\n"),
               "  if d > vdd / 2", "    let hi = mid", "  else", "    let lo = mid", "  end", "  let s = s + 1", "end",
               "let thr = (lo + hi) / 2 * 1e6", f'echo "threshold_{phase}_uv = $&thr"', "alter vtap dc = 0"]
+    if phase == "late":
+        # an analog figure beside the drift's 1 uV steps, so that every mismatch sample prints its own
+        lines += ["let n = length(time)", "let offset = (v(det_out)[n - 1] - v(rep_out)[n - 1]) * 1e6",
+                  'echo "detector_offset_uv = $&offset"']
     return "\n".join(lines) + "\n"
 
 
@@ -117,7 +121,7 @@ xdet vdda 0 rfin vg ibdet settle_det det_out rep_out lw_detpair
 xbb vdda 0 det_in rep_out out1 out1 vcm1 vbn vbnc vbp vbpc settle_1 speed_f lw_bbamp
 xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 lw_gain2
 xsl vddd 0 out2 vcm2 clk trim5 trim4 trim3 trim2 trim1 trim0 dec lw_slicer
-.save v(dec)
+.save v(dec) v(det_out) v(rep_out)
 .control
 set num_threads=1
 let vdd = {vdd}
@@ -189,7 +193,8 @@ def figures(raw, bound=64.0):
 def drift_figures(raw, bound=64.0):
     """The drift bench's figure: how far the threshold at the search's code moved over 450 us of listening."""
     check_range(raw, bound)
-    return {"drift_uv": raw["threshold_late_uv"] - raw["threshold_null_uv"]}
+    return {"drift_uv": raw["threshold_late_uv"] - raw["threshold_null_uv"],
+            "detector_offset_uv": raw["detector_offset_uv"]}
 
 
 def main(argv=None):

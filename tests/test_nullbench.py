@@ -16,6 +16,7 @@ search_code = 17
 step_code = 21
 threshold_null_uv = -2.0
 threshold_late_uv = 1.0
+detector_offset_uv = -1234.5
 """
 
 
@@ -29,10 +30,10 @@ def test_known_thresholds():
 
 def test_drift_keeps_its_sign():
     up = nullbench.drift_figures(nullbench.parse(DRIFT_OUT, nullbench.DRIFT_NAMES))
-    assert up == {"drift_uv": pytest.approx(3.0)}
+    assert up == {"drift_uv": pytest.approx(3.0), "detector_offset_uv": pytest.approx(-1234.5)}
     swapped = DRIFT_OUT.replace("null_uv = -2.0", "null_uv = X").replace("late_uv = 1.0", "late_uv = -2.0")
     down = nullbench.drift_figures(nullbench.parse(swapped.replace("X", "1.0"), nullbench.DRIFT_NAMES))
-    assert down == {"drift_uv": pytest.approx(-3.0)}
+    assert down["drift_uv"] == pytest.approx(-3.0)
 
 
 def test_drift_outside_the_range_or_missing_fails():
@@ -43,6 +44,8 @@ def test_drift_outside_the_range_or_missing_fails():
         nullbench.parse(DRIFT_OUT.replace("threshold_late_uv = 1.0\n", ""), nullbench.DRIFT_NAMES)
     with pytest.raises(nullbench.BenchError):
         nullbench.parse(OUT, nullbench.DRIFT_NAMES)
+    with pytest.raises(nullbench.BenchError):
+        nullbench.parse(DRIFT_OUT.replace("detector_offset_uv = -1234.5\n", ""), nullbench.DRIFT_NAMES)
 
 
 def test_the_next_code_up_is_taken_when_nearer_zero():

@@ -60,6 +60,7 @@ run before it.
 | - | null drift (DR-4): the threshold read again 500 us after the first, clock running | -5 to +5 uV | 0 uV on every seed at tt and slow_cold, 0 to +2 uV at fast_hot, 4 seeds a corner, 1 uV resolution (null_drift, extracted, CI) | met |
 | - | detector step after bursts | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, CI) | met |
 | - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | 0 bit errors in both patterns, 0 overload trips, READY at 701 us, NULL 20 (decode_strong at tt, extracted core, `signoff sim` on 2026-12-24, 57 CPU-minutes, outside CI) | met outside CI |
+| - | blocker leaving after READY (SR-2) | stuck chain re-settled, then 0 bit errors | out2 257.5 mV below VCM2 after the 36 mV blocker left; the deafness probe 1280 us after READY re-settled the chain and 1001 at 6 mV decoded with 0 bit errors (decode_blocker_leaving at tt, extracted core, `make decode-leaving` on commit 12efdc9, 164 CPU-minutes, outside CI) | met outside CI |
 | - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
 | - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 35367 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |

@@ -13,8 +13,8 @@ OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK", "HI", "LO", "COUT", "SUM"}
 
 # the macro's node on each of lw_cal's ports
 MACRO_NODES = {"clk": "CLK", "rst_n": "RST_N", "speed": "SPEED", "d": "dec", "settle_det": "settle_det",
-               "settle_1": "settle_1", "settle_2": "settle_2", "speed_f": "speed_f", "ready": "READY",
-               "cal_fail": "CAL_FAIL", "overload": "OVERLOAD", "dout": "DOUT"}
+               "settle_1": "settle_1", "settle_2": "settle_2", "settle_2r": "settle_2r", "speed_f": "speed_f",
+               "ready": "READY", "cal_fail": "CAL_FAIL", "overload": "OVERLOAD", "dout": "DOUT"}
 MACRO_BUSES = {"margin": "MARGIN", "trim": "trim", "null_code": "NULL"}
 
 

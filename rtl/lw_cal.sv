@@ -3,8 +3,9 @@ module lw_cal #(
     parameter int unsigned T_BIAS     = 80,   // clocks with every SETTLE line closed after reset
     parameter int unsigned T_DET      = 16,   // clocks after SETTLE_DET opens
     parameter int unsigned T_1        = 16,   // clocks after SETTLE_1 opens (fast mode, the bbamp settles in 7 us)
-    parameter int unsigned T_2        = 8,    // clocks after SETTLE_2 opens (fast mode, gain2 settles in 1.4 us)
-    parameter int unsigned T_HOLD     = 8,    // clocks SETTLE_1 and SETTLE_2 stay closed in a re-settle
+    parameter int unsigned T_2R       = 80,   // clocks SETTLE_2R holds after SETTLE_2 opens (3 Ri*Cf2, not scaled)
+    parameter int unsigned T_2        = 8,    // clocks after SETTLE_2R opens (fast mode, gain2 settles in 1.4 us)
+    parameter int unsigned T_HOLD     = 8,    // clocks SETTLE_1, SETTLE_2 and SETTLE_2R stay closed in a re-settle
     parameter int unsigned SLOW_MUL   = 10,   // settle times in slow mode are this many times longer
     parameter int unsigned VOTES      = 7,    // decisions per search bit (odd)
     parameter int unsigned COUNT_LEN  = 384,  // decisions in the counting phase (>= 300)
@@ -28,6 +29,7 @@ module lw_cal #(
     output logic       settle_det,
     output logic       settle_1,
     output logic       settle_2,
+    output logic       settle_2r,
     output logic       speed_f,    // synchronised SPEED, to the bbamp's load bank
     output logic       ready,
     output logic       cal_fail,
@@ -38,7 +40,8 @@ module lw_cal #(
     localparam int CW = 16;  // width of the clock counters
 
     typedef enum logic [3:0] {
-        WAIT_BIAS, SET_DET, SET_1, SET_2, SEARCH, COUNT, LISTEN, RESETTLE_0, RESETTLE_1, RESETTLE_2, PROBE, SPD_WAIT
+        WAIT_BIAS, SET_DET, SET_1, SET_2R, SET_2, SEARCH, COUNT, LISTEN, RESETTLE_0, RESETTLE_1, RESETTLE_2R,
+        RESETTLE_2, PROBE, SPD_WAIT
     } state_t;
 
     // Every register changes on the falling CLK edge. The slicer decides on the rising edge and holds the
@@ -57,6 +60,7 @@ module lw_cal #(
     logic [2:0]      run_low;     // bits 1 to 3
     logic [CW-5:0]   run_high;
     logic            run_val;     // the value of that run
+    logic            restarted;   // this re-settle has been restarted once by an overload during T_2R
     wire  [CW-1:0]   run = {run_high, run_low, run_first};
     logic [1:0]      rst_sync;
     wire             rst_ok = rst_sync[1];
@@ -71,28 +75,36 @@ module lw_cal #(
     wire [6:0] with_margin = {1'b0, null_code} + {1'b0, margin};
     wire [5:0] listen_trim = with_margin[6] ? 6'd63 : with_margin[5:0];
     wire [5:0] probe_trim  = (null_code > 6'(PROBE_DROP)) ? null_code - 6'(PROBE_DROP) : 6'd0;
-    wire [CW-1:0] ovl_len  = spd ? CW'(OVL_FAST)  : CW'(OVL_SLOW);
+    wire [CW-1:0] ovl_len  = speed_f ? CW'(OVL_FAST) : CW'(OVL_SLOW);
     wire [CW-1:0] deaf_len = spd ? CW'(DEAF_FAST) : CW'(DEAF_SLOW);
     localparam int AVG_BITS = $clog2(COUNT_AVG);
 
     // listening watch
     wire speed_change = spd != speed_f;
-    wire overload_run = ready && run_val && d && run + 1'b1 > ovl_len;
+    wire ones_past    = run_val && d && run + 1'b1 > ovl_len;
+    wire overload_run = ready && ones_past;
     wire deaf_run     = ready && !run_val && !d && run + 1'b1 > deaf_len;
     wire leave_listen = speed_change || overload_run || deaf_run;
     wire cal_fail_now = (null_code == 6'd0) || (null_code == 6'd63) || with_margin[6] || (listen_trim == 6'd63);
     wire probe_low    = (ones + d) * 2 < 5'(PROBE_LEN + 1);
 
+    // A blocker arriving while SETTLE_2R is closed would be stored with the release, so the listening
+    // watch's run of ones restarts the re-settle. The restart is taken once a re-settle, so that a chain
+    // that stays high goes on to LISTEN, where the watch re-settles it again, instead of holding READY low
+    // here for good. In slow mode the run (OVL_SLOW) is longer than T_2R and cannot complete.
+    wire release_overload = state == RESETTLE_2R && !restarted && ones_past;
+
     // DOUT and the run watch
     wire dout_next = state == LISTEN && !leave_listen && ready && d;
     wire run_clear = (state == COUNT && timer == 1) ||
-                     ((state == RESETTLE_2 || state == PROBE || state == SPD_WAIT) && timer == 0);
+                     ((state == RESETTLE_1 || state == RESETTLE_2 || state == PROBE || state == SPD_WAIT) &&
+                      timer == 0);
     logic [CW-1:0] run_next;
     logic          run_val_next;
     always_comb begin
         run_next     = run;
         run_val_next = run_val;
-        if (state == LISTEN) begin
+        if (state == LISTEN || state == RESETTLE_2R) begin
             if (d == run_val) run_next = run + 1'b1;
             else begin
                 run_next     = 1;
@@ -168,6 +180,7 @@ module lw_cal #(
             settle_det <= 1'b1;
             settle_1   <= 1'b1;
             settle_2   <= 1'b1;
+            settle_2r  <= 1'b1;
             speed_f    <= 1'b1;
             ready      <= 1'b0;
             cal_fail   <= 1'b0;
@@ -179,6 +192,7 @@ module lw_cal #(
             ones       <= 5'd0;
             acc        <= 8'sd0;
             code_sum   <= '0;
+            restarted  <= 1'b0;
         end else begin
             case (state)
                 WAIT_BIAS: begin
@@ -200,9 +214,24 @@ module lw_cal #(
                 SET_1, RESETTLE_1: begin
                     if (timer == 0) begin
                         settle_2 <= 1'b0;
-                        timer    <= scaled(T_2, speed_f);
-                        if (state == SET_1) state <= SET_2;
-                        else                state <= RESETTLE_2;
+                        timer    <= CW'(T_2R);
+                        if (state == SET_1) state <= SET_2R;
+                        else                state <= RESETTLE_2R;
+                    end else timer <= timer - 1'b1;
+                end
+                SET_2R, RESETTLE_2R: begin
+                    if (release_overload) begin
+                        restarted <= 1'b1;
+                        settle_1  <= 1'b1;
+                        settle_2  <= 1'b1;
+                        settle_2r <= 1'b1;
+                        timer     <= CW'(T_HOLD);
+                        state     <= RESETTLE_0;
+                    end else if (timer == 0) begin
+                        settle_2r <= 1'b0;
+                        timer     <= scaled(T_2, speed_f);
+                        if (state == SET_2R) state <= SET_2;
+                        else                 state <= RESETTLE_2;
                     end else timer <= timer - 1'b1;
                 end
                 SET_2: begin
@@ -283,12 +312,14 @@ module lw_cal #(
                         state   <= SPD_WAIT;
                     end else if (overload_run) begin
                         // Ones for longer than any legal Manchester run mean the chain has saturated high.
-                        overload <= 1'b1;
-                        ready    <= 1'b0;
-                        settle_1 <= 1'b1;
-                        settle_2 <= 1'b1;
-                        timer    <= CW'(T_HOLD);
-                        state    <= RESETTLE_0;
+                        overload  <= 1'b1;
+                        ready     <= 1'b0;
+                        settle_1  <= 1'b1;
+                        settle_2  <= 1'b1;
+                        settle_2r <= 1'b1;
+                        restarted <= 1'b0;
+                        timer     <= CW'(T_HOLD);
+                        state     <= RESETTLE_0;
                     end else if (deaf_run) begin
                         // A long run of zeros starts a probe of whether the chain is stuck low.
                         ready <= 1'b0;
@@ -319,11 +350,13 @@ module lw_cal #(
                     if (timer == 0) begin
                         trim <= listen_trim;
                         if (probe_low) begin
-                            overload <= 1'b1;
-                            settle_1 <= 1'b1;
-                            settle_2 <= 1'b1;
-                            timer    <= CW'(T_HOLD);
-                            state    <= RESETTLE_0;
+                            overload  <= 1'b1;
+                            settle_1  <= 1'b1;
+                            settle_2  <= 1'b1;
+                            settle_2r <= 1'b1;
+                            restarted <= 1'b0;
+                            timer     <= CW'(T_HOLD);
+                            state     <= RESETTLE_0;
                         end else state <= LISTEN;
                     end else timer <= timer - 1'b1;
                 end

@@ -3,6 +3,7 @@ module lw_cal_ref #(
     parameter int T_BIAS     = 80,
     parameter int T_DET      = 16,
     parameter int T_1        = 16,
+    parameter int T_2R       = 80,
     parameter int T_2        = 8,
     parameter int T_HOLD     = 8,
     parameter int SLOW_MUL   = 10,
@@ -28,6 +29,7 @@ module lw_cal_ref #(
     output logic       settle_det,
     output logic       settle_1,
     output logic       settle_2,
+    output logic       settle_2r,
     output logic       speed_f,
     output logic       ready,
     output logic       cal_fail,
@@ -70,6 +72,7 @@ module lw_cal_ref #(
         settle_det = 1'b1;
         settle_1   = 1'b1;
         settle_2   = 1'b1;
+        settle_2r  = 1'b1;
         speed_f    = 1'b1;
         ready      = 1'b0;
         cal_fail   = 1'b0;
@@ -78,16 +81,37 @@ module lw_cal_ref #(
         dout       = 1'b0;
     endtask
 
-    // SETTLE_1 and SETTLE_2 closed, then released in order, NULL kept
+    // SETTLE_2R held T_2R clocks past SETTLE_2; true if a run of ones past the overload length ended it early
+    task automatic release_2r(input bit watch, output bit tripped);
+        int ones_run = 0;
+        tripped = 1'b0;
+        settle_2 = 1'b0;
+        repeat (T_2R + 1) begin
+            step();
+            ones_run = decision ? ones_run + 1 : 0;
+            if (watch && ones_run > (speed_f ? OVL_FAST : OVL_SLOW)) begin
+                tripped = 1'b1;
+                return;
+            end
+        end
+        settle_2r = 1'b0;
+    endtask
+
+    // SETTLE_1, SETTLE_2 and SETTLE_2R closed, then released in order, NULL kept; restarted once at most
     task automatic resettle();
-        settle_1 = 1'b1;
-        settle_2 = 1'b1;
+        bit tripped, watch = 1'b1;
         overload = 1'b1;
         ready    = 1'b0;
-        hold(T_HOLD + 1);
-        settle_1 = 1'b0;
-        hold(wait_of(T_1, speed_f));
-        settle_2 = 1'b0;
+        do begin
+            settle_1  = 1'b1;
+            settle_2  = 1'b1;
+            settle_2r = 1'b1;
+            hold(T_HOLD + 1);
+            settle_1 = 1'b0;
+            hold(wait_of(T_1, speed_f));
+            release_2r(watch, tripped);
+            watch = 1'b0;
+        end while (tripped);
         repeat (wait_of(T_2, speed_f)) begin
             step();
             trim = listen_code();
@@ -109,6 +133,7 @@ module lw_cal_ref #(
 
     task automatic calibrate();
         logic [5:0] code;
+        bit tripped;
         int accumulator = 0, total = 0;
 
         // settle order
@@ -117,7 +142,7 @@ module lw_cal_ref #(
         repeat (T_DET + 1) begin step(); speed_f = spd; end
         settle_1 = 1'b0;
         hold(wait_of(T_1, speed_f));
-        settle_2 = 1'b0;
+        release_2r(1'b0, tripped);
         hold(wait_of(T_2, speed_f));
 
         // binary search

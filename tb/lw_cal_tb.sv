@@ -3,21 +3,25 @@ module lw_cal_tb;
     logic clk = 1'b0, rst_n = 1'b0, speed = 1'b1, d = 1'b0;
     logic [5:0] margin = 6'd12;
     wire  [5:0] trim, null_code;
-    wire settle_det, settle_1, settle_2, speed_f, ready, cal_fail, overload, dout;
+    wire settle_det, settle_1, settle_2, settle_2r, speed_f, ready, cal_fail, overload, dout;
+    localparam int T_2R = 80;
 
-    lw_cal dut (.clk, .rst_n, .speed, .margin, .d, .trim, .settle_det, .settle_1, .settle_2, .speed_f,
-                .ready, .cal_fail, .overload, .null_code, .dout);
+    lw_cal #(.T_2R(T_2R)) dut (.clk, .rst_n, .speed, .margin, .d, .trim, .settle_det, .settle_1, .settle_2,
+                               .settle_2r, .speed_f, .ready, .cal_fail, .overload, .null_code, .dout);
 
     wire [5:0] ref_trim, ref_null_code;
-    wire ref_settle_det, ref_settle_1, ref_settle_2, ref_speed_f, ref_ready, ref_cal_fail, ref_overload, ref_dout;
+    wire ref_settle_det, ref_settle_1, ref_settle_2, ref_settle_2r, ref_speed_f, ref_ready, ref_cal_fail, ref_overload,
+         ref_dout;
 
-    lw_cal_ref model (.clk, .rst_n, .speed, .margin, .d, .trim(ref_trim), .settle_det(ref_settle_det),
-                      .settle_1(ref_settle_1), .settle_2(ref_settle_2), .speed_f(ref_speed_f), .ready(ref_ready),
-                      .cal_fail(ref_cal_fail), .overload(ref_overload), .null_code(ref_null_code), .dout(ref_dout));
+    lw_cal_ref #(.T_2R(T_2R)) model (.clk, .rst_n, .speed, .margin, .d, .trim(ref_trim), .settle_det(ref_settle_det),
+                      .settle_1(ref_settle_1), .settle_2(ref_settle_2), .settle_2r(ref_settle_2r),
+                      .speed_f(ref_speed_f), .ready(ref_ready), .cal_fail(ref_cal_fail), .overload(ref_overload),
+                      .null_code(ref_null_code), .dout(ref_dout));
 
     always #625 clk = ~clk;  // 800 kHz
 
     int failures = 0, cases = 0, unknown = 0, mismatches = 0;
+    int startup_fast = -1, startup_slow = -1;  // clocks from RST_N release to READY
     bit compare_on = 1'b0;     // set once the first reset has been checked
     // chain model: a trial at code c decides 1 when null_pos + noise > c (noise in codes, 6 is DR-5's 30 uV)
     real null_pos = 20.3, sigma_lsb = 0.0;
@@ -34,17 +38,44 @@ module lw_cal_tb;
 
     // every output against the reference model, half a clock after lw_cal's edge
     always @(posedge clk) begin
-        if (compare_on && {trim, null_code, settle_det, settle_1, settle_2, speed_f, ready, cal_fail, overload, dout} !==
-            {ref_trim, ref_null_code, ref_settle_det, ref_settle_1, ref_settle_2, ref_speed_f, ref_ready, ref_cal_fail,
-             ref_overload, ref_dout}) begin
+        if (compare_on && {trim, null_code, settle_det, settle_1, settle_2, settle_2r, speed_f, ready, cal_fail, overload,
+                           dout} !==
+            {ref_trim, ref_null_code, ref_settle_det, ref_settle_1, ref_settle_2, ref_settle_2r, ref_speed_f, ref_ready,
+             ref_cal_fail, ref_overload, ref_dout}) begin
             mismatches++;
             failures++;
             if (mismatches <= 10)
-                $display("FAIL model mismatch at t %0t: trim %0d/%0d null %0d/%0d settles %b%b%b/%b%b%b speed_f %b/%b ready %b/%b cal_fail %b/%b overload %b/%b dout %b/%b",
-                         $time, trim, ref_trim, null_code, ref_null_code, settle_det, settle_1, settle_2,
-                         ref_settle_det, ref_settle_1, ref_settle_2, speed_f, ref_speed_f, ready, ref_ready,
-                         cal_fail, ref_cal_fail, overload, ref_overload, dout, ref_dout);
+                $display("FAIL model mismatch at t %0t: trim %0d/%0d null %0d/%0d settles %b%b%b%b/%b%b%b%b speed_f %b/%b ready %b/%b cal_fail %b/%b overload %b/%b dout %b/%b",
+                         $time, trim, ref_trim, null_code, ref_null_code, settle_det, settle_1, settle_2, settle_2r,
+                         ref_settle_det, ref_settle_1, ref_settle_2, ref_settle_2r, speed_f, ref_speed_f, ready,
+                         ref_ready, cal_fail, ref_cal_fail, overload, ref_overload, dout, ref_dout);
         end
+    end
+
+    // SETTLE_2R against SETTLE_2 at every clock: closed whenever SETTLE_2 is, released T_2R clocks after it
+    int open_2r_violations = 0, releases = 0, release_errors = 0, restarts = 0, since_2 = -1;
+    bit last_2 = 1'b1, last_2r = 1'b1;
+    always @(posedge clk) begin
+        if (compare_on && settle_2 === 1'b1 && settle_2r !== 1'b1) begin
+            open_2r_violations++;
+            failures++;
+            if (open_2r_violations <= 10) $display("FAIL SETTLE_2R open while SETTLE_2 is closed at t %0t", $time);
+        end
+        if (!settle_2 && last_2) since_2 = 0;
+        else if (since_2 >= 0) since_2++;
+        if (rst_n && settle_2 && !last_2 && last_2r) restarts++;
+        if (!settle_2r && last_2r) begin
+            releases++;
+            if (since_2 != T_2R + 1) begin
+                release_errors++;
+                failures++;
+                $display("FAIL SETTLE_2R released %0d edges after SETTLE_2, not %0d, at t %0t",
+                         since_2, T_2R + 1, $time);
+            end
+        end
+        if (settle_2) since_2 = -1;
+        last_2 = settle_2;
+        last_2r = settle_2r;
     end
 
     // the gated clocks' edges, for the check that they stop while listening
@@ -60,10 +91,11 @@ module lw_cal_tb;
     endtask
 
     task automatic check_known(input string when);
-        if ((^{trim, null_code, settle_det, settle_1, settle_2, speed_f, ready, cal_fail, overload, dout}) === 1'bx) begin
+        if ((^{trim, null_code, settle_det, settle_1, settle_2, settle_2r, speed_f, ready, cal_fail, overload, dout}) === 1'bx) begin
             unknown++;
-            $display("FAIL unknown output %s: trim %b null %b settles %b%b%b speed_f %b ready %b cal_fail %b overload %b dout %b",
-                     when, trim, null_code, settle_det, settle_1, settle_2, speed_f, ready, cal_fail, overload, dout);
+            $display("FAIL unknown output %s: trim %b null %b settles %b%b%b%b speed_f %b ready %b cal_fail %b overload %b dout %b",
+                     when, trim, null_code, settle_det, settle_1, settle_2, settle_2r, speed_f, ready, cal_fail, overload,
+                     dout);
         end
     endtask
 
@@ -71,7 +103,7 @@ module lw_cal_tb;
         rst_n = 1'b0;
         repeat (3) @(posedge clk);
         check_known("in reset");
-        check(trim == 6'd63 && settle_det && settle_1 && settle_2 && !ready && !dout, "reset values");
+        check(trim == 6'd63 && settle_det && settle_1 && settle_2 && settle_2r && !ready && !dout, "reset values");
         compare_on = 1'b1;
         @(posedge clk) rst_n = 1'b1;
     endtask
@@ -89,7 +121,7 @@ module lw_cal_tb;
     // One calibration at a given null; checks NULL, TRIM, CAL_FAIL, and the settle order.
     task automatic calibrate(input real where, input real sigma, input real tolerance, output real err);
         bit ok;
-        int rel_det = -1, rel_1 = -1, rel_2 = -1, n = 0;
+        int rel_det = -1, rel_1 = -1, rel_2 = -1, rel_2r = -1, n = 0;
         int expect_trim;
         null_pos = where;
         sigma_lsb = sigma;
@@ -101,11 +133,17 @@ module lw_cal_tb;
             if (!settle_det && rel_det < 0) rel_det = n;
             if (!settle_1 && rel_1 < 0) rel_1 = n;
             if (!settle_2 && rel_2 < 0) rel_2 = n;
+            if (!settle_2r && rel_2r < 0) rel_2r = n;
             if (dout) check(0, "DOUT high before READY");
         end
         cases++;
         check(ready, "READY within 2000 clocks");
-        check(rel_det > 0 && rel_1 > rel_det && rel_2 > rel_1, "SETTLE_DET, SETTLE_1, SETTLE_2 released in order");
+        check(rel_det > 0 && rel_1 > rel_det && rel_2 > rel_1 && rel_2r > rel_2,
+              "SETTLE_DET, SETTLE_1, SETTLE_2, SETTLE_2R released in order");
+        check(rel_2r - rel_2 == T_2R + 1,
+              "SETTLE_2R released T_2R clocks after SETTLE_2 at calibration, either speed");
+        if (speed && startup_fast < 0) startup_fast = n;
+        if (!speed && startup_slow < 0) startup_slow = n;
         if (speed) check(n * 1.25 <= 800.0, "RST_N release to READY within 800 us in fast mode");
         err = real'(null_code) - where;
         check(err <= tolerance && err >= -tolerance, $sformatf("NULL within %0.1f codes", tolerance));
@@ -114,6 +152,31 @@ module lw_cal_tb;
         check(trim == expect_trim, "TRIM = NULL + MARGIN, clipped at 63");
         check(cal_fail == (null_code == 0 || null_code == 63 || null_code + margin >= 63), "CAL_FAIL at a rail");
         check_known("after READY");
+    endtask
+
+    task automatic wait_settle_2_open();
+        do begin @(negedge clk); #1; end while (settle_2);
+    endtask
+
+    // From READY: a blocker starts a re-settle, then a run of ones begins as SETTLE_2 opens. Returns the
+    // restarts of the re-settle and the clocks from SETTLE_2 opening to READY (-1 if READY never returned).
+    task automatic release_with_run(input int ones, output int restarted, output int clocks);
+        int first;
+        force_d = 1;
+        while (!settle_1) @(posedge clk);
+        force_d = -1;
+        first = restarts;
+        wait_settle_2_open();
+        force_d = 1;
+        clocks = 0;
+        while (!ready && clocks < 4000) begin
+            @(negedge clk); #1;
+            clocks++;
+            if (clocks == ones) force_d = -1;
+        end
+        force_d = -1;
+        restarted = restarts - first;
+        if (!ready) clocks = -1;
     endtask
 
     initial begin
@@ -177,10 +240,12 @@ module lw_cal_tb;
             logic [5:0] kept;
             bit went_low = 0, closed = 0;
             int n = 0;
+            int released;
             kept = null_code;
+            released = releases;
             cases++;
             force_d = 1;
-            while (n < 200) begin
+            while (n < 300) begin
                 @(posedge clk); n++;
                 if (!ready) went_low = 1;
                 if (settle_1 && settle_2) closed = 1;
@@ -189,11 +254,13 @@ module lw_cal_tb;
             end
             check(went_low && closed && overload, "a run of ones past 32 clocks re-settles and raises OVERLOAD");
             check(ready && null_code == kept, "the re-settle returns to READY with NULL kept");
+            check(releases == released + 1 && release_errors == 0,
+                  "SETTLE_2R released T_2R clocks after SETTLE_2 at an overload re-settle");
         end
         // The second review's case 2: a blocker leaving leaves the chain stuck low; idle is not.
         begin
             bit resettled = 0;
-            int n = 0;
+            int n = 0, released;
             // Idle chain: zeros at the listening code, ones at the probe code. No re-settle.
             do_reset(); force_d = -1; null_pos = 25.5;
             wait_ready(2000, ok);
@@ -204,9 +271,40 @@ module lw_cal_tb;
             // Stuck low: zeros at any code. The probe fails and the chain is re-settled.
             cases++;
             force_d = 0; resettled = 0; n = 0;
+            released = releases;
             while (n < 1300) begin @(posedge clk); n++; if (settle_1) resettled = 1; end
             check(resettled && overload, "a chain stuck low is re-settled after the probe");
+            check(releases == released + 1 && release_errors == 0,
+                  "SETTLE_2R released T_2R clocks after SETTLE_2 at a probe's re-settle");
             force_d = -1;
+        end
+
+        // An overload during T_2R: the listening watch's run of 33 ones restarts the re-settle, 32 do not.
+        // Ones that last through the repeated release do not restart it again, and READY returns.
+        begin
+            int restarted, clocks;
+            logic [5:0] kept;
+            do_reset(); force_d = -1; null_pos = 25.5;
+            wait_ready(2000, ok);
+            kept = null_code;
+            repeat (40) @(posedge clk);
+            release_with_run(32, restarted, clocks);
+            cases++;
+            check(restarted == 0 && clocks == T_2R + 1 + 9 + 1, "32 ones during T_2R do not restart the re-settle");
+            repeat (40) @(posedge clk);
+            release_with_run(33, restarted, clocks);
+            cases++;
+            check(restarted == 1 && clocks > 0 && null_code == kept && overload,
+                  "33 ones during T_2R restart the re-settle once, NULL kept");
+            check(clocks == 33 + 9 + 17 + T_2R + 1 + 9 + 1,
+                  $sformatf("the restart repeats the whole release (%0d clocks)", clocks));
+            repeat (40) @(posedge clk);
+            release_with_run(5000, restarted, clocks);
+            cases++;
+            check(restarted == 1 && clocks > 0, "ones through both releases: one restart, then READY");
+            force_d = -1;
+            wait_ready(2000, ok);
+            check(ok && release_errors == 0 && open_2r_violations == 0, "SETTLE_2R guards held through the restarts");
         end
 
         // Slow mode from reset: settle waits ten times longer, the search and the counting phase the same.
@@ -231,7 +329,7 @@ module lw_cal_tb;
         // Slow mode: a legal run of 160 ones passes, 321 ones re-settle with the slow waits.
         begin
             bit went_low = 0;
-            int n = 0;
+            int n = 0, released;
             null_pos = 22.5; sigma_lsb = 0.0; force_d = -1; speed = 1'b0;
             repeat (4) @(posedge clk);
             do_reset();
@@ -247,14 +345,28 @@ module lw_cal_tb;
                 if (went_low && ready) break;
             end
             cases++;
-            check(went_low && overload && ready && n > 321 + 160 + 80, "slow mode: ones past 320 clocks re-settle with the slow waits");
+            check(went_low && overload && ready && n > 321 + 160 + T_2R + 80, "slow mode: ones past 320 clocks re-settle with the slow waits");
+            check(release_errors == 0 && open_2r_violations == 0,
+                  "slow mode: SETTLE_2R released T_2R clocks after SETTLE_2 at an overload re-settle");
+            // T_2R is shorter than the slow watch's run, so ones all through it cannot restart the re-settle.
+            begin
+                int restarted, clocks;
+                repeat (40) @(posedge clk);
+                release_with_run(T_2R + 1, restarted, clocks);
+                cases++;
+                check(restarted == 0 && clocks == T_2R + 1 + 81 + 1,
+                      "slow mode: ones all through T_2R do not restart");
+            end
             // A chain stuck low in slow mode is probed after 10240 zeros and re-settled.
             do_reset(); force_d = -1;
             wait_ready(4000, ok);
             force_d = 0; n = 0; went_low = 0;
-            while (n < 10300) begin @(posedge clk); n++; if (settle_1) went_low = 1; end
+            released = releases;
+            while (n < 10600) begin @(posedge clk); n++; if (settle_1) went_low = 1; end
             cases++;
             check(went_low && overload, "slow mode: a chain stuck low is re-settled after its probe");
+            check(releases == released + 1 && release_errors == 0 && open_2r_violations == 0,
+                  "slow mode: SETTLE_2R released T_2R clocks after SETTLE_2 at a probe's re-settle");
             force_d = -1; speed = 1'b1;
         end
 
@@ -265,7 +377,7 @@ module lw_cal_tb;
         rst_n = 1'b0;
         #1;
         cases++;
-        check(trim == 6'd63 && settle_det && settle_1 && settle_2 && !ready && !dout && null_code == 0,
+        check(trim == 6'd63 && settle_det && settle_1 && settle_2 && settle_2r && !ready && !dout && null_code == 0,
               "RST_N asserted in the counting phase resets at once");
         check_known("after a reset in the counting phase");
         calibrate(33.5, 0.0, 1.0, err);
@@ -309,6 +421,14 @@ module lw_cal_tb;
             check(speed_changes > 0 && resettles > 0 && probes > 0, "random listening reached SPEED changes, re-settles and probes");
         end
 
+        cases++;
+        check(open_2r_violations == 0 && release_errors == 0 && restarts > 0,
+              $sformatf("SETTLE_2R closed whenever SETTLE_2 is and released T_2R after it: %0d releases, %0d restarts",
+                        releases, restarts));
+        $display("settle_2r_releases = %0d", releases);
+        $display("settle_2r_restarts = %0d", restarts);
+        $display("startup_fast_us = %0.2f", startup_fast * 1.25);
+        $display("startup_slow_us = %0.2f", startup_slow * 1.25);
         $display("cases = %0d", cases);
         $display("model_mismatches = %0d", mismatches);
         $display("unknown_outputs = %0d", unknown);

@@ -108,7 +108,7 @@ demo: deps
 STRONG_RUN := build/decode-strong/spec/decode_strong/tt
 decode-strong: netlists layouts rtl
 	signoff sim signoff/leanwake.toml decode_strong --corner tt --out build/decode-strong
-	$(PYTHON) -m leanwake.decode $(STRONG_RUN)/dout.txt --burst-start 740e-6 --burst-start 860e-6 --vdd 1.8
+	$(PYTHON) -m leanwake.decode $(STRONG_RUN)/dout.txt --burst-start 841.25e-6 --burst-start 961.25e-6 --vdd 1.8
 	@grep -h "ready_time_us\|null_code\|overload_trips\|Total analysis time" $(STRONG_RUN)/run.log
 
 # The second review's blocker that leaves after READY, at tt, outside CI: the deafness probe re-settles
@@ -116,14 +116,14 @@ decode-strong: netlists layouts rtl
 LEAVING_RUN := build/decode-leaving/spec/decode_blocker_leaving/tt
 decode-leaving: netlists layouts rtl
 	signoff sim signoff/leanwake.toml decode_blocker_leaving --corner tt --out build/decode-leaving
-	$(PYTHON) -m leanwake.decode $(LEAVING_RUN)/dout.txt --burst-start 2150e-6 --vdd 1.8
+	$(PYTHON) -m leanwake.decode $(LEAVING_RUN)/dout.txt --burst-start 2453.75e-6 --vdd 1.8
 	@grep -h "ready_time_us\|overload_us\|after_ready_us\|probe_us\|ready_third_us\|probe_resettled\|out2_probe_mv\|Total analysis time" $(LEAVING_RUN)/run.log
 
 # Slow mode end to end at tt, outside CI: calibration, then 1001 at 5 kb/s and 6 mV peak (hours of CPU).
 SLOW_RUN := build/decode-slow/spec/decode_slow/tt
 decode-slow: netlists layouts rtl
 	signoff sim signoff/leanwake.toml decode_slow --corner tt --out build/decode-slow
-	$(PYTHON) -m leanwake.decode $(SLOW_RUN)/dout.txt --burst-start 1000e-6 --chip 100e-6 --vdd 1.8
+	$(PYTHON) -m leanwake.decode $(SLOW_RUN)/dout.txt --burst-start 1101.25e-6 --chip 100e-6 --vdd 1.8
 	@grep -h "ready_time_us\|null_code\|overload_trips\|Total analysis time" $(SLOW_RUN)/run.log
 
 # DR-7: a timed 5 us RF slice of the whole macro at each corner (outside CI; recorded in doc/).

@@ -1,7 +1,7 @@
 leanwake decode_blocker: the pattern 1001 at 6 mV peak with a 36 mV peak CW blocker 2 MHz away
 .param t_rst=10u speed=1 speed2=1 t_spd=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
-.param t_blk=705u t_burst=800u chip=10u vpk=6m vblk=36m
+.param t_blk=806.25u t_burst=1002.5u chip=10u vpk=6m vblk=36m
 .csparam t_blk_c={t_blk}
 .include $ROOT/benches/lib/harness.sp
 
@@ -20,7 +20,7 @@ brf rf_emf 0 V = {2*vpk} * v(env) * sin(2*3.141592653589793*433.92e6*time)
 .save v(dout) v(ready) v(overload) i(vdda_src) i(vddd_src)
 .control
 set num_threads=1
-tran 0.25u 885u
+tran 0.25u 1087.5u
 * overload and re-settle times
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_overload when v(overload)=0.9 rise=1

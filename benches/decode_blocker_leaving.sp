@@ -1,7 +1,7 @@
 leanwake decode_blocker_leaving: a 36 mV peak CW blocker 2 MHz away arrives after READY and leaves, then the pattern 1001 at 6 mV peak
 .param t_rst=10u speed=1 speed2=1 t_spd=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
-.param t_blk=705u t_leave=805u t_burst=2150u chip=10u vpk=6m vblk=36m
+.param t_blk=806.25u t_leave=1007.5u t_burst=2453.75u chip=10u vpk=6m vblk=36m
 .csparam t_blk_c={t_blk}
 .csparam t_leave_c={t_leave}
 .csparam t_burst_c={t_burst}
@@ -9,8 +9,8 @@ leanwake decode_blocker_leaving: a 36 mV peak CW blocker 2 MHz away arrives afte
 
 * The blocker arrives after READY as in decode_blocker and leaves soon after READY has returned from
 * the overload re-settle, so the carrier costs as little as possible. Its leaving drives the chain low,
-* and the deafness probe follows 1024 clocks of zeros after that READY (about 2075 us). The pattern
-* starts after the READY that follows the probe and its re-settle (about 2130 us).
+* and the deafness probe follows 1024 clocks of zeros after that READY (about 2275 us). The pattern
+* starts after the READY that follows the probe and its re-settle (about 2430 us).
 venv env 0 pwl(0 0 {t_burst} 0 {t_burst+10n} 1 {t_burst+chip} 1 {t_burst+chip+10n} 0
 + {t_burst+3*chip} 0 {t_burst+3*chip+10n} 1 {t_burst+4*chip} 1 {t_burst+4*chip+10n} 0
 + {t_burst+5*chip} 0 {t_burst+5*chip+10n} 1 {t_burst+7*chip} 1 {t_burst+7*chip+10n} 0)
@@ -24,7 +24,7 @@ brf rf_emf 0 V = {2*vpk} * v(env) * sin(2*3.141592653589793*433.92e6*time)
 .save v(dout) v(ready) v(overload) v(xlw.settle_1) v(xlw.out2) v(xlw.vcm2) i(vdda_src) i(vddd_src)
 .control
 set num_threads=1
-tran 0.25u 2235u
+tran 0.25u 2538.75u
 
 * READY, overload and re-settle times
 meas tran t_ready when v(ready)=0.9 rise=1

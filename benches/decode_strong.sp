@@ -1,7 +1,7 @@
 leanwake decode_strong: the pattern 1001 at 10 mV and then at 36 mV peak, fast mode, after calibration
 .param t_rst=10u speed=1 speed2=1 t_spd=1 s0=1 t_ramp=1u
 .param m5=0 m4=0 m3=1 m2=1 m1=0 m0=0
-.param t_burst=740u t_burst2=860u chip=10u vpk=10m vpk2=36m
+.param t_burst=841.25u t_burst2=961.25u chip=10u vpk=10m vpk2=36m
 .include $ROOT/benches/lib/harness.sp
 
 * chips 1 0 0 1 0 1 1 0 in each pattern, EMF twice the peak
@@ -21,24 +21,24 @@ brf rf_emf 0 V = ({2*vpk} * v(env) + {2*vpk2} * v(env2)) * sin(2*3.1415926535897
 .control
 set num_threads=1
 * The record runs 40 us past the last run of ones, long enough for a stuck chain to trip the watch.
-tran 0.25u 960u
+tran 0.25u 1061.25u
 * READY time and NULL code
 meas tran t_ready when v(ready)=0.9 rise=1
 let ready_time_us = t_ready * 1e6
 print ready_time_us
-meas tran null_b5 find v(null5) at=959u
-meas tran null_b4 find v(null4) at=959u
-meas tran null_b3 find v(null3) at=959u
-meas tran null_b2 find v(null2) at=959u
-meas tran null_b1 find v(null1) at=959u
-meas tran null_b0 find v(null0) at=959u
+meas tran null_b5 find v(null5) at=1060u
+meas tran null_b4 find v(null4) at=1060u
+meas tran null_b3 find v(null3) at=1060u
+meas tran null_b2 find v(null2) at=1060u
+meas tran null_b1 find v(null1) at=1060u
+meas tran null_b0 find v(null0) at=1060u
 let null_code = 32*(null_b5 gt 0.9) + 16*(null_b4 gt 0.9) + 8*(null_b3 gt 0.9) + 4*(null_b2 gt 0.9) + 2*(null_b1 gt 0.9) + (null_b0 gt 0.9)
 print null_code
-meas tran cal_fail_v find v(cal_fail) at=959u
+meas tran cal_fail_v find v(cal_fail) at=1060u
 let cal_failed = cal_fail_v gt 0.9
 print cal_failed
 * OVERLOAD holds until reset, so its rises number 0 or 1 and its peak counts them.
-meas tran overload_peak max v(overload) from=1u to=960u
+meas tran overload_peak max v(overload) from=1u to=1061.25u
 let overload_trips = overload_peak gt 0.9
 print overload_trips
 linearize v(dout) v(ready)

@@ -7,12 +7,12 @@ vrf rf_emf 0 0
 .save v(ready) i(vdda_src) i(vddd_src)
 .control
 set num_threads=1
-tran 0.5u 900u
-* average over 800 to 900 us
+tran 0.5u 1000u
+* average over 900 to 1000 us
 * d_cosim draws no supply current, so the logic's share is missing from these figures.
-meas tran ready_low min v(ready) from=800u to=900u
-meas tran ia avg i(vdda_src) from=800u to=900u
-meas tran id avg i(vddd_src) from=800u to=900u
+meas tran ready_low min v(ready) from=900u to=1000u
+meas tran ia avg i(vdda_src) from=900u to=1000u
+meas tran id avg i(vddd_src) from=900u to=1000u
 if ready_low > 0.5*vddc
   let power_uw = -vddc * (ia + id) * 1e6
   let analog_uw = -vddc * ia * 1e6

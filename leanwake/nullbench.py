@@ -28,10 +28,10 @@ class BenchError(Exception):
 
 
 def logic_waits(path=ROOT / "rtl/lw_cal.sv"):
-    """{T_DET, T_1, T_2}: the logic's settle waits in clocks, read from its parameters."""
+    """{T_DET, T_1, T_2R, T_2}: the logic's settle waits in clocks, read from its parameters."""
     text = Path(path).read_text()
     waits = {}
-    for name in ("T_DET", "T_1", "T_2"):
+    for name in ("T_DET", "T_1", "T_2R", "T_2"):
         match = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
         if not match:
             raise BenchError(f"{path}: no parameter {name}")
@@ -81,7 +81,8 @@ def deck(header, netlist, vdd, waits, phases=("null", "step")):
     t_sdet = 20e-6
     t_s1 = t_sdet + waits["T_DET"] * TCLK
     t_s2 = t_s1 + waits["T_1"] * TCLK
-    t_search = t_s2 + waits["T_2"] * TCLK
+    t_s2r = t_s2 + waits["T_2R"] * TCLK
+    t_search = t_s2r + waits["T_2"] * TCLK
     # The clock starts 10 clocks before SETTLE_1 opens, so that the slicer's kickback is in the chain's
     # state when SETTLE_2 opens.
     t_clk = t_s1 - 10 * TCLK
@@ -91,7 +92,7 @@ def deck(header, netlist, vdd, waits, phases=("null", "step")):
     return f"""* leanwake null bench (written by leanwake/nullbench.py)
 .include "{header}"
 .include "{netlist}"
-.param t_sdet={t_sdet} t_s1={t_s1} t_s2={t_s2} t_clk={t_clk}
+.param t_sdet={t_sdet} t_s1={t_s1} t_s2={t_s2} t_s2r={t_s2r} t_clk={t_clk}
 vdda_src vdda 0 {vdd}
 vddd_src vddd 0 {vdd}
 iibias vdda ibias 100n
@@ -100,6 +101,7 @@ rrf rfin 0 300
 vsdet settle_det 0 pwl(0 {vdd} {{t_sdet}} {vdd} {{t_sdet+2n}} 0)
 vs1 settle_1 0 pwl(0 {vdd} {{t_s1}} {vdd} {{t_s1+2n}} 0)
 vs2 settle_2 0 pwl(0 {vdd} {{t_s2}} {vdd} {{t_s2+2n}} 0)
+vs2r settle_2r 0 pwl(0 {vdd} {{t_s2r}} {vdd} {{t_s2r+2n}} 0)
 vsf speed_f 0 {vdd}
 * The clock, 800 kHz with 2 ns edges through 50 ohm, on from t_clk.
 vclk_raw clk_raw 0 pulse(0 {vdd} 0.3125u 2n 2n 0.623u 1.25u)
@@ -119,7 +121,7 @@ vtap det_in det_out dc 0
 xbias vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
 xdet vdda 0 rfin vg ibdet settle_det det_out rep_out lw_detpair
 xbb vdda 0 det_in rep_out out1 out1 vcm1 vbn vbnc vbp vbpc settle_1 speed_f lw_bbamp
-xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 lw_gain2
+xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 settle_2r lw_gain2
 xsl vddd 0 out2 vcm2 clk trim5 trim4 trim3 trim2 trim1 trim0 dec lw_slicer
 .save v(dec) v(det_out) v(rep_out)
 .control

@@ -80,27 +80,28 @@ def test_missing_and_garbled_output_fail():
 
 def test_logic_waits_are_read_from_the_rtl(tmp_path):
     waits = nullbench.logic_waits()
-    assert set(waits) == {"T_DET", "T_1", "T_2"} and all(value > 0 for value in waits.values())
+    assert set(waits) == {"T_DET", "T_1", "T_2R", "T_2"} and all(value > 0 for value in waits.values())
     (tmp_path / "bad.sv").write_text("module x; endmodule\n")
     with pytest.raises(nullbench.BenchError):
         nullbench.logic_waits(tmp_path / "bad.sv")
 
 
 def test_deck_opens_the_settle_lines_in_order():
-    text = nullbench.deck("h.spice", "n.spice", 1.8, {"T_DET": 16, "T_1": 16, "T_2": 8})
+    text = nullbench.deck("h.spice", "n.spice", 1.8, {"T_DET": 16, "T_1": 16, "T_2R": 80, "T_2": 8})
     params = dict(word.split("=") for word in text.split(".param ", 1)[1].split("\n", 1)[0].split())
-    assert float(params["t_sdet"]) < float(params["t_s1"]) < float(params["t_s2"])
+    assert float(params["t_sdet"]) < float(params["t_s1"]) < float(params["t_s2"]) < float(params["t_s2r"])
     assert float(params["t_s2"]) - float(params["t_s1"]) == pytest.approx(16 * 1.25e-6)
+    assert float(params["t_s2r"]) - float(params["t_s2"]) == pytest.approx(80 * 1.25e-6)
 
 
 def test_deck_waits_less_as_the_bisection_narrows():
-    text = nullbench.deck("h.spice", "n.spice", 1.8, {"T_DET": 16, "T_1": 16, "T_2": 8})
+    text = nullbench.deck("h.spice", "n.spice", 1.8, {"T_DET": 16, "T_1": 16, "T_2R": 80, "T_2": 8})
     assert "compose settle values 6 5 4 4 3 3 3" in text and "while s < 7" in text
     assert list(nullbench.SETTLE_CLOCKS) == sorted(nullbench.SETTLE_CLOCKS, reverse=True)
 
 
 def test_only_the_drift_deck_waits_and_reads_late():
-    waits = {"T_DET": 16, "T_1": 16, "T_2": 8}
+    waits = {"T_DET": 16, "T_1": 16, "T_2R": 80, "T_2": 8}
     null, drift = nullbench.deck("h", "n", 1.8, waits), nullbench.deck("h", "n", 1.8, waits, ("null", "late"))
     assert "450u" not in null and "threshold_step_uv" in null and "threshold_late_uv" not in null
     assert "450u" in drift and "threshold_late_uv" in drift and "threshold_step_uv" not in drift

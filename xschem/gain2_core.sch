@@ -15,8 +15,11 @@ C {devices/ipin.sym} -800 240 0 0 {name=p6 lab=VBNC}
 C {devices/ipin.sym} -800 280 0 0 {name=p7 lab=VBP}
 C {devices/ipin.sym} -800 320 0 0 {name=p8 lab=VBPC}
 C {devices/ipin.sym} -800 360 0 0 {name=p9 lab=SETTLE_2}
-C {devices/opin.sym} -800 400 0 0 {name=p10 lab=SET}
-C {devices/opin.sym} -800 440 0 0 {name=p11 lab=SETB}
+C {devices/ipin.sym} -800 400 0 0 {name=p10 lab=SETTLE_2R}
+C {devices/opin.sym} -800 440 0 0 {name=p11 lab=SET}
+C {devices/opin.sym} -800 480 0 0 {name=p12 lab=SETB}
+C {devices/opin.sym} -800 520 0 0 {name=p13 lab=SETR}
+C {devices/opin.sym} -800 560 0 0 {name=p14 lab=SETRB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT
 L=4
 W=2
@@ -356,3 +359,117 @@ C {devices/lab_pin.sym} -20 900 0 0 {name=l70 sig_type=std_logic lab=SET}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l71 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l72 sig_type=std_logic lab=VSSA}
 T {minimum inverter: static CMOS, no bias current} 60 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MI4P
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l73 sig_type=std_logic lab=rb0}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l74 sig_type=std_logic lab=SETTLE_2R}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l75 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l76 sig_type=std_logic lab=VDDA}
+T {minimum inverter: static CMOS, no bias current} 660 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MI4N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l77 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l78 sig_type=std_logic lab=SETTLE_2R}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l79 sig_type=std_logic lab=rb0}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l80 sig_type=std_logic lab=VSSA}
+T {minimum inverter: static CMOS, no bias current} 1260 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=MI5P
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 930 0 1 {name=l81 sig_type=std_logic lab=SETR}
+C {devices/lab_pin.sym} 1780 900 0 0 {name=l82 sig_type=std_logic lab=rb0}
+C {devices/lab_pin.sym} 1820 870 0 1 {name=l83 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1820 900 0 1 {name=l84 sig_type=std_logic lab=VDDA}
+T {minimum inverter: static CMOS, no bias current} 1860 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MI5N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 930 0 1 {name=l85 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2380 900 0 0 {name=l86 sig_type=std_logic lab=rb0}
+C {devices/lab_pin.sym} 2420 870 0 1 {name=l87 sig_type=std_logic lab=SETR}
+C {devices/lab_pin.sym} 2420 900 0 1 {name=l88 sig_type=std_logic lab=VSSA}
+T {minimum inverter: static CMOS, no bias current} 2460 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 900 0 0 {name=MI6P
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 930 0 1 {name=l89 sig_type=std_logic lab=SETRB}
+C {devices/lab_pin.sym} 2980 900 0 0 {name=l90 sig_type=std_logic lab=SETR}
+C {devices/lab_pin.sym} 3020 870 0 1 {name=l91 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3020 900 0 1 {name=l92 sig_type=std_logic lab=VDDA}
+T {minimum inverter: static CMOS, no bias current} 3060 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MI6N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l93 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l94 sig_type=std_logic lab=SETR}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l95 sig_type=std_logic lab=SETRB}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l96 sig_type=std_logic lab=VSSA}
+T {minimum inverter: static CMOS, no bias current} 60 1240 0 0 0.15 0.15 {}

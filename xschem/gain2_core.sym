@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -120 130 -120 {}
-L 4 -130 160 130 160 {}
-L 4 -130 -120 -130 160 {}
-L 4 130 -120 130 160 {}
+L 4 -130 200 130 200 {}
+L 4 -130 -120 -130 200 {}
+L 4 130 -120 130 200 {}
 B 5 -152.5 -102.5 -147.5 -97.5 {name=VDDA dir=inout}
 L 7 -150 -100 -130 -100 {}
 T {VDDA} -125 -104 0 0 0.2 0.2 {}
@@ -41,11 +41,20 @@ T {VBPC} -125 56 0 0 0.2 0.2 {}
 B 5 -152.5 77.5 -147.5 82.5 {name=SETTLE_2 dir=in}
 L 7 -150 80 -130 80 {}
 T {SETTLE_2} -125 76 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=SET dir=out}
+B 5 -152.5 97.5 -147.5 102.5 {name=SETTLE_2R dir=in}
 L 7 -150 100 -130 100 {}
-T {SET} -125 96 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=SETB dir=out}
+T {SETTLE_2R} -125 96 0 0 0.2 0.2 {}
+B 5 -152.5 117.5 -147.5 122.5 {name=SET dir=out}
 L 7 -150 120 -130 120 {}
-T {SETB} -125 116 0 0 0.2 0.2 {}
-T {@symname} -60 170 0 0 0.25 0.25 {}
+T {SET} -125 116 0 0 0.2 0.2 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=SETB dir=out}
+L 7 -150 140 -130 140 {}
+T {SETB} -125 136 0 0 0.2 0.2 {}
+B 5 -152.5 157.5 -147.5 162.5 {name=SETR dir=out}
+L 7 -150 160 -130 160 {}
+T {SETR} -125 156 0 0 0.2 0.2 {}
+B 5 -152.5 177.5 -147.5 182.5 {name=SETRB dir=out}
+L 7 -150 180 -130 180 {}
+T {SETRB} -125 176 0 0 0.2 0.2 {}
+T {@symname} -60 210 0 0 0.25 0.25 {}
 T {@name} 60 -140 0 0 0.2 0.2 {}

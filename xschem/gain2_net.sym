@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -120 130 -120 {}
-L 4 -130 60 130 60 {}
-L 4 -130 -120 -130 60 {}
-L 4 130 -120 130 60 {}
+L 4 -130 120 130 120 {}
+L 4 -130 -120 -130 120 {}
+L 4 130 -120 130 120 {}
 B 5 -152.5 -102.5 -147.5 -97.5 {name=VDDA dir=inout}
 L 7 -150 -100 -130 -100 {}
 T {VDDA} -125 -104 0 0 0.2 0.2 {}
@@ -32,5 +32,14 @@ T {SET} -125 -4 0 0 0.2 0.2 {}
 B 5 -152.5 17.5 -147.5 22.5 {name=SETB dir=in}
 L 7 -150 20 -130 20 {}
 T {SETB} -125 16 0 0 0.2 0.2 {}
-T {@symname} -60 70 0 0 0.25 0.25 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=SETR dir=in}
+L 7 -150 40 -130 40 {}
+T {SETR} -125 36 0 0 0.2 0.2 {}
+B 5 -152.5 57.5 -147.5 62.5 {name=SETRB dir=in}
+L 7 -150 60 -130 60 {}
+T {SETRB} -125 56 0 0 0.2 0.2 {}
+B 5 -152.5 77.5 -147.5 82.5 {name=VBN dir=in}
+L 7 -150 80 -130 80 {}
+T {VBN} -125 76 0 0 0.2 0.2 {}
+T {@symname} -60 130 0 0 0.25 0.25 {}
 T {@name} 60 -140 0 0 0.2 0.2 {}

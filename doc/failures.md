@@ -410,3 +410,17 @@ Each entry: what failed, its cause, its fix. Newest last.
   caught. It reads 1100 us at slow_cold and 1071 us at fast_hot, as before. The unfaulted start-up at tt
   reads 731 us before and after, with every settle time unchanged, and decode_6mv at tt decodes with 0 bit
   errors, READY at 700.94 us and NULL 20 (39 CPU-minutes).
+
+## Second release path across Cf2 (lw_gain2, SR-4)
+- What failed: with the shared diffusions of MS, MD, MRD and MR given a perimeter equal to the gate width,
+  gain2_loop read hp_hz 7.2 Hz at tt and 15.3 Hz at fast_hot. The first gain2_release runs left OUT2
+  anywhere within about 10 mV from one identical release to the next, and the corner with MR closed
+  was 8.7 kHz at tt where about 5 kHz was planned.
+- Cause: the kit's BSIM4 (version 4.5, permod 1) replaces a pd not above the effective width by its
+  default, about 2.5e-13 S a terminal at ff, 70 C. The release's charge is not resolved at reltol 1e-4.
+  The gate capacitance of Ri's halves, whose gates follow OUT through the replica, shorts the half on
+  OUT's side above about 1 kHz, so Ri conducts about twice its DC value where the noise is.
+- Fix: every shared INM_O diffusion has its field edges split between its two devices, so that each pd
+  exceeds the width: 8.1 Hz at fast_hot against 10.6 before (gain2_loop, schematic). gain2_release runs
+  at reltol 1e-6, where three identical releases agree within 3 uV at OUT2. The replica has 14 units
+  instead of 8: 6.2 kHz at tt, 4.5 kHz at slow_cold (gain2_release, schematic).

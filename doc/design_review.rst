@@ -133,12 +133,19 @@ Second review of the plan
      - Baseline wander over a 32-bit slow-mode packet (6.4 ms)
      - serious
      - each stage's high-pass corner at most 2.5 Hz (a time constant of ten packets)
-     - bbamp_loop and gain2_loop hp_hz: bbamp 0.014 Hz at tt and 1.27 Hz at fast_hot with lw_bbamp extracted (met); gain2 0.11 / 0.024 / 10.6 Hz at tt / slow_cold / fast_hot (schematic): unmet at 70 C (TR-6)
+     - bbamp_loop and gain2_loop hp_hz: bbamp 0.014 Hz at tt and 1.27 Hz at fast_hot with lw_bbamp extracted (met); gain2 0.118 / 0.046 / 8.12 Hz at tt / slow_cold / fast_hot (schematic, with the two-step release's switch in the same diffusion strip): unmet at 70 C (TR-6)
    * - SR-4
      - Opening SETTLE_2 freezes chain noise into the null
      - moderate
-     - SETTLE_2 opened in two steps through an intermediate resistance; the plan was reviewed (TS-1 to TS-8)
-     - not built (listed)
+     - SETTLE_2 opened in two steps: a second path across Cf2 (switch MR with a half-size dummy, and Ri of
+       two halves of 8 lvt units W 0.42 L 8 um biased by a 14-unit replica at about 2 nA) stays closed for
+       T_2R = 80 clocks after SETTLE_2 opens, at calibration and at every re-settle; the plan's review is
+       TS-1 to TS-8
+     - gain2_release (schematic, `signoff sim` at tt, slow_cold and fast_hot on 2026-12-24): OUT1's noise
+       frozen by the release falls from 24.7 / 27.0 / 16.9 uV rms in one step to 4.80 / 5.89 / 6.23 uV in two
+       steps, detector-referred over eight releases (rows gain2_frozen_noise and gain2_frozen_ratio, met).
+       The OTA's own noise and kT/C are not in the transient. Start-up at tt 832.25 us with every output
+       settled (startup)
    * - SR-5
      - The two-code counting phase cannot repair a search misled by noise
      - serious
@@ -191,7 +198,7 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - At fast_hot gain2's 52 Hz high-pass corner moves a 32-bit slow packet's baseline by 0.44 of the step
      - serious
      - the pseudo-resistors removed in lw_bbamp and lw_gain2; the settle switch's drain diode is the only DC path
-     - bbamp met (SR-3); gain2 10.6 Hz at fast_hot and 7.5 to 11.0 Hz at the hot crossings after six attempts (listed); the sixth reached 1.80 Hz but multiplied gain2's offset by 4.5 at DC and was not kept
+     - bbamp met (SR-3); gain2 10.6 Hz at fast_hot and 7.5 to 11.0 Hz at the hot crossings after six attempts (listed); the sixth reached 1.80 Hz but multiplied gain2's offset by 4.5 at DC and was not kept. With SR-4's switch drawn in the same strip and the drain perimeters split, 8.12 Hz at fast_hot (gain2_loop, 2026-12-24); the crossings were not re-run
    * - TR-7
      - bbamp noise 67 nV/rtHz at fast_hot against 60
      - moderate
@@ -200,8 +207,8 @@ logic's glue, the planted fault). That review was made after the changes were bu
    * - TR-8
      - SR-4 was left open: SETTLE_2 stores instantaneous noise in the null
      - moderate
-     - none yet: needs a second control line into lw_gain2
-     - not built (listed)
+     - SETTLE_2R (SR-4)
+     - as SR-4
    * - TR-9
      - Loop gain and device-parameter figures could not be read from the flat extracted blocks
      - moderate
@@ -249,9 +256,9 @@ Review of the two-step SETTLE_2 plan
 The plan for SR-4 adds a pin SETTLE_2R to lw_gain2 and lw_cal. A second path across Cf2, a switch MR in
 series with a weak-inversion resistance Ri near 1 Gohm, stays closed for T_2R clocks after SETTLE_2
 opens, so that what is frozen is OUT1's noise low-passed at Ri*Cf2 instead of its full bandwidth. The
-plan was reviewed against the specification alone before any of it was built. The figures in this table
-are the review's hand estimates, because nothing of the plan has been simulated, and the plan is not built
-(sr4_settle2_two_step in ``signoff/pending``).
+plan was reviewed against the specification alone before any of it was built, and the failing cases
+give the review's hand estimates. The fix and test columns give what was built and run. The gain2_release
+figures are from the schematic (`signoff sim` at tt, slow_cold and fast_hot on 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -266,40 +273,55 @@ are the review's hand estimates, because nothing of the plan has been simulated,
      - The frozen sample is 20 to 24 uV rms at the detector (55 nV/rtHz over 80 to 120 kHz), about 65 uV at 3 sigma against a half-eye near 92 uV at 5 mV peak, and it lasts R_leak*Cf2 (17 ms at fast_hot, seconds when cold); no row catches it because R5 is read after calibration and the transients are noiseless
      - moderate
      - a project row, marked as an estimate, on the offset frozen at a re-settle
-     - the model integrates CI's .noise of OUT1 through the release's filter at every corner. Not built
+     - gain2_release: a transient with OUT1's noise (2.2 uV/rtHz to 100 kHz) at gain2's input, eight releases,
+       4.80 / 5.89 / 6.23 uV rms detector-referred at tt / slow_cold / fast_hot against the row's 8 uV (met).
+       The model's integration of CI's .noise of OUT1, which would add the OTA's own noise, is not built
    * - TS-2
      - The plan's 3x gain holds for white noise only: at fc = 10 kHz the frozen sample is still 6.9 uV rms; with a 5 kHz flicker corner the gain is 2x
      - moderate
      - fc near 5 kHz (Ri about 2 Gohm, tau 34 us) chosen from the integral, T_2R of about 3 tau (80 clocks, start-up near 830 us)
-     - as TS-1. Not built
+     - gain2_release fc_2r_khz 6.17 / 4.47 / 9.09 kHz (row gain2_release_corner, 4 to 10 kHz, met); one step
+       over two steps 5.2 / 4.6 / 2.7 (row gain2_frozen_ratio, at least 2, met)
    * - TS-3
      - MR's charge injection, about 0.5 fC with no dummy, is 30 mV at OUT2 (70 uV at the detector); NULL absorbs it only if every re-settle repeats calibration's sequence and levels
      - serious
      - both release steps at calibration and at every re-settle, a half-size dummy on MR, MR placed at the input node
-     - calibrate quiet, force a re-settle with the 36 mV blocker, null shift at most 2 uV at every corner (transistors). Not built
+     - gain2_release: MR's release step is -4.26 / -1.96 / -7.03 uV detector-referred, and it changes by
+       1.84 / 1.63 / 2.08 uV when OUT1 moves by 5 mV (row gain2_release_injection, at most 2 uV: unmet at
+       fast_hot, listed); the logic bench checks both steps at calibration and at each re-settle kind. The
+       whole-macro case (calibrate quiet, re-settle with the 36 mV blocker) is not run
    * - TS-4
      - A single weak-inversion Ri rectifies: its mean current is zero at sigma^2/(2 UT), 1.6 mV at OUT2 for 9 mV rms (3.8 uV at the detector), and differs between a quiet calibration and a noisy re-settle
      - moderate
      - a symmetric back-to-back pseudo-resistor, or a stack of k devices
-     - a tone giving 9 mV rms at OUT2 during T_2R, null shift. Not built
+     - Ri is built as two halves that meet source to source with their n-well on the middle node. Its
+       gates follow OUT through the replica, not the middle node, so the cancellation is partial. The tone
+       is not run
    * - TS-5
      - MR's and Ri's junctions add leakage to gain2's input node, whose high-pass row already fails at fast_hot
      - moderate
      - MR shares its drain with MS, Ri sits beyond MR so that its junctions never touch the input node
-     - input-node conductance at ff, 70 C no higher than before, and gain2_highpass. Not built
+     - MR and its dummy share one diffusion strip with MS and MD, every input-node diffusion between two
+       gates, its field edges split so that each drain perimeter exceeds the width (doc/failures.md):
+       gain2_highpass 8.12 Hz at fast_hot against 10.6 before; 0.118 and 0.046 Hz at tt and slow_cold at the
+       bench's gmin of 1e-15 S, which now sits across six terminals of the node (0.066 and 0.0019 Hz at gmin
+       1e-18 and 1e-17, lower than before)
    * - TS-6
      - Ri follows UT/I, so tau spreads by 30 to 50 % over corners; in slow mode fc equals the bandwidth and a 10x T_2R would blank reception for 800 us
      - moderate
      - T_2R sized for 3 tau at the slowest corner, kept at a fixed count (not scaled) in slow mode or skipped there
-     - AC of gain2 with MR closed at every corner (fc), one logic case a mode. Not built
+     - gain2_release fc_2r_khz at every corner (as TS-2); T_2R is 80 clocks in both speeds, and the logic
+       bench checks the release in each mode
    * - TS-7
      - Ri's bias gate (50 fF at about 10 pA) needs about 2.5 ms to settle after power-up
      - minor
      - none planned; its power is under 0.02 uW
-     - a start-up run at slow_cold showing the gate settled before the first release. Not built
+     - startup at tt: READY at 832.25 us with every output settled; the gate's own settling is not probed
    * - TS-8
      - The logic needs guards: SETTLE_2R asserted whenever SETTLE_2 is and released after it, an overload during T_2R restarts the sequence, the release away from the slicer's evaluating edge
      - minor
      - in lw_cal
-     - a self-checking case for each guard in the logic bench. Not built
+     - logic bench (102 cases): SETTLE_2R closed whenever SETTLE_2 is, released 81 falling edges after it
+       in both speeds and at each re-settle kind, 32 ones in T_2R keep the release and 33 restart it once. In
+       slow mode the watch's 321 ones can't fit in T_2R's 81 clocks, so the restart can't occur there
 

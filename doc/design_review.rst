@@ -186,7 +186,7 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - Every whole-macro deck took its DC point from ngspice's transient fallback, with every SETTLE line open
      - moderate
      - the logic's glue inverts the lines whose reset level is high and their bridges invert them back, so the DC point is the reset state; the harness holds the slicer's output latch at DOUT low
-     - dc_probe, a 2 us copy of decode_6mv, at tt, slow_cold and fast_hot: the DC point converges by true gmin stepping with no transient op, every SETTLE line high and the slicer's output latch held at DOUT low by the harness's .ic (it sat at its metastable balance without it); the CI logs are searched for "Transient op started"
+     - dc_probe, a 2 us copy of decode_6mv, at tt, slow_cold and fast_hot: the DC point converges by true gmin stepping with no transient op, every SETTLE line high and the slicer's output latch held at DOUT low by the harness's .ic (it sat at its metastable balance without it); no run log of CI on e091e0b printed "Transient op started"
    * - TR-6
      - At fast_hot gain2's 52 Hz high-pass corner moves a 32-bit slow packet's baseline by 0.44 of the step
      - serious

@@ -66,13 +66,12 @@ run before it.
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 35367 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
 | - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 366.63 ns, hold 0.139 ns, clock gates' enables 366.63 / 0.221 ns (worst of the slow and fast Liberty, 5 % derate); 0.54 uW estimated while listening with a quiet pin at 800 kHz, of which 0.11 uW in the 2 registers on the ungated clock, 0.14 uW in the 105 gated ones and 0.14 uW in the clock tree with its four gates (flow, `make flow-bench` on 2026-12-24, 249 s of CPU) | met; the power is over the logic's 0.18 uW budget |
 
-CI on 8 cores took 5467 s of wall time and 449 CPU-minutes, against the aims of 60 min and 300
-(signoff/pending, ci_budget). Its verdict was SIGNOFF FAIL for leanwake only because the planted fault
-gain2_settle_open was not counted as caught (its start-up run stopped at tt), and the three other
-configurations ended SIGNOFF PASS. The stop came from lw_cal's bridges driving gates as ideal sources
-(doc/failures.md). With 1 kohm in each line from the logic into the analog blocks, the faulted start-up at
-tt runs to its end and reads 1100 us (caught), and the unfaulted one still reads 731 us (`signoff sim` at
-tt, 2026-12-24).
+CI on a clean clone of commit e091e0b (8 cores, 2026-12-24) took 3628 s of wall time and 270 CPU-minutes,
+against the aims of 60 min and 300 (signoff/pending, ci_budget); up to three other simulations shared the
+machine during that run. leanwake ended SIGNOFF OPEN: every row was met except the two that stand in
+signoff/pending (decode_blocker, stopped at 2 minutes, and gain2_highpass at fast_hot), and the three
+planted faults were caught. leanwake_op, lw_bbamp and lw_detpair ended SIGNOFF PASS. No run log of that
+CI printed "Transient op started": every whole-macro DC point converged by gmin stepping.
 
 ### Model of the detector and the sensitivity
 

@@ -60,8 +60,11 @@ IBIAS ─► lw_bias ─► mirror gates, VG, VCM1, VCM2
 ## Operation
 
 After RST_N is released, lw_cal holds every settle switch closed while the bias and the hold capacitors
-come up, then releases SETTLE_DET, SETTLE_1 and SETTLE_2 in order, each after its stage has settled. The
-input must be quiet during this time. A binary search with seven votes per bit then finds the trim code at
+come up, then releases SETTLE_DET, SETTLE_1 and SETTLE_2 in order, each after its stage has settled.
+SETTLE_2 opens in two steps. Its switch across Cf2 opens first, and a second path across Cf2 (a switch
+and about 2 Gohm) stays closed for 80 more clocks, so that the level stored on lw_gain2's input is the
+chain's noise averaged over about 30 us rather than a sample of its full bandwidth. The input must be
+quiet during this time. A binary search with seven votes per bit then finds the trim code at
 which the slicer decides 1 half of the time. A counting phase of 384 decisions follows, in which an
 up/down accumulator moves the code by one for every 8 net decisions on one side, and NULL is the mean code
 over its last 256 decisions. The trim is then set to NULL + MARGIN, READY is asserted, and DOUT carries the
@@ -72,11 +75,12 @@ slicer's decisions.
 | reset synchroniser and bias wait | 83 | 83 |
 | SETTLE_DET released, wait | 17 | 17 |
 | SETTLE_1 released, wait | 17 | 161 |
-| SETTLE_2 released, wait | 9 | 81 |
+| SETTLE_2 released, second path held | 81 | 81 |
+| second path (SETTLE_2R) released, wait | 9 | 81 |
 | binary search, 6 bits of 7 votes | 42 | 42 |
 | counting phase | 384 | 384 |
 | first decision on DOUT | 1 | 1 |
-| RST_N release to READY | 553 (691 us) | 769 (961 us) |
+| RST_N release to READY | 634 (792.5 us) | 850 (1062.5 us) |
 
 MARGIN sets the detection threshold above the null. One trim code is about 2.5 mV at the slicer input at
 tt (1.9 mV at slow_cold, 3.0 mV at fast_hot), about 5 uV at the detector output.
@@ -84,7 +88,9 @@ tt (1.9 mV at slow_cold, 3.0 mV at fast_hot), about 5 uV at the detector output.
 While listening, lw_cal watches the decisions. A run of ones longer than 32 clocks (320 in slow mode) is
 longer than any legal Manchester run and means that a step, such as a blocker's arrival, has saturated
 the chain. READY is then dropped, SETTLE_1 and SETTLE_2 are closed for 8 clocks and released in order,
-OVERLOAD is set, NULL is kept, and READY returns. A run of zeros longer than 1024 clocks (10240 in slow
+SETTLE_2 in its two steps as at start-up, OVERLOAD is set, NULL is kept, and READY returns. A run of 33
+ones while the second path is still closed (a blocker that arrives during the release) restarts the
+re-settle once. A run of zeros longer than 1024 clocks (10240 in slow
 mode) starts a probe. The trim is set 16 codes below NULL for 9 decisions. A quiet chain answers mostly
 ones and listening resumes, and a chain held low (a blocker that has left) is re-settled as for an
 overload. A change of SPEED keeps NULL and the trim and gates DOUT for 64 clocks (640 when changing to
@@ -168,11 +174,14 @@ arrays of Cin1 and Cf1.
 
 ## Known limitations
 
-- The input must be quiet from RST_N's release to READY (691 us in fast mode). A signal present
+- The input must be quiet from RST_N's release to READY (792.5 us in fast mode). A signal present
   during the search moves the null.
 - DOUT passes the slicer's decisions while the overload watch decides. For up to 32 clocks (40 us) after
   a blocker's onset, 320 clocks in slow mode, DOUT can carry ones that are not data. The chain is then
-  deaf for the re-settle, 35 clocks (44 us) in fast mode.
+  deaf for the re-settle, 116 clocks (145 us) in fast mode.
+- In slow mode a blocker that arrives while the second path of a re-settle is closed is not caught
+  there, because the overload watch's 321 ones are longer than the 81 clocks of that step. The watch
+  catches it once listening resumes.
 - A blocker that leaves drives the chain low, which looks like an idle input. It is detected by the probe
   after 1024 clocks of zeros (1.28 ms, 12.8 ms in slow mode), and the chain is deaf until then.
 - At fast_hot lw_gain2's high-pass corner is 10.6 Hz (limit 2.5 Hz), so the baseline of a 32-bit packet

@@ -13,13 +13,17 @@ VIBD IBDET 0 0
 
 * release cycle: SETTLE_2 opens at t1, SETTLE_2R t2r later, both close again at the end of the period
 .param t1=40u t2r=100u tr={t1+t2r} period={tr+30u}
-* OUT1 noise: 2.2 uV/rtHz white (trnoise sample 0.1 us, nrms = 2.2u/sqrt(2*0.1u)), band-limited at 100 kHz
+* OUT1 noise: 2.2 uV/rtHz white (samples 0.1 us apart, nrms = 2.2u/sqrt(2*0.1u)), band-limited at 100 kHz
 * by a first-order RC; it is gated off 2 us after the last release of each cycle, so that OUT2's frozen
 * level can be read alone
-.param nrms=0 tstep=0.1u
-Vnoise nraw 0 dc 0 trnoise({nrms} {tstep} 0 0)
+* The noise is a seeded table (make stimuli) of unit-rms samples every 0.1 us, because trnoise can't be
+* seeded; nrms scales it.
+.param nrms=0
+anoise %v([nraw]) out1_noise
+.model out1_noise filesource (file="$ROOT/build/stimuli/out1_noise.txt" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
 Vgate ngate 0 pulse(1 0 {tr+2u} 10n 10n {period-tr-2u-20n} {period})
-Bgate ngated 0 v=v(nraw)*v(ngate)
+Bgate ngated 0 v=v(nraw)*v(ngate)*{nrms}
 Rnf ngated nfilt 1.5915k
 Cnf nfilt 0 1n
 * OUT1 step: dout1 at 10 us before SETTLE_2R opens in the first cycle
@@ -93,8 +97,7 @@ let inject_delta_uv = max(abs(inject_up_uv), abs(inject_down_uv))
 print inject_uv inject_up_uv inject_down_uv inject_delta_uv
 
 * frozen noise, released in one step (t2r = 0) and in two steps (t2r = 100 us): eight release cycles in
-* one run, each read 25 us after its last release less the same cycle without noise. The eight cycles
-* stand for eight seeds, because a deck runs at the configuration's own seed.
+* one run, each read 25 us after its last release less the same cycle without noise
 foreach delay 0 100u
   alterparam t2r = $delay
   let period = 70u + $delay

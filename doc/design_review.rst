@@ -70,12 +70,12 @@ Plan review
    * - DR-9
      - The listening power missed the logic
      - moderate
-     - nested clock gates leave 2 of lw_cal's 107 registers on the ungated clock while listening; the
+     - nested clock gates leave 2 of lw_cal's 111 registers on the ungated clock while listening; the
        listen bench counts every supply pin and IBIAS
      - listen at tt: 7.84 uW without the logic with the bbamp at 2.1 uA (7.66 uW at 2.0 uA, 7.33 uW before the followers went to 0.48 uA), which d_cosim does not power; the flow's listening
-       estimate of the logic 0.54 uW with a quiet pin, against the plan's 0.18 uW and 7.86 uW ungated
+       estimate of the logic 0.51 uW with a quiet pin, against the plan's 0.18 uW and 7.86 uW ungated
        (OpenSTA, the run counter's bits and the gated clocks at their listening rates, not a transistor
-       figure; `make flow-bench` on 2026-12-24); the routed logic as kit cells in the macro (make logic-cells) did not finish a 20 us slice
+       figure; flow bench in CI, 2026-12-24); the routed logic as kit cells in the macro (make logic-cells) did not finish a 20 us slice
        of start-up in signoff's 60 minutes (about 57 CPU-minutes) at tt, where the same slice with
        d_cosim takes 12 s of CPU (listed)
    * - DR-10
@@ -141,11 +141,12 @@ Second review of the plan
        two halves of 8 lvt units W 0.42 L 8 um biased by a 14-unit replica at about 2 nA) stays closed for
        T_2R = 80 clocks after SETTLE_2 opens, at calibration and at every re-settle; the plan's review is
        TS-1 to TS-8
-     - gain2_release (schematic, `signoff sim` at tt, slow_cold and fast_hot on 2026-12-24): OUT1's noise
-       frozen by the release falls from 24.7 / 27.0 / 16.9 uV rms in one step to 4.80 / 5.89 / 6.23 uV in two
-       steps, detector-referred over eight releases (rows gain2_frozen_noise and gain2_frozen_ratio, met).
-       The OTA's own noise and kT/C are not in the transient. Start-up at tt 832.25 us with every output
-       settled (startup)
+     - gain2_release (schematic, `signoff sim` at tt / slow_cold / fast_hot on 2026-12-24, with a seeded
+       noise table): OUT1's noise frozen by the release falls from 16.4 / 16.6 / 16.2 uV rms in one step to
+       4.97 / 5.28 / 5.24 uV in two steps, detector-referred over eight releases (gain2_frozen_noise and
+       gain2_frozen_ratio met). In CI of 46f7dd4 the deck still used trnoise, which can't be seeded, and read
+       8.02 uV at tt (doc/failures.md). The OTA's own noise and kT/C are not in the transient. Start-up at tt 832.25 us
+       with every output settled (startup)
    * - SR-5
      - The two-code counting phase cannot repair a search misled by noise
      - serious
@@ -193,7 +194,7 @@ logic's glue, the planted fault). That review was made after the changes were bu
      - Every whole-macro deck took its DC point from ngspice's transient fallback, with every SETTLE line open
      - moderate
      - the logic's glue inverts the lines whose reset level is high and their bridges invert them back, so the DC point is the reset state; the harness holds the slicer's output latch at DOUT low
-     - dc_probe, a 2 us copy of decode_6mv, at tt, slow_cold and fast_hot: the DC point converges by true gmin stepping with no transient op, every SETTLE line high and the slicer's output latch held at DOUT low by the harness's .ic (it sat at its metastable balance without it); no run log of CI on e091e0b printed "Transient op started"
+     - dc_probe, a 2 us copy of decode_6mv, at tt, slow_cold and fast_hot: the DC point converges by true gmin stepping with no transient op, every SETTLE line high and the slicer's output latch held at DOUT low by the harness's .ic (it sat at its metastable balance without it); no run log of CI on e091e0b printed "Transient op started". With the two-step release (CI of 46f7dd4) decode_6mv and decode_blocker at slow_cold again reach it only by the transient fallback (the latch is still held by the .ic, and the decode passes there); nodesets on Ri's nodes did not help, and the cause is not found (listed as macro_dc_slow_cold)
    * - TR-6
      - At fast_hot gain2's 52 Hz high-pass corner moves a 32-bit slow packet's baseline by 0.44 of the step
      - serious
@@ -258,7 +259,7 @@ series with a weak-inversion resistance Ri near 1 Gohm, stays closed for T_2R cl
 opens, so that what is frozen is OUT1's noise low-passed at Ri*Cf2 instead of its full bandwidth. The
 plan was reviewed against the specification alone before any of it was built, and the failing cases
 give the review's hand estimates. The fix and test columns give what was built and run. The gain2_release
-figures are from the schematic (`signoff sim` at tt, slow_cold and fast_hot on 2026-12-24).
+figures are from the schematic, `signoff sim` on 2026-12-24 at tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -274,14 +275,15 @@ figures are from the schematic (`signoff sim` at tt, slow_cold and fast_hot on 2
      - moderate
      - a project row, marked as an estimate, on the offset frozen at a re-settle
      - gain2_release: a transient with OUT1's noise (2.2 uV/rtHz to 100 kHz) at gain2's input, eight releases,
-       4.80 / 5.89 / 6.23 uV rms detector-referred at tt / slow_cold / fast_hot against the row's 8 uV (met).
+       4.97 / 5.28 / 5.24 uV rms detector-referred at tt / slow_cold / fast_hot against the row's 8 uV
+       (met). White noise through the 6.17 kHz corner gives 5.4 uV at tt.
        The model's integration of CI's .noise of OUT1, which would add the OTA's own noise, is not built
    * - TS-2
      - The plan's 3x gain holds for white noise only: at fc = 10 kHz the frozen sample is still 6.9 uV rms; with a 5 kHz flicker corner the gain is 2x
      - moderate
      - fc near 5 kHz (Ri about 2 Gohm, tau 34 us) chosen from the integral, T_2R of about 3 tau (80 clocks, start-up near 830 us)
      - gain2_release fc_2r_khz 6.17 / 4.47 / 9.09 kHz (row gain2_release_corner, 4 to 10 kHz, met); one step
-       over two steps 5.2 / 4.6 / 2.7 (row gain2_frozen_ratio, at least 2, met)
+       over two steps 3.3 / 3.1 / 3.1 (row gain2_frozen_ratio, at least 2, met)
    * - TS-3
      - MR's charge injection, about 0.5 fC with no dummy, is 30 mV at OUT2 (70 uV at the detector); NULL absorbs it only if every re-settle repeats calibration's sequence and levels
      - serious

@@ -23,55 +23,55 @@ RFIN ─┬─ 300 Ω kit poly ─ VSSA
    out1 ─ Cin2 ─► lw_gain2 (x10, ref VCM2) ─ out2
    bbamp and gain2: the settle switch across Cf closes with SETTLE_1 / SETTLE_2; open, its drain junction
    at zero bias is the feedback's only DC path (the pseudo-resistor)
+   gain2: a second path across Cf2 (a switch and two 8-unit weak-inversion halves, about 2 Gohm) stays
+   closed 80 clocks after SETTLE_2 opens (SETTLE_2R), so that only averaged noise is stored
    out2, VCM2 ─ matched R-MIM ─► lw_slicer (StrongARM, SR latch, 6-bit MOS-cap trim, 800 kHz CLK) ─ decision
-   decision ─► lw_cal (SystemVerilog) ─► TRIM[5:0], SETTLE_DET/1/2, SPEED to the load bank, READY, DOUT
+   decision ─► lw_cal (SystemVerilog) ─► TRIM[5:0], SETTLE_DET/1/2/2R, SPEED to the load bank, READY, DOUT
    IBIAS (100 nA in) ─► lw_bias ─► mirror gates, VG, VCM1, VCM2, the detector's reference
 ```
 
 ## Results
 
-Figures from `signoff run` of .ci/run on a clean clone of commit 335e947 (2026-12-23 to 24), with lw_detpair
+Figures from `signoff run` of .ci/run on a clean clone of commit 46f7dd4 (2026-12-24), with lw_detpair
 and lw_bbamp simulated from their extracted layouts (capacitance only) in every whole-macro bench and in
 bbamp_loop, det_blocker, det_pump and the model; lw_bias, lw_gain2 and lw_slicer are schematics with
 estimated wire loads; the logic runs in d_cosim. Rows read from device parameters (det_op, bbamp_op) are
 judged on the schematic in signoff/leanwake_op.toml. "Worst corner" is the worst of tt, slow_cold and
-fast_hot. R2 and the strong wanted signal were run outside CI, as their rows say. signoff/pending lists
-every row not met and every part not built.
-
-lw_bbamp's tail then went from 1.8 to 2.0 uA with its load sources at 50 nA (doc/failures.md, bbamp noise
-at the hot corner). The rows that name a `signoff sim` run of 2026-12-24 (the bbamp rows, R4, R6, R7 and
-the model's agreement) were run again after that change, and the other whole-macro rows are from the CI
-run before it.
+fast_hot. R2, the strong wanted signal and the blocker that leaves were run outside CI on earlier commits,
+before SETTLE_2 was released in two steps, as their rows say. signoff/pending lists every row not met and
+every part not built.
 
 | # | row | limit | figure (run) | status |
 |---|---|---|---|---|
-| R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, and at slow_cold and fast_hot (decode_6mv, extracted core, CI) | met |
-| R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | 0 errors at tt, slow_cold and fast_hot, each corner 125 to 127 CPU-minutes (decode_blocker run to its end outside CI on 2026-12-23, extracted core with the L 8 um sinks); CI stops it at 2 minutes | met outside CI, pending in CI |
-| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot (det_blocker, extracted) | met |
-| R4 | sensitivity, fast mode | at most 5.0 mV | 4.15 / 3.67 / 4.87 mV at tt / slow_cold / fast_hot (model, extracted core, bench model, `signoff sim` on 2026-12-24) | met, by 0.13 mV at fast_hot |
-| R5 | residual null error after trim | at most 10 uV | at most 3.0 / 1.5 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 29.75 / 27.0 / 45.0 uV (null, extracted, CI) | met |
-| R6 | supply power while listening | at most 12 uW | 7.84 uW without the logic's share (listen, tt, extracted, `signoff sim` on 2026-12-24, with the bbamp at 2.1 uA; 7.66 uW with the bbamp at 2.0 uA); the flow's listening estimate of the clock-gated logic adds 0.54 uW (flow, OpenSTA, not a transistor figure) | met without the logic; about 8.4 uW with the estimate |
-| R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.23 / 2.96 / 3.49 mV (model, extracted core, bench model, `signoff sim` on 2026-12-24) | missed at tt and fast_hot |
-| - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, bench model, `signoff sim` on 2026-12-24) | met |
-| - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.3 / 91.3 / 81.5 deg, worst corner (bbamp_loop, extracted, `signoff sim` on 2026-12-24) | met |
-| - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 93.2 to 104.7 / 9.47 to 10.20 kHz (bbamp_loop, extracted, `signoff sim` on 2026-12-24) | met |
-| - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 51.4 / 47.4 / 57.6 nV/rtHz at tt / slow_cold / fast_hot, 1.28 Hz at fast_hot (bbamp_loop, extracted, `signoff sim` on 2026-12-24) | met |
-| - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.4 deg, 368 kHz, 10.6 Hz at fast_hot (gain2_loop, schematic) | high-pass pending |
-| - | null drift (DR-4): the threshold read again 500 us after the first, clock running | -5 to +5 uV | 0 uV on every seed at tt and slow_cold, 0 to +2 uV at fast_hot, 4 seeds a corner, 1 uV resolution (null_drift, extracted, CI) | met |
+| R1 | 1001 at 50 kb/s, 6 mV peak, fast mode, after calibration | 0 bit errors | 0 errors at tt, slow_cold and fast_hot, READY at 802.19 us, NULL 18 / 19 / 18 (decode_6mv, extracted core, CI) | met |
+| R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | 0 errors at tt, slow_cold and fast_hot, each corner 125 to 127 CPU-minutes (decode_blocker run to its end outside CI on 2026-12-23, extracted core with the L 8 um sinks and SETTLE_2 released in one step); CI stops it at 2 minutes | met outside CI on an earlier design, pending in CI |
+| R3 | blocker's effect on the conversion gain | at least -3 dB | -0.36 / -0.38 / -0.33 dB at tt / slow_cold / fast_hot (det_blocker, extracted, CI) | met |
+| R4 | sensitivity, fast mode | at most 5.0 mV | 4.15 / 3.64 / 4.88 mV at tt / slow_cold / fast_hot (model, extracted core, CI) | met, by 0.12 mV at fast_hot |
+| R5 | residual null error after trim | at most 10 uV | at most 2.25 / 2.0 / 2.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 39.5 / 24.5 / 48.5 uV (null, extracted, CI) | met |
+| R6 | supply power while listening | at most 12 uW | 7.84 uW without the logic's share (listen, tt, extracted, CI); the flow's listening estimate of the clock-gated logic adds 0.51 uW (flow, OpenSTA, not a transistor figure) | met without the logic; about 8.35 uW with the estimate |
+| R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.23 / 2.91 / 3.51 mV (model, extracted core, CI) | missed at tt and fast_hot |
+| - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, CI) | met |
+| - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.4 / 91.3 / 81.5 deg, worst corner (bbamp_loop, extracted, CI) | met |
+| - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 93.1 to 104.5 / 9.47 to 10.20 kHz (bbamp_loop, extracted, CI) | met |
+| - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 51.4 / 47.4 / 57.6 nV/rtHz at tt / slow_cold / fast_hot, 1.28 Hz at fast_hot (bbamp_loop, extracted, CI) | met |
+| - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.1 deg, 362 kHz, 8.12 Hz at fast_hot (gain2_loop, schematic, CI) | high-pass pending |
+| - | gain2's two-step release (SR-4): corner with SETTLE_2R closed, frozen noise, its ratio to one step, injection's change | 4 to 10 kHz, at most 8 uV, at least 2, at most 2 uV | 6.17 / 4.47 / 9.09 kHz; 4.97 / 5.28 / 5.24 uV rms over eight releases of a seeded noise table; 3.3 / 3.1 / 3.1; 1.83 / 1.62 / 2.08 uV at tt / slow_cold / fast_hot (gain2_release, schematic, `signoff sim` on 2026-12-24) | injection at fast_hot pending |
+| - | null drift (DR-4): the threshold read again 500 us after the first, clock running | -5 to +5 uV | 0 uV on every seed at tt and slow_cold, -1 to 0 uV at fast_hot, 4 seeds a corner, 1 uV resolution (null_drift, extracted, CI) | met |
 | - | detector step after bursts | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, CI) | met |
-| - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | 0 bit errors in both patterns, 0 overload trips, READY at 701 us, NULL 20 (decode_strong at tt, extracted core, `signoff sim` on 2026-12-24, 57 CPU-minutes, outside CI) | met outside CI |
-| - | blocker leaving after READY (SR-2) | stuck chain re-settled, then 0 bit errors | out2 257.5 mV below VCM2 after the 36 mV blocker left; the deafness probe 1280 us after READY re-settled the chain and 1001 at 6 mV decoded with 0 bit errors (decode_blocker_leaving at tt, extracted core, `make decode-leaving` on commit 12efdc9, 164 CPU-minutes, outside CI) | met outside CI |
-| - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 731 us at every corner (startup, extracted) | met |
-| - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 97 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, `signoff sim` on 2026-12-23) | met |
+| - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | 0 bit errors in both patterns, 0 overload trips, READY at 701 us, NULL 20 (decode_strong at tt, extracted core, `signoff sim` on 2026-12-24 before the two-step release, 57 CPU-minutes, outside CI) | met outside CI on an earlier design |
+| - | blocker leaving after READY (SR-2) | stuck chain re-settled, then 0 bit errors | out2 257.5 mV below VCM2 after the 36 mV blocker left; the deafness probe 1280 us after READY re-settled the chain and 1001 at 6 mV decoded with 0 bit errors (decode_blocker_leaving at tt, extracted core, `make decode-leaving` on commit 12efdc9, before the two-step release, 164 CPU-minutes, outside CI) | met outside CI on an earlier design |
+| - | start-up, supply ramp to READY with outputs settled | at most 1000 us | 832.25 us at every corner (startup, extracted, CI) | met |
+| - | calibration logic | 0 failures, 64 cases, 0 unknown | 0 failures in 102 cases, 0 mismatches against the reference model at every clock, 0 unknown outputs (logic, Icarus, CI) | met |
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 35367 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
-| - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 366.63 ns, hold 0.139 ns, clock gates' enables 366.63 / 0.221 ns (worst of the slow and fast Liberty, 5 % derate); 0.54 uW estimated while listening with a quiet pin at 800 kHz, of which 0.11 uW in the 2 registers on the ungated clock, 0.14 uW in the 105 gated ones and 0.14 uW in the clock tree with its four gates (flow, `make flow-bench` on 2026-12-24, 249 s of CPU) | met; the power is over the logic's 0.18 uW budget |
+| - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 367.29 ns, hold 0.185 ns, clock gates' enables 367.29 / 0.259 ns (worst of the slow and fast Liberty, 5 % derate); 0.51 uW estimated while listening with a quiet pin at 800 kHz, of which 0.09 uW in the 2 registers on the ungated clock, 0.14 uW in the 109 gated ones, 0.13 uW in the clock tree with its gates and 0.15 uW in the rest (flow, CI, 237 s of CPU) | met; the power is over the logic's 0.18 uW budget |
 
-CI on a clean clone of commit e091e0b (8 cores, 2026-12-24) took 3628 s of wall time and 270 CPU-minutes,
-against the aims of 60 min and 300 (signoff/pending, ci_budget); up to three other simulations shared the
-machine during that run. leanwake ended SIGNOFF OPEN: every row was met except the two that stand in
-signoff/pending (decode_blocker, stopped at 2 minutes, and gain2_highpass at fast_hot), and the three
-planted faults were caught. leanwake_op, lw_bbamp and lw_detpair ended SIGNOFF PASS. No run log of that
-CI printed "Transient op started": every whole-macro DC point converged by gmin stepping.
+CI on a clean clone of commit 46f7dd4 (8 cores, 2026-12-24) took 5074 s of wall time and 374 CPU-minutes,
+against the aims of 60 min and 300 (signoff/pending, ci_budget), with two slow-mode decodes sharing the
+machine. leanwake ended SIGNOFF FAIL for one row not then listed, gain2_frozen_noise at tt (8.02 uV
+against 8), whose deck drew unseeded noise; it now reads a seeded table (doc/failures.md). Every other
+row was met or stands in signoff/pending, and the three planted faults were caught. leanwake_op,
+lw_bbamp and lw_detpair ended SIGNOFF PASS. The run before, of commit e091e0b with SETTLE_2 released in
+one step, ended SIGNOFF OPEN in 3628 s and 270 CPU-minutes.
 
 ### Model of the detector and the sensitivity
 
@@ -86,8 +86,8 @@ detector-referred density is integrated from the chain's own high-pass corner to
 2qI of theory in amplitude; sens_fast_2qi_mv gives the sensitivity with 2qI instead. The gain2 and slicer
 row is the budget's 10 nV/rtHz, and the blocker-folded noise is an estimate from .noise at the carrier.
 
-The figures below are from the model, extracted core, bench model at each corner (`signoff sim
-signoff/leanwake.toml model --corner CORNER`, one run a corner on 2026-12-24, outside CI).
+The figures below are from the model, extracted core, bench model at each corner in CI of commit 46f7dd4
+(2026-12-24).
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -97,22 +97,22 @@ signoff/leanwake.toml model --corner CORNER`, one run a corner on 2026-12-24, ou
 | pin-to-gate gain a | 0.966 | 1.025 | 0.897 |
 | shift at 5 mV peak, model / transistors (uV) | 151.5 / 146.4 | 185.7 / 177.5 | 115.3 / 111.8 |
 | shift_error_db | 0.30 | 0.39 | 0.27 |
-| chain's high-pass corner (Hz) | 0.114 | 0.024 | 10.8 |
-| noise in 100 kHz: detector / sinks / bbamp / gain2 and slicer / flicker (uV rms) | 18.3 / 9.8 / 14.5 / 3.2 / 20.9 | 16.6 / 8.6 / 13.2 / 3.2 / 21.5 | 20.8 / 11.7 / 16.5 / 3.2 / 18.5 |
-| total noise, fast / slow (uV rms) | 33.0 / 20.1 | 31.6 / 20.6 | 34.6 / 17.7 |
-| sens_fast_mv (R4) / with 2qI | 4.15 / 4.01 | 3.67 / 3.56 | 4.87 / 4.67 |
-| sens_slow_mv (R7) | 3.23 | 2.96 | 3.49 |
+| chain's high-pass corner (Hz) | 0.120 | 0.046 | 8.33 |
+| noise in 100 kHz: detector / sinks / bbamp / gain2 and slicer / flicker (uV rms) | 18.3 / 9.8 / 14.5 / 3.2 / 20.9 | 16.6 / 8.6 / 13.2 / 3.2 / 20.9 | 20.8 / 11.7 / 16.5 / 3.2 / 18.7 |
+| total noise, fast / slow (uV rms) | 32.9 / 20.0 | 31.2 / 20.0 | 34.7 / 18.0 |
+| sens_fast_mv (R4) / with 2qI | 4.15 / 4.01 | 3.64 / 3.54 | 4.88 / 4.68 |
+| sens_slow_mv (R7) | 3.23 | 2.91 | 3.51 |
 | noise_uv, null spread over 256 decisions | 5.1 | 4.9 | 5.4 |
 | blocker: gain change (dB), folded noise estimate (nV/rtHz) | -0.05, 0.88 | -0.06, 0.98 | -0.04, 0.77 |
-| CPU (s) | 101 | 118 | 101 |
+| CPU (s) | 62 | 66 | 61 |
 
 The sinks' bottom devices are W 0.42 / L 16 um and copy IBDET 1 : 9.6 from a reference of nine such units
 in series, so the followers run at 0.47 to 0.49 uA. This was the third of three attempts on R4, which read
 5.43 mV at fast_hot with L 8 um sinks at 0.38 uA (doc/failures.md). In the runs of 2026-12-23, with the
 bbamp's tail at 1.8 uA, the flicker row at fast_hot was 12.6 uV from the bbamp, 11.1 uV from the sinks
-and 7.8 uV from the followers. It is cut short by gain2's leaky high-pass corner of 10.8 Hz (listed), and
-integrated from 2.5 Hz, the corner's limit, those runs gave about 4.96 mV, so mending that corner leaves
-R4 with little margin.
+and 7.8 uV from the followers. It is cut short by gain2's leaky high-pass corner (10.8 Hz then, 8.3 Hz
+now, listed), and integrated from 2.5 Hz, the corner's limit, those runs gave about 4.96 mV, so mending
+that corner leaves R4 with little margin.
 
 The planted fault detector_body_vssa (the followers' bodies on VSSA) reads shift_error_db 1.47 / 1.54 /
 1.48 dB at tt / slow_cold / fast_hot with these sinks (signoff sim of the model bench on a patched copy),

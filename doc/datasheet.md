@@ -24,9 +24,9 @@ IBIAS ─► lw_bias ─► mirror gates, VG, VCM1, VCM2
 | lw_bias | cascoded mirrors from IBIAS, detector gate bias VG, references VCM1 and VCM2 | 0.4 uA |
 | lw_detpair | detector and replica, 300 ohm termination, MIM coupling and hold capacitors | 0.95 uA |
 | lw_bbamp | capacitively coupled folded cascode, gain 40, load bank for the two speeds | 2.1 uA |
-| lw_gain2 | capacitively coupled second stage, gain 10 | 0.75 uA |
+| lw_gain2 | capacitively coupled second stage, gain 10, feedback reset released in two steps | 0.75 uA |
 | lw_slicer | StrongARM comparator with SR latch and 6-bit capacitive threshold trim | 0.2 uA at 800 kHz |
-| lw_cal | calibration search and supervision logic, clocked on the falling CLK edge, clock-gated while listening | 0.54 uW estimated with a quiet pin (flow) |
+| lw_cal | calibration search and supervision logic, clocked on the falling CLK edge, clock-gated while listening | 0.51 uW estimated with a quiet pin (flow) |
 
 ## Pins
 
@@ -98,46 +98,50 @@ slow mode) while the baseband settles.
 
 ## Electrical characteristics
 
-The figures below are from `signoff run` in CI on a clean clone of commit 335e947 (2026-12-23 to 24),
-unless the source column names another run. "Extracted" means that lw_detpair and lw_bbamp were simulated
-from their extracted layouts (capacitance only) and the other blocks from their schematics with
-estimated wire loads. The decode with a blocker was run before the detector's sinks were lengthened from
-L 8 to L 16 um, and every other figure with the L 16 um sinks. The figures that name a `signoff sim` run
-of 2026-12-24 were run after lw_bbamp's tail went from 1.8 to 2.0 uA with its load sources at 50 nA, and
-the others before. A figure marked unmet is listed in signoff/pending.
+The figures below are from `signoff run` in CI on a clean clone of commit 46f7dd4 (2026-12-24), unless
+the source column names another run. "Extracted" means that lw_detpair and lw_bbamp were simulated from
+their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire
+loads. The decodes with a blocker and with a strong wanted signal were run on earlier commits, before
+SETTLE_2 was released in two steps, and the decode with a blocker also before the detector's sinks were
+lengthened from L 8 to L 16 um. A figure marked unmet is listed in signoff/pending.
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
 | decode, 6 mV peak | pattern 1001 at 50 kb/s after calibration, fast mode | 0 bit errors | 0 at tt, slow_cold and fast_hot | transistors, extracted (decode_6mv) |
 | decode with a blocker | as above with a 36 mV peak CW blocker 2 MHz away | 0 bit errors at every corner | 0 at tt, slow_cold and fast_hot (not judged in CI, which can't hold a run) | transistors, extracted, L 8 um sinks (decode_blocker run to its end outside CI, 2026-12-23) |
-| decode, strong wanted signal | pattern 1001 at 10 mV, then at 36 mV peak, tt | 0 bit errors, no overload trip | 0 bit errors in both, no trip | transistors, extracted (decode_strong, outside CI, 2026-12-24) |
-| conversion gain change under the blocker | 6 mV wanted, 36 mV blocker 2 MHz away | at least -3 dB | -0.36 / -0.38 / -0.32 dB at tt / slow_cold / fast_hot | transistors, extracted (det_blocker) |
-| sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.15 / 3.67 / 4.87 mV at tt / slow_cold / fast_hot | model, extracted core (model, `signoff sim` on 2026-12-24) |
-| sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.23 / 2.96 / 3.49 mV (unmet at tt and fast_hot) | model, extracted core (model, `signoff sim` on 2026-12-24) |
+| decode, strong wanted signal | pattern 1001 at 10 mV, then at 36 mV peak, tt | 0 bit errors, no overload trip | 0 bit errors in both, no trip | transistors, extracted (decode_strong, outside CI, 2026-12-24, before the two-step release) |
+| conversion gain change under the blocker | 6 mV wanted, 36 mV blocker 2 MHz away | at least -3 dB | -0.36 / -0.38 / -0.33 dB at tt / slow_cold / fast_hot | transistors, extracted (det_blocker) |
+| sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.15 / 3.64 / 4.88 mV at tt / slow_cold / fast_hot | model, extracted core (model) |
+| sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.23 / 2.91 / 3.51 mV (unmet at tt and fast_hot) | model, extracted core (model) |
 | model against transistors | detector output shift at 5 mV peak | within 1 dB | 0.30 / 0.39 / 0.27 dB | model and transistors (model) |
-| residual null error after trim | 20 mismatch seeds, before the margin code | at most 10 uV at the detector | 3.0 / 1.5 / 3.5 uV at tt / slow_cold / fast_hot | transistors, extracted (null) |
-| null drift | threshold read again 500 us after the first, clock running, 4 mismatch seeds | -5 to +5 uV at the detector | 0 / 0 / 0 to +2 uV at tt / slow_cold / fast_hot | transistors, extracted (null_drift) |
-| untrimmed null error | at the trim's zero-imbalance code | printed only | up to 29.75 / 27.0 / 45.0 uV | transistors, extracted (null) |
-| supply power while listening | tt, fast mode, IBIAS counted | at most 12 uW | 7.84 uW without the logic | transistors, extracted (listen, `signoff sim` on 2026-12-24) |
-| start-up | supply ramp to READY with every output settled | at most 1000 us | 731 us at every corner | transistors, extracted (startup) |
-| lw_bbamp phase margin | fast / slow / while SETTLE_1 is closed | 55 / 55 / 45 deg | 100.3 / 91.3 / 81.5 deg worst | extracted (bbamp_loop, `signoff sim` on 2026-12-24) |
-| lw_bbamp closed-loop bandwidth | fast / slow | 80 to 120 / 8 to 12 kHz | 93.2 to 104.7 / 9.47 to 10.20 kHz | extracted (bbamp_loop, `signoff sim` on 2026-12-24) |
-| lw_bbamp input noise | 50 kHz, detector source impedance | at most 60 nV/rtHz | 51.4 / 47.4 / 57.6 at tt / slow_cold / fast_hot | extracted (bbamp_loop, `signoff sim` on 2026-12-24) |
-| lw_bbamp high-pass corner | | at most 2.5 Hz | 1.28 Hz worst | extracted (bbamp_loop, `signoff sim` on 2026-12-24) |
-| lw_gain2 phase margin, bandwidth | | 55 deg, at least 300 kHz | 98.4 deg, 368 kHz worst | schematic (gain2_loop) |
-| lw_gain2 high-pass corner | | at most 2.5 Hz | 0.11 / 0.024 / 10.6 Hz at tt / slow_cold / fast_hot (unmet at fast_hot) | schematic (gain2_loop) |
+| residual null error after trim | 20 mismatch seeds, before the margin code | at most 10 uV at the detector | 2.25 / 2.0 / 2.5 uV at tt / slow_cold / fast_hot | transistors, extracted (null) |
+| null drift | threshold read again 500 us after the first, clock running, 4 mismatch seeds | -5 to +5 uV at the detector | 0 / 0 / -1 to 0 uV at tt / slow_cold / fast_hot | transistors, extracted (null_drift) |
+| untrimmed null error | at the trim's zero-imbalance code | printed only | up to 39.5 / 24.5 / 48.5 uV | transistors, extracted (null) |
+| supply power while listening | tt, fast mode, IBIAS counted | at most 12 uW | 7.84 uW without the logic | transistors, extracted (listen) |
+| start-up | supply ramp to READY with every output settled | at most 1000 us | 832.25 us at every corner | transistors, extracted (startup) |
+| lw_bbamp phase margin | fast / slow / while SETTLE_1 is closed | 55 / 55 / 45 deg | 100.4 / 91.3 / 81.5 deg worst | extracted (bbamp_loop) |
+| lw_bbamp closed-loop bandwidth | fast / slow | 80 to 120 / 8 to 12 kHz | 93.1 to 104.5 / 9.47 to 10.20 kHz | extracted (bbamp_loop) |
+| lw_bbamp input noise | 50 kHz, detector source impedance | at most 60 nV/rtHz | 51.4 / 47.4 / 57.6 at tt / slow_cold / fast_hot | extracted (bbamp_loop) |
+| lw_bbamp high-pass corner | | at most 2.5 Hz | 1.28 Hz worst | extracted (bbamp_loop) |
+| lw_gain2 phase margin, bandwidth | | 55 deg, at least 300 kHz | 98.1 deg, 362 kHz worst | schematic (gain2_loop) |
+| lw_gain2 high-pass corner | | at most 2.5 Hz | 0.118 / 0.046 / 8.12 Hz at tt / slow_cold / fast_hot (unmet at fast_hot) | schematic (gain2_loop) |
+| lw_gain2 corner with SETTLE_2R closed | | 4 to 10 kHz | 6.17 / 4.47 / 9.09 kHz | schematic (gain2_release) |
+| noise frozen by the release | OUT1 noise of 2.2 uV/rtHz to 100 kHz, eight releases, detector-referred | at most 8 uV rms, at least 2 times below one step | 4.97 / 5.28 / 5.24 uV, 3.3 / 3.1 / 3.1 times | schematic (gain2_release, `signoff sim` on 2026-12-24) |
+| release injection's change | OUT1 moved by 5 mV before the release, detector-referred | at most 2 uV | 1.83 / 1.62 / 2.08 uV (unmet at fast_hot) | schematic (gain2_release) |
 | detector step after bursts | three 10 us bursts at 6 mV peak | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot | extracted (det_pump) |
 | slicer threshold span | code 0 to code 63 | | -38.5 to +119.1 mV at tt, -30.9 to +92.2 at slow_cold, -45.9 to +143.8 at fast_hot | schematic (slicer_trim) |
 | slicer trim step | codes 16 to 48 | | 2.47 / 1.93 / 2.97 mV at tt / slow_cold / fast_hot | schematic (slicer_trim) |
-| calibration logic | self-checking bench | 0 failures, at least 64 cases, 0 unknown outputs | 0 failures in 97 cases, every output compared with a reference model at every clock, 0 unknown outputs | RTL (logic) |
-| logic, routed | OpenROAD flow, sky130hd, slow and fast corners, 5 % derate | no violation, no negative slack | 0 violations, setup slack 367.75 ns, hold slack 0.178 ns | flow |
+| calibration logic | self-checking bench | 0 failures, at least 64 cases, 0 unknown outputs | 0 failures in 102 cases, every output compared with a reference model at every clock, 0 unknown outputs | RTL (logic) |
+| logic, routed | OpenROAD flow, sky130hd, slow and fast corners, 5 % derate | no violation, no negative slack | 0 violations, setup slack 367.29 ns, hold slack 0.185 ns | flow |
 
 ## Curves
 
 The curves are drawn by `make plots` (leanwake/plots.py and layout/plot_layout.py) from runs of the
 benches named in each title, at tt, slow_cold and fast_hot. After lw_bbamp's tail went to 2.0 uA, the
 loop gain, the conversion, the sensitivity and the lw_bbamp layout were drawn again by the same functions
-from the `signoff sim` runs of 2026-12-24, and the slicer curve is from the run before.
+from the `signoff sim` runs of 2026-12-24, and the slicer curve is from the run before. All were drawn
+before SETTLE_2 was released in two steps, which moved the sensitivities by at most 0.05 mV (slow mode
+at slow_cold, 2.96 to 2.91 mV in CI of 46f7dd4).
 
 ![lw_bbamp loop gain](bbamp_loop_gain.png)
 
@@ -184,7 +188,7 @@ arrays of Cin1 and Cf1.
   catches it once listening resumes.
 - A blocker that leaves drives the chain low, which looks like an idle input. It is detected by the probe
   after 1024 clocks of zeros (1.28 ms, 12.8 ms in slow mode), and the chain is deaf until then.
-- At fast_hot lw_gain2's high-pass corner is 10.6 Hz (limit 2.5 Hz), so the baseline of a 32-bit packet
+- At fast_hot lw_gain2's high-pass corner is 8.1 Hz (limit 2.5 Hz), so the baseline of a 32-bit packet
   in slow mode wanders.
 - The listening power does not include the logic, which runs in co-simulation and draws no supply
   current in simulation.

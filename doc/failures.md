@@ -424,3 +424,11 @@ Each entry: what failed, its cause, its fix. Newest last.
   exceeds the width: 8.1 Hz at fast_hot against 10.6 before (gain2_loop, schematic). gain2_release runs
   at reltol 1e-6, where three identical releases agree within 3 uV at OUT2. The replica has 14 units
   instead of 8: 6.2 kHz at tt, 4.5 kHz at slow_cold (gain2_release, schematic).
+
+## Frozen noise that changed from run to run (gain2_release)
+- What failed: gain2_frozen_noise read 8.02 uV at tt in CI of 46f7dd4 against 8 uV, where a `signoff sim`
+  of the same deck had read 4.80 uV. signoff noted the deck as one with trnoise.
+- Cause: ngspice's trnoise can't be seeded, so each run drew other noise, and eight releases leave the rms
+  about 25 % uncertain.
+- Fix: the noise is a seeded table of unit-rms samples (leanwake/noisefile.py, `make stimuli`) read by an
+  XSPICE filesource: 4.97 / 5.28 / 5.24 uV at tt / slow_cold / fast_hot, the same in every run.

@@ -148,14 +148,17 @@ on the loaded machine. The aim of 6 s a microsecond at tt on an idle machine is 
 ### Slow mode end to end
 
 decode_slow holds SPEED low from reset, so the calibration runs with the slow settle times and READY
-rises about 961 us after RST_N. The pattern 1001 at 5 kb/s (100 us chips) and 6 mV peak starts at
-1000 us and is decoded by leanwake/decode.py. The deck carries 400 us of carrier, two to three and a half
-CPU-hours at tt by the costs above, so it runs outside CI (`make decode-slow`) with a time-out of 480
-minutes.
+rises about 1072 us after RST_N (971 us before SETTLE_2 was released in two steps). The pattern 1001 at
+5 kb/s (100 us chips) and 6 mV peak starts at 1101.25 us and is decoded by leanwake/decode.py. The deck
+carries 400 us of carrier, about two and a half CPU-hours at tt, so it runs outside CI
+(`make decode-slow`) with a time-out of 480 minutes.
 
-No run has finished. The first at tt on 2026-12-23 (extracted core, loaded machine) was stopped after
-58 CPU-minutes, before its end, to raise the time-out from 180 minutes; the second was started the same
-day.
+| run | READY | NULL | bits decoded | bit errors | overload trips | CPU |
+|---|---|---|---|---|---|---|
+| `make decode-slow` at tt on commit e091e0b (one-step release, extracted core), 2026-12-24 | 970.94 us | 20 | 1001 | 0 | 0 | 8871 s |
+
+The run on the two-step release was started on commit 46f7dd4 and had not finished when these figures
+were written (signoff/pending, decode_slow_run).
 
 ## Getting started
 

@@ -65,7 +65,9 @@ every part not built.
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 35367 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
 | - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 367.29 ns, hold 0.185 ns, clock gates' enables 367.29 / 0.259 ns (worst of the slow and fast Liberty, 5 % derate); 0.51 uW estimated while listening with a quiet pin at 800 kHz, of which 0.09 uW in the 2 registers on the ungated clock, 0.14 uW in the 109 gated ones, 0.13 uW in the clock tree with its gates and 0.15 uW in the rest (flow, CI, 237 s of CPU) | met; the power is over the logic's 0.18 uW budget |
 
-CI on a clean clone of commit 46f7dd4 (8 cores, 2026-12-24) took 5074 s of wall time and 374 CPU-minutes,
+CI on a clean clone of commit c194d41 (8 cores, 2026-12-24) ended SIGNOFF OPEN in 3874 s of wall time and
+341 CPU-minutes, with every row met or listed and leanwake_op, lw_bbamp and lw_detpair at SIGNOFF PASS.
+CI of commit 46f7dd4 (8 cores, 2026-12-24) took 5074 s of wall time and 374 CPU-minutes,
 against the aims of 60 min and 300 (signoff/pending, ci_budget), with two slow-mode decodes sharing the
 machine. leanwake ended SIGNOFF FAIL for one row not then listed, gain2_frozen_noise at tt (8.02 uV
 against 8), whose deck drew unseeded noise; it now reads a seeded table (doc/failures.md). Every other
@@ -156,9 +158,8 @@ carries 400 us of carrier, about two and a half CPU-hours at tt, so it runs outs
 | run | READY | NULL | bits decoded | bit errors | overload trips | CPU |
 |---|---|---|---|---|---|---|
 | `make decode-slow` at tt on commit e091e0b (one-step release, extracted core), 2026-12-24 | 970.94 us | 20 | 1001 | 0 | 0 | 8871 s |
+| `make decode-slow` at tt on commit 46f7dd4 (two-step release, extracted core), 2026-12-24 | 1072.19 us | 18 | 1001 | 0 | 0 | 10200 s |
 
-The run on the two-step release was started on commit 46f7dd4 and had not finished when these figures
-were written (signoff/pending, decode_slow_run).
 
 ## Getting started
 

@@ -432,3 +432,12 @@ Each entry: what failed, its cause, its fix. Newest last.
   about 25 % uncertain.
 - Fix: the noise is a seeded table of unit-rms samples (leanwake/noisefile.py, `make stimuli`) read by an
   XSPICE filesource: 4.97 / 5.28 / 5.24 uV at tt / slow_cold / fast_hot, the same in every run.
+
+## The macro's DC point at slow_cold after the two-step release
+- What failed: in CI of 46f7dd4 and of c194d41, decode_6mv and decode_blocker at slow_cold reached their DC
+  point only by ngspice's transient fallback; before the two-step release it converged by true gmin
+  stepping. A 1 us copy of the slow_cold deck fails dynamic gmin, true gmin and source stepping alike.
+- Cause: not found. It came with lw_gain2's second release path; nodesets on Ri's chain, its gate and its
+  sinks at the fallback's own values did not help.
+- Fix: none yet. The slicer's latch is still held at DOUT low by the harness's .ic, and decode_6mv decodes
+  at slow_cold with 0 bit errors (listed as macro_dc_slow_cold).

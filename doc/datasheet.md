@@ -83,7 +83,9 @@ slicer's decisions.
 | RST_N release to READY | 634 (792.5 us) | 850 (1062.5 us) |
 
 MARGIN sets the detection threshold above the null. One trim code is about 2.5 mV at the slicer input at
-tt (1.9 mV at slow_cold, 3.0 mV at fast_hot), about 5 uV at the detector output.
+tt (1.9 mV at slow_cold, 3.0 mV at fast_hot), about 5 uV at the detector output. These steps were measured
+with REF and IN at 0.9 V. In the macro both sit at VCM2 (0.914 / 0.950 / 0.880 V at tt / slow_cold /
+fast_hot, vcm2_mv of gain2_loop on the schematic), and the step moves with the common mode.
 
 While listening, lw_cal watches the decisions. A run of ones longer than 32 clocks (320 in slow mode) is
 longer than any legal Manchester run and means that a step, such as a blocker's arrival, has saturated
@@ -107,9 +109,9 @@ lengthened from L 8 to L 16 um. A figure marked unmet is listed in signoff/pendi
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
-| decode, 6 mV peak | pattern 1001 at 50 kb/s after calibration, fast mode | 0 bit errors | 0 at tt, slow_cold and fast_hot | transistors, extracted (decode_6mv) |
-| decode with a blocker | as above with a 36 mV peak CW blocker 2 MHz away | 0 bit errors at every corner | 0 at tt, slow_cold and fast_hot (not judged in CI, which can't hold a run) | transistors, extracted, L 8 um sinks (decode_blocker run to its end outside CI, 2026-12-23) |
-| decode, strong wanted signal | pattern 1001 at 10 mV, then at 36 mV peak, tt | 0 bit errors, no overload trip | 0 bit errors in both, no trip | transistors, extracted (decode_strong, outside CI, 2026-12-24, before the two-step release) |
+| decode, 6 mV peak | pattern 1001 at 50 kb/s after calibration, fast mode, MARGIN 12 | 0 bit errors | 0 at tt, slow_cold and fast_hot | transistors, extracted (decode_6mv) |
+| decode with a blocker | as above with a 36 mV peak CW blocker 2 MHz away, MARGIN 12 | 0 bit errors at every corner | 0 at tt, slow_cold and fast_hot (not judged in CI, which can't hold a run) | transistors, extracted, L 8 um sinks (decode_blocker run to its end outside CI, 2026-12-23) |
+| decode, strong wanted signal | pattern 1001 at 10 mV, then at 36 mV peak, tt, MARGIN 12 | 0 bit errors, no overload trip | 0 bit errors in both, no trip | transistors, extracted (decode_strong, outside CI, 2026-12-24, before the two-step release) |
 | conversion gain change under the blocker | 6 mV wanted, 36 mV blocker 2 MHz away | at least -3 dB | -0.36 / -0.38 / -0.33 dB at tt / slow_cold / fast_hot | transistors, extracted (det_blocker) |
 | sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.15 / 3.64 / 4.88 mV at tt / slow_cold / fast_hot | model, extracted core (model) |
 | sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.23 / 2.91 / 3.51 mV (unmet at tt and fast_hot) | model, extracted core (model) |
@@ -129,8 +131,8 @@ lengthened from L 8 to L 16 um. A figure marked unmet is listed in signoff/pendi
 | noise frozen by the release | OUT1 noise of 2.2 uV/rtHz to 100 kHz, eight releases, detector-referred | at most 8 uV rms, at least 2 times below one step | 4.97 / 5.28 / 5.24 uV, 3.3 / 3.1 / 3.1 times | schematic (gain2_release, `signoff sim` on 2026-12-24) |
 | release injection's change | OUT1 moved by 5 mV before the release, detector-referred | at most 2 uV | 1.83 / 1.62 / 2.08 uV (unmet at fast_hot) | schematic (gain2_release) |
 | detector step after bursts | three 10 us bursts at 6 mV peak | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot | extracted (det_pump) |
-| slicer threshold span | code 0 to code 63 | | -38.5 to +119.1 mV at tt, -30.9 to +92.2 at slow_cold, -45.9 to +143.8 at fast_hot | schematic (slicer_trim) |
-| slicer trim step | codes 16 to 48 | | 2.47 / 1.93 / 2.97 mV at tt / slow_cold / fast_hot | schematic (slicer_trim) |
+| slicer threshold span | code 0 to code 63, REF and IN at 0.9 V (VCM2 in the macro) | | -38.5 to +119.1 mV at tt, -30.9 to +92.2 at slow_cold, -45.9 to +143.8 at fast_hot | schematic (slicer_trim) |
+| slicer trim step | codes 16 to 48, REF and IN at 0.9 V (VCM2 in the macro) | | 2.47 / 1.93 / 2.97 mV at tt / slow_cold / fast_hot | schematic (slicer_trim) |
 | calibration logic | self-checking bench | 0 failures, at least 64 cases, 0 unknown outputs | 0 failures in 102 cases, every output compared with a reference model at every clock, 0 unknown outputs | RTL (logic) |
 | logic, routed | OpenROAD flow, sky130hd, slow and fast corners, 5 % derate | no violation, no negative slack | 0 violations, setup slack 367.29 ns, hold slack 0.185 ns | flow |
 

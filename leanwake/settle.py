@@ -54,6 +54,14 @@ def averaged(time, signal, window):
     return (total[index] - total[first]) / (index - first)
 
 
+def cut(time, vectors, until):
+    """The record up to `until` seconds; a record that ends before it is an error."""
+    if time[-1] < until:
+        raise SettleError(f"the record ends at {time[-1] * 1e6:.3f} us, before {until * 1e6:.3f} us")
+    keep = time <= until
+    return time[keep], [vector[keep] for vector in vectors]
+
+
 def startup(time, ready, outputs, tolerances, threshold, window=0.0, bands=None):
     """{ready_us, ready_rise_us, settle_us: [...]} in microseconds from the record's start.
 
@@ -84,6 +92,7 @@ def main(argv=None):
     parser.add_argument("--tol", required=True, help="comma-separated tolerances, volts, one per output")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--window", type=float, default=0.0, help="seconds to average each output over first")
+    parser.add_argument("--until", type=float, help="seconds: judge the record up to this time only")
     parser.add_argument("--idle", default="", help="NAME=BAND,...: outputs whose final value must lie within +-BAND volts")
     args = parser.parse_args(argv)
     try:
@@ -94,6 +103,8 @@ def main(argv=None):
             raise SettleError(f"--idle names outputs that are not watched: {sorted(set(idle) - set(names))}")
         bands = [float(idle[name]) if name in idle else None for name in names]
         time, vectors = read_columns(args.wrdata, 1 + len(names))
+        if args.until is not None:
+            time, vectors = cut(time, vectors, args.until)
         result = startup(time, vectors[0], vectors[1:], tolerances, args.vdd / 2, args.window, bands)
     except (SettleError, ValueError) as error:
         print(f"settle error: {error}", file=sys.stderr)

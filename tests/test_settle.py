@@ -105,3 +105,30 @@ def test_an_output_settled_away_from_its_idle_level_counts_as_unsettled():
 def test_idle_option_names_must_be_watched(capsys):
     code = settle.main([str(CASES / "settle_ok.txt"), "--names", "a,b", "--tol", "1e-3,2e-3", "--idle", "c=0.1", "--vdd", "1.8"])
     assert code == 2 and "ready_us" not in capsys.readouterr().out
+
+
+def test_until_judges_the_record_up_to_that_time_only():
+    fast = 0.6 + 0.05 * np.exp(-TIME / 20e-6)
+    # READY falls at 800 us and the output steps at 850 us, after the window of 750 us
+    ready = np.where((TIME >= 700e-6) & (TIME < 800e-6), 1.8, 0.0)
+    moved = np.where(TIME >= 850e-6, fast + 0.1, fast)
+    time, (ready_cut, moved_cut) = settle.cut(TIME, [ready, moved], 750e-6)
+    assert time[-1] == pytest.approx(750e-6)
+    assert settle.startup(time, ready_cut, [moved_cut], [1e-3], 0.9)["ready_us"] == pytest.approx(700.0)
+    assert settle.startup(TIME, ready, [moved], [1e-3], 0.9)["ready_us"] == pytest.approx(1000.0)
+
+
+def test_until_past_the_record_end_fails(capsys):
+    with pytest.raises(settle.SettleError):
+        settle.cut(TIME, [TIME], 1001e-6)
+    code = settle.main([str(CASES / "settle_ok.txt"), "--names", "a,b", "--tol", "1e-3,2e-3", "--vdd", "1.8",
+                        "--until", "1.2e-3"])
+    assert code == 2 and "ready_us" not in capsys.readouterr().out
+
+
+def test_until_inside_the_record_reads_the_same_case(capsys):
+    code = settle.main([str(CASES / "settle_ok.txt"), "--names", "a,b", "--tol", "1e-3,2e-3", "--vdd", "1.8",
+                        "--until", "900e-6"])
+    out = capsys.readouterr().out
+    # out_b's last sample is now at 900 us: within 2 mV of it from 100 us * ln(0.2 / (0.002 + 0.2 exp(-9))) = 459.7 us
+    assert code == 0 and "settle_a_us = 79.000" in out and "settle_b_us = 460.000" in out

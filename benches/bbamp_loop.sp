@@ -32,7 +32,7 @@ Vspd SPD 0 0
 
 * closed-loop copy, FB tied to OUT
 XDUT VDDB 0 INN INP OUT OUT VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
-XG1 VDDA 0 OUT OUT2 VCM2 VBN VBNC VBP VBPC 0 0 lw_gain2
+XG1 VDDA 0 OUT OUT2 VCM2 VBN VBNC VBP VBPC 0 0 0 lw_gain2
 XS1 VDDD 0 OUT2 VCM2 0 0 VDDD 0 0 VDDD 0 D1 lw_slicer
 
 * loop probe copy
@@ -40,7 +40,7 @@ XS1 VDDD 0 OUT2 VCM2 0 0 VDDD 0 0 VDDD 0 D1 lw_slicer
 XLP VDDL 0 INNL INPL OUTL FBL VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
 Vp FBL OUTL dc 0 ac 0
 Ip 0 FBL dc 0 ac 0
-XG2 VDDA 0 OUTL OUT2L VCM2 VBN VBNC VBP VBPC 0 0 lw_gain2
+XG2 VDDA 0 OUTL OUT2L VCM2 VBN VBNC VBP VBPC 0 0 0 lw_gain2
 XS2 VDDD 0 OUT2L VCM2 0 0 VDDD 0 0 VDDD 0 D2 lw_slicer
 
 .control

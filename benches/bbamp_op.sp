@@ -23,7 +23,7 @@ Vspd SPD 0 {vdd}
 
 * FB tied to OUT, lw_gain2 and slicer as load
 XDUT VDDB 0 INN INP OUT OUT VCM1 VBN VBNC VBP VBPC SET1 SPD lw_bbamp
-XG1 VDDA 0 OUT OUT2 VCM2 VBN VBNC VBP VBPC 0 0 lw_gain2
+XG1 VDDA 0 OUT OUT2 VCM2 VBN VBNC VBP VBPC 0 0 0 lw_gain2
 XS1 VDDD 0 OUT2 VCM2 0 0 VDDD 0 0 VDDD 0 D1 lw_slicer
 
 .control

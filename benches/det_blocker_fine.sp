@@ -19,7 +19,7 @@ Xd vdda 0 rfin vg ibdet set det_out rep_out lw_detpair
 vs1 s1 0 {vdd}
 vsf sf 0 {vdd}
 Xbb vdda 0 det_out rep_out out1 out1 vcm1 vbn vbnc vbp vbpc s1 sf lw_bbamp
-Xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc s1 s1 lw_gain2
+Xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc s1 s1 s1 lw_gain2
 
 .control
 set num_threads=1

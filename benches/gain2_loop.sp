@@ -22,15 +22,15 @@ Vin1 vin vin0x dc 0 ac 0
 Rin vin IN 10k
 Rin2 vin0 INL 10k
 
-* whole stage, slicer in reset at code 18, SETTLE_2R driven with SETTLE_2
-XDUT VDDG 0 IN OUT VCM2 VBN VBNC VBP VBPC SET2 SET2 lw_gain2
+* whole stage, slicer in reset at code 18, SETTLE_2R and SETTLE_1 driven with SETTLE_2
+XDUT VDDG 0 IN OUT VCM2 VBN VBNC VBP VBPC SET2 SET2 SET2 lw_gain2
 XS1 VDDD 0 OUT VCM2 0 0 VDDD 0 0 VDDD 0 D1 lw_slicer
 * the stage as its two halves
 * Vp and Ip inject at the OTA's inverting gate, where the loop is a single wire and the DC point is kept.
-XLN VDDL 0 INL OUTL inma setl setbl setrl setrbl VBN gain2_net
+XLN VDDL 0 INL OUTL inma setl setbl setrl setrbl VBN setml setmbl gain2_net
 Vp inmb inma dc 0 ac 0
 Ip 0 inmb dc 0 ac 0
-XLC VDDL 0 inmb VCM2 OUTL VBN VBNC VBP VBPC SET2 SET2 setl setbl setrl setrbl gain2_core
+XLC VDDL 0 inmb VCM2 OUTL VBN VBNC VBP VBPC SET2 SET2 setl setbl setrl setrbl SET2 setml setmbl gain2_core
 XS2 VDDD 0 OUTL VCM2 0 0 VDDD 0 0 VDDD 0 D2 lw_slicer
 
 Vset SET2 0 0

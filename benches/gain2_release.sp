@@ -35,10 +35,12 @@ Vin1 vin vin0 dc 0 ac 0
 Rin vin IN 10k
 
 * whole stage, slicer in reset at code 18
-XDUT VDDG 0 IN OUT VCM2 VBN VBNC VBP VBPC SET2 SET2R lw_gain2
+XDUT VDDG 0 IN OUT VCM2 VBN VBNC VBP VBPC SET2 SET2R SET1 lw_gain2
 XS1 VDDD 0 OUT VCM2 0 0 VDDD 0 0 VDDD 0 D1 lw_slicer
 
-* settle lines: high from the start of each cycle, SETTLE_2 released at t1 and SETTLE_2R at tr
+* settle lines: high from the start of each cycle, SETTLE_1 released 17 clocks before SETTLE_2 as lw_cal
+* does, SETTLE_2 at t1 and SETTLE_2R at tr
+Vset1 SET1 0 pulse({vdd} 0 {t1-21.25u} 2n 2n {period-t1+21.25u-4n} {period})
 Vset SET2 0 pulse({vdd} 0 {t1} 2n 2n {period-t1-4n} {period})
 Vsetr SET2R 0 pulse({vdd} 0 {tr} 2n 2n {period-tr-4n} {period})
 
@@ -51,6 +53,7 @@ option reltol=1e-6
 set chain_gain = 400
 
 * corner of the second path: SETTLE_2 open, SETTLE_2R closed
+alter vset1 dc=0
 alter vset dc=0
 op
 let ri_bias_nw = abs(@m.xdut.xnet.xmrsink4.msky130_fd_pr__nfet_01v8[id])*v(vdd)*1e9

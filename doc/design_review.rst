@@ -315,10 +315,10 @@ figures are from the schematic, `signoff sim` on 2026-12-24 at tt, slow_cold and
      - gain2_release fc_2r_khz at every corner (as TS-2); T_2R is 80 clocks in both speeds, and the logic
        bench checks the release in each mode
    * - TS-7
-     - Ri's bias gate (50 fF at about 10 pA) needs about 2.5 ms to settle after power-up
-     - minor
-     - none planned; its power is under 0.02 uW
-     - startup at tt: READY at 832.25 us with every output settled; the gate's own settling is not probed
+     - Ri's gate and middle node charge only through weak-inversion channels, so the first release after power-up stored 45 mV at OUT2
+     - major
+     - MRM resets the middle node while SETTLE_1 is high
+     - startup_residual 0.19 / 3.98 / 0.14 uV at tt / slow_cold / fast_hot, 102.2 / 128.1 / 13.4 before
    * - TS-8
      - The logic needs guards: SETTLE_2R asserted whenever SETTLE_2 is and released after it, an overload during T_2R restarts the sequence, the release away from the slicer's evaluating edge
      - minor

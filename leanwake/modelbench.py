@@ -212,7 +212,7 @@ Xd vdda 0 rfin vg ibdet 0 det_out rep_out lw_detpair
 Vtap det_in det_out dc 0 ac 0
 Vspeed speed 0 {vdd}
 Xbb vdda 0 det_in rep_out out1 out1 vcm1 vbn vbnc vbp vbpc 0 speed lw_bbamp
-Xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc 0 0 lw_gain2
+Xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc 0 0 0 lw_gain2
 * the slicer in reset (CLK low) at trim code 18
 Xsl vddd 0 out2 vcm2 0 0 vddd 0 0 vddd 0 dec lw_slicer
 .control

@@ -121,7 +121,7 @@ vtap det_in det_out dc 0
 xbias vdda 0 ibias vbn vbnc vbp vbpc vg vcm1 vcm2 ibdet lw_bias
 xdet vdda 0 rfin vg ibdet settle_det det_out rep_out lw_detpair
 xbb vdda 0 det_in rep_out out1 out1 vcm1 vbn vbnc vbp vbpc settle_1 speed_f lw_bbamp
-xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 settle_2r lw_gain2
+xg2 vdda 0 out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 settle_2r settle_1 lw_gain2
 xsl vddd 0 out2 vcm2 clk trim5 trim4 trim3 trim2 trim1 trim0 dec lw_slicer
 .save v(dec) v(det_out) v(rep_out)
 .control

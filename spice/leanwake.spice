@@ -13,7 +13,7 @@ xdet VDDA VSSA RFIN vg ibdet settle_det det_out rep_out lw_detpair
 xbb VDDA VSSA det_out rep_out out1 out1 vcm1 vbn vbnc vbp vbpc settle_1 speed_f lw_bbamp
 
 * second stage, gain 10
-xg2 VDDA VSSA out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 settle_2r lw_gain2
+xg2 VDDA VSSA out1 out2 vcm2 vbn vbnc vbp vbpc settle_2 settle_2r settle_1 lw_gain2
 
 * slicer
 xsl VDDD VSSD out2 vcm2 CLK trim5 trim4 trim3 trim2 trim1 trim0 dec lw_slicer

@@ -20,6 +20,9 @@ C {devices/opin.sym} -800 440 0 0 {name=p11 lab=SET}
 C {devices/opin.sym} -800 480 0 0 {name=p12 lab=SETB}
 C {devices/opin.sym} -800 520 0 0 {name=p13 lab=SETR}
 C {devices/opin.sym} -800 560 0 0 {name=p14 lab=SETRB}
+C {devices/ipin.sym} -800 600 0 0 {name=p15 lab=SETTLE_1}
+C {devices/opin.sym} -800 640 0 0 {name=p16 lab=SETM}
+C {devices/opin.sym} -800 680 0 0 {name=p17 lab=SETMB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT
 L=4
 W=2
@@ -473,3 +476,117 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l94 sig_type=std_logic lab=SETR}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l95 sig_type=std_logic lab=SETRB}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l96 sig_type=std_logic lab=VSSA}
 T {minimum inverter: static CMOS, no bias current} 60 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MI7P
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l97 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l98 sig_type=std_logic lab=SETTLE_1}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l99 sig_type=std_logic lab=sm0}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l100 sig_type=std_logic lab=VDDA}
+T {minimum inverter: static CMOS, no bias current} 660 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MI7N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l101 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l102 sig_type=std_logic lab=SETTLE_1}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l103 sig_type=std_logic lab=sm0}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l104 sig_type=std_logic lab=VSSA}
+T {minimum inverter: static CMOS, no bias current} 1260 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MI8P
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=l105 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l106 sig_type=std_logic lab=sm0}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=l107 sig_type=std_logic lab=SETM}
+C {devices/lab_pin.sym} 1820 1200 0 1 {name=l108 sig_type=std_logic lab=VDDA}
+T {minimum inverter: static CMOS, no bias current} 1860 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MI8N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=l109 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l110 sig_type=std_logic lab=sm0}
+C {devices/lab_pin.sym} 2420 1170 0 1 {name=l111 sig_type=std_logic lab=SETM}
+C {devices/lab_pin.sym} 2420 1200 0 1 {name=l112 sig_type=std_logic lab=VSSA}
+T {minimum inverter: static CMOS, no bias current} 2460 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1200 0 0 {name=MI9P
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 1170 0 1 {name=l113 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2980 1200 0 0 {name=l114 sig_type=std_logic lab=SETM}
+C {devices/lab_pin.sym} 3020 1230 0 1 {name=l115 sig_type=std_logic lab=SETMB}
+C {devices/lab_pin.sym} 3020 1200 0 1 {name=l116 sig_type=std_logic lab=VDDA}
+T {minimum inverter: static CMOS, no bias current} 3060 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MI9N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l117 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l118 sig_type=std_logic lab=SETM}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l119 sig_type=std_logic lab=SETMB}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l120 sig_type=std_logic lab=VSSA}
+T {minimum inverter: static CMOS, no bias current} 60 1540 0 0 0.15 0.15 {}

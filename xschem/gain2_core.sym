@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -120 130 -120 {}
-L 4 -130 200 130 200 {}
-L 4 -130 -120 -130 200 {}
-L 4 130 -120 130 200 {}
+L 4 -130 260 130 260 {}
+L 4 -130 -120 -130 260 {}
+L 4 130 -120 130 260 {}
 B 5 -152.5 -102.5 -147.5 -97.5 {name=VDDA dir=inout}
 L 7 -150 -100 -130 -100 {}
 T {VDDA} -125 -104 0 0 0.2 0.2 {}
@@ -56,5 +56,14 @@ T {SETR} -125 156 0 0 0.2 0.2 {}
 B 5 -152.5 177.5 -147.5 182.5 {name=SETRB dir=out}
 L 7 -150 180 -130 180 {}
 T {SETRB} -125 176 0 0 0.2 0.2 {}
-T {@symname} -60 210 0 0 0.25 0.25 {}
+B 5 -152.5 197.5 -147.5 202.5 {name=SETTLE_1 dir=in}
+L 7 -150 200 -130 200 {}
+T {SETTLE_1} -125 196 0 0 0.2 0.2 {}
+B 5 -152.5 217.5 -147.5 222.5 {name=SETM dir=out}
+L 7 -150 220 -130 220 {}
+T {SETM} -125 216 0 0 0.2 0.2 {}
+B 5 -152.5 237.5 -147.5 242.5 {name=SETMB dir=out}
+L 7 -150 240 -130 240 {}
+T {SETMB} -125 236 0 0 0.2 0.2 {}
+T {@symname} -60 270 0 0 0.25 0.25 {}
 T {@name} 60 -140 0 0 0.2 0.2 {}

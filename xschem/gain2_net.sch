@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gain2_net: lw_gain2 input and feedback network, gain Cin2/Cf2 = 10. The input's only DC path is the drain diodes of the settle and release switches and their dummies at zero bias (n-wells on OUT). While SETTLE_2R is high after SETTLE_2 opens, MR closes a second path through Ri, so that the charge frozen on Cf2 is OUT1's noise low-passed near 5 kHz.} 0 -300 0 0 0.4 0.4 {}
+T {gain2_net: lw_gain2 input and feedback network, gain Cin2/Cf2 = 10. The input's only DC path is the drain diodes of the settle and release switches and their dummies at zero bias (n-wells on OUT). While SETTLE_2R is high after SETTLE_2 opens, MR closes a second path through Ri, so that the charge frozen on Cf2 is OUT1's noise low-passed near 5 kHz. While SETTLE_1 is high, MRM holds Ri's middle node and n-well at OUT, so that a release after a power-up starts as one after a warm re-settle.} 0 -300 0 0 0.4 0.4 {}
 T {MS, MD, MRD and MR are drawn as one strip in the n-well on OUT, in the order OUT, MS, INM_O, MD, INM_O, MRD, INM_O, MR, ri_a. Every INM_O diffusion then lies between two gates, and its field edges are split between the two devices in ad and pd (pd includes the device's own gate edge). The three INM_O diffusions have 2.58 um of field edge against 3.42 um for the separate switch and dummy.} 0 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -800 0 0 0 {name=p0 lab=VDDA}
 C {devices/iopin.sym} -800 40 0 0 {name=p1 lab=VSSA}
@@ -16,6 +16,8 @@ C {devices/ipin.sym} -800 240 0 0 {name=p6 lab=SETB}
 C {devices/ipin.sym} -800 280 0 0 {name=p7 lab=SETR}
 C {devices/ipin.sym} -800 320 0 0 {name=p8 lab=SETRB}
 C {devices/ipin.sym} -800 360 0 0 {name=p9 lab=VBN}
+C {devices/ipin.sym} -800 400 0 0 {name=p10 lab=SETM}
+C {devices/ipin.sym} -800 440 0 0 {name=p11 lab=SETMB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CIN2 model=cap_mim_m3_1 W=2.75 L=2.75 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=INM_O}
@@ -507,3 +509,41 @@ C {devices/lab_pin.sym} 1180 1500 0 0 {name=l110 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l111 sig_type=std_logic lab=ri_k3}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l112 sig_type=std_logic lab=VSSA}
 T {replica sink, series unit 4 of 4} 1260 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=MRM
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 1530 0 1 {name=l113 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l114 sig_type=std_logic lab=SETM}
+C {devices/lab_pin.sym} 1820 1470 0 1 {name=l115 sig_type=std_logic lab=ri_m}
+C {devices/lab_pin.sym} 1820 1500 0 1 {name=l116 sig_type=std_logic lab=VSSA}
+T {reset of Ri's middle node: closed while SETTLE_1 is high, so that every release starts with ri_m at OUT's level, where after a power-up the halves' weak-inversion channels alone took over 500 us to charge it. It opens 17 clocks before SETTLE_2 (161 in slow mode), so that it does not sample OUT's step as MS opens. Minimum-length NMOS: the least capacitance left on ri_m, which moves Ri's release; W 0.84 so that a half-size dummy is a legal device} 1860 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MRMD
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 1530 0 1 {name=l117 sig_type=std_logic lab=ri_m}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l118 sig_type=std_logic lab=SETMB}
+C {devices/lab_pin.sym} 2420 1470 0 1 {name=l119 sig_type=std_logic lab=ri_m}
+C {devices/lab_pin.sym} 2420 1500 0 1 {name=l120 sig_type=std_logic lab=VSSA}
+T {dummy of MRM: half its size, turned on by SETMB just after MRM opens, so that it takes back MRM's channel charge} 2460 1540 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -120 130 -120 {}
-L 4 -130 120 130 120 {}
-L 4 -130 -120 -130 120 {}
-L 4 130 -120 130 120 {}
+L 4 -130 140 130 140 {}
+L 4 -130 -120 -130 140 {}
+L 4 130 -120 130 140 {}
 B 5 -152.5 -102.5 -147.5 -97.5 {name=VDDA dir=inout}
 L 7 -150 -100 -130 -100 {}
 T {VDDA} -125 -104 0 0 0.2 0.2 {}
@@ -41,5 +41,11 @@ T {SETRB} -125 56 0 0 0.2 0.2 {}
 B 5 -152.5 77.5 -147.5 82.5 {name=VBN dir=in}
 L 7 -150 80 -130 80 {}
 T {VBN} -125 76 0 0 0.2 0.2 {}
-T {@symname} -60 130 0 0 0.25 0.25 {}
+B 5 -152.5 97.5 -147.5 102.5 {name=SETM dir=in}
+L 7 -150 100 -130 100 {}
+T {SETM} -125 96 0 0 0.2 0.2 {}
+B 5 -152.5 117.5 -147.5 122.5 {name=SETMB dir=in}
+L 7 -150 120 -130 120 {}
+T {SETMB} -125 116 0 0 0.2 0.2 {}
+T {@symname} -60 150 0 0 0.25 0.25 {}
 T {@name} 60 -140 0 0 0.2 0.2 {}

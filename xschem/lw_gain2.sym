@@ -44,5 +44,8 @@ T {SETTLE_2} -125 76 0 0 0.2 0.2 {}
 B 5 -152.5 97.5 -147.5 102.5 {name=SETTLE_2R dir=in}
 L 7 -150 100 -130 100 {}
 T {SETTLE_2R} -125 96 0 0 0.2 0.2 {}
+B 5 -152.5 117.5 -147.5 122.5 {name=SETTLE_1 dir=in}
+L 7 -150 120 -130 120 {}
+T {SETTLE_1} -125 116 0 0 0.2 0.2 {}
 T {@symname} -60 150 0 0 0.25 0.25 {}
 T {@name} 60 -140 0 0 0.2 0.2 {}

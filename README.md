@@ -24,7 +24,9 @@ RFIN ─┬─ 300 Ω kit poly ─ VSSA
    bbamp and gain2: the settle switch across Cf closes with SETTLE_1 / SETTLE_2; open, its drain junction
    at zero bias is the feedback's only DC path (the pseudo-resistor)
    gain2: a second path across Cf2 (a switch and two 8-unit weak-inversion halves, about 2 Gohm) stays
-   closed 80 clocks after SETTLE_2 opens (SETTLE_2R), so that only averaged noise is stored
+   closed 80 clocks after SETTLE_2 opens (SETTLE_2R), so that only averaged noise is stored; the halves'
+   middle node is held at out2 while SETTLE_1 is closed, so that a release after a power-up starts as one
+   after a re-settle
    out2, VCM2 ─ matched R-MIM ─► lw_slicer (StrongARM, SR latch, 6-bit MOS-cap trim, 800 kHz CLK) ─ decision
    decision ─► lw_cal (SystemVerilog) ─► TRIM[5:0], SETTLE_DET/1/2/2R, SPEED to the load bank, READY, DOUT
    IBIAS (100 nA in) ─► lw_bias ─► mirror gates, VG, VCM1, VCM2, the detector's reference

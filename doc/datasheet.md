@@ -63,11 +63,12 @@ After RST_N is released, lw_cal holds every settle switch closed while the bias 
 come up, then releases SETTLE_DET, SETTLE_1 and SETTLE_2 in order, each after its stage has settled.
 SETTLE_2 opens in two steps. Its switch across Cf2 opens first, and a second path across Cf2 (a switch
 and about 2 Gohm) stays closed for 80 more clocks, so that the level stored on lw_gain2's input is the
-chain's noise averaged over about 30 us rather than a sample of its full bandwidth. The input must be
-quiet during this time. A binary search with seven votes per bit then finds the trim code at
-which the slicer decides 1 half of the time. A counting phase of 384 decisions follows, in which an
-up/down accumulator moves the code by one for every 8 net decisions on one side, and NULL is the mean code
-over its last 256 decisions. The trim is then set to NULL + MARGIN, READY is asserted, and DOUT carries the
+chain's noise averaged over about 30 us rather than a sample of its full bandwidth. While SETTLE_1 is
+closed, a third switch holds that resistor's middle node at lw_gain2's output, so that the first release
+after a power-up stores what a release after a re-settle stores. The input must be quiet during this
+time. A binary search with seven votes per bit then finds the trim code at which the slicer decides 1
+half of the time. A counting phase of 384 decisions follows, in which an up/down accumulator moves the
+code by one for every 8 net decisions on one side, and NULL is the mean code over its last 256 decisions. The trim is then set to NULL + MARGIN, READY is asserted, and DOUT carries the
 slicer's decisions.
 
 | phase | fast mode, clocks | slow mode, clocks |

@@ -441,3 +441,35 @@ Each entry: what failed, its cause, its fix. Newest last.
   sinks at the fallback's own values did not help.
 - Fix: none yet. The slicer's latch is still held at DOUT low by the harness's .ic, and decode_6mv decodes
   at slow_cold with 0 bit errors (listed as macro_dc_slow_cold).
+
+## The first calibration after a power-up stored lw_gain2's start-up offset (R5)
+- What failed: after a power-up from 0 V (supplies over 20 us, RST_N at 40 us, quiet input), the first
+  calibration ended at NULL 35 / 43 / 20 at tt / slow_cold / fast_hot. Once an overload re-settle had
+  removed what the first release stored, the threshold at NULL with MARGIN 0 lay 102.2 / 128.1 / 13.4 uV
+  above the quiet level at the detector (startup_residual, `signoff sim` on 2026-12-25, schematic with
+  lw_detpair and lw_bbamp extracted), against R5's 10 uV. With MARGIN 12 that put the threshold above the
+  shift of a 5 mV peak signal at tt, once the stored offset leaked off (seconds) or a re-settle removed it.
+- Cause: the middle node and n-well of Ri's two halves (ri_m) were charged after a power-up only through
+  the halves' weak-inversion channels, about 18 pA each. When SETTLE_2 opened after a 1 us ramp, ri_m sat
+  about 100 mV below OUT at tt, and during T_2R the half on the input's side drew its share of ri_m's charge from the input
+  node, where Cf2 integrated it: OUT2 - VCM2 was +45 / +56 / +5.6 mV when SETTLE_2R opened, against
+  +0.4 / +0.4 / +0.5 mV after a start from the DC point (the chain from lw_bias to lw_gain2 alone, lw_cal's
+  fast-mode schedule, 1 us ramp, RST_N at 11 us, reltol 1e-5). The pseudo-resistors' middle nodes in
+  lw_detpair and lw_bbamp are reset with their settle lines; ri_m was not. The old start-up bench judged
+  READY's time and a 200 mV band at OUT2 only, and never read NULL.
+- Attempts: a reset switch on SETTLE_2 sampled OUT's 40 to 80 mV step as MS opened; without a dummy,
+  MRM's channel charge left 10 to 29 mV on ri_m, which the halves take as long to remove.
+- Fix: MRM (NMOS, L 0.15, W 0.84) holds ri_m at OUT while SETTLE_1 is high, and a half-size dummy MRMD,
+  driven by the complement, takes back its channel charge; SETTLE_1 opens 17 clocks (161 in slow mode)
+  before SETTLE_2. In the chain alone, what SETTLE_2R stores after the 1 us ramp now lies within 0.13 mV
+  of what it stores from the DC point at each corner. startup_residual reads 0.19 / 3.98 / 0.14 uV, NULL
+  18 / 19 / 18, READY still at 832.25 us (`signoff sim`, 2026-12-25).
+- Cost: MRM's drain and the dummy add junction and overlap capacitance on ri_m. gain2_release's injection
+  change at fast_hot reads 2.0845 uV against 2.0783 before (listed as unmet); 1 fF from ri_m to ground
+  added 0.010 uV to it on the old design (a copy of the bench). Frozen noise reads 5.24 / 5.58 / 5.42 uV
+  against 4.97 / 5.28 / 5.24 and the second path's corner 6.09 / 4.43 / 8.95 kHz against 6.17 / 4.47 /
+  9.09 (gain2_release, schematic). gain2_loop's high-pass reads 8.1205 Hz at fast_hot, as before.
+- Also seen: gain2_release's fc_2r comes from .ac at an operating point where Ri's units sit at a Vds
+  below 1 pV, and BSIM4 changes their source and drain roles with its sign. The same netlist read 5.38 or
+  6.17 kHz at tt as the operating point's reltol changed, so the corner figure is good to about 15 %; all
+  three corners stay inside 4 to 10 kHz.

@@ -141,9 +141,9 @@ Second review of the plan
        two halves of 8 lvt units W 0.42 L 8 um biased by a 14-unit replica at about 2 nA) stays closed for
        T_2R = 80 clocks after SETTLE_2 opens, at calibration and at every re-settle; the plan's review is
        TS-1 to TS-8
-     - gain2_release (schematic, `signoff sim` at tt / slow_cold / fast_hot on 2026-12-24, with a seeded
+     - gain2_release (schematic, CI of df044f9 at tt / slow_cold / fast_hot on 2026-12-25, with a seeded
        noise table): OUT1's noise frozen by the release falls from 16.4 / 16.6 / 16.2 uV rms in one step to
-       4.97 / 5.28 / 5.24 uV in two steps, detector-referred over eight releases (gain2_frozen_noise and
+       5.24 / 5.58 / 5.42 uV in two steps, detector-referred over eight releases (gain2_frozen_noise and
        gain2_frozen_ratio met). In CI of 46f7dd4 the deck still used trnoise, which can't be seeded, and read
        8.02 uV at tt (doc/failures.md). The OTA's own noise and kT/C are not in the transient. Start-up at tt 832.25 us
        with every output settled (startup)
@@ -259,7 +259,7 @@ series with a weak-inversion resistance Ri near 1 Gohm, stays closed for T_2R cl
 opens, so that what is frozen is OUT1's noise low-passed at Ri*Cf2 instead of its full bandwidth. The
 plan was reviewed against the specification alone before any of it was built, and the failing cases
 give the review's hand estimates. The fix and test columns give what was built and run. The gain2_release
-figures are from the schematic, `signoff sim` on 2026-12-24 at tt, slow_cold and fast_hot.
+figures are from the schematic, CI of df044f9 (2026-12-25) at tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -275,21 +275,21 @@ figures are from the schematic, `signoff sim` on 2026-12-24 at tt, slow_cold and
      - moderate
      - a project row, marked as an estimate, on the offset frozen at a re-settle
      - gain2_release: a transient with OUT1's noise (2.2 uV/rtHz to 100 kHz) at gain2's input, eight releases,
-       4.97 / 5.28 / 5.24 uV rms detector-referred at tt / slow_cold / fast_hot against the row's 8 uV
-       (met). White noise through the 6.17 kHz corner gives 5.4 uV at tt.
+       5.24 / 5.58 / 5.42 uV rms detector-referred at tt / slow_cold / fast_hot against the row's 8 uV
+       (met). White noise through the 6.09 kHz corner gives 5.4 uV at tt.
        The model's integration of CI's .noise of OUT1, which would add the OTA's own noise, is not built
    * - TS-2
      - The plan's 3x gain holds for white noise only: at fc = 10 kHz the frozen sample is still 6.9 uV rms; with a 5 kHz flicker corner the gain is 2x
      - moderate
      - fc near 5 kHz (Ri about 2 Gohm, tau 34 us) chosen from the integral, T_2R of about 3 tau (80 clocks, start-up near 830 us)
-     - gain2_release fc_2r_khz 6.17 / 4.47 / 9.09 kHz (row gain2_release_corner, 4 to 10 kHz, met); one step
-       over two steps 3.3 / 3.1 / 3.1 (row gain2_frozen_ratio, at least 2, met)
+     - gain2_release fc_2r_khz 6.09 / 4.43 / 8.95 kHz (row gain2_release_corner, 4 to 10 kHz, met); one step
+       over two steps 3.1 / 3.0 / 3.0 (row gain2_frozen_ratio, at least 2, met)
    * - TS-3
      - MR's charge injection, about 0.5 fC with no dummy, is 30 mV at OUT2 (70 uV at the detector); NULL absorbs it only if every re-settle repeats calibration's sequence and levels
      - serious
      - both release steps at calibration and at every re-settle, a half-size dummy on MR, MR placed at the input node
-     - gain2_release: MR's release step is -4.26 / -1.96 / -7.03 uV detector-referred, and it changes by
-       1.84 / 1.63 / 2.08 uV when OUT1 moves by 5 mV (row gain2_release_injection, at most 2 uV: unmet at
+     - gain2_release: MR's release step is -4.32 / -2.00 / -7.11 uV detector-referred, and it changes by
+       1.83 / 1.63 / 2.08 uV when OUT1 moves by 5 mV (row gain2_release_injection, at most 2 uV: unmet at
        fast_hot, listed); the logic bench checks both steps at calibration and at each re-settle kind. The
        whole-macro case (calibrate quiet, re-settle with the 36 mV blocker) is not run
    * - TS-4

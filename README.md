@@ -34,7 +34,7 @@ RFIN ─┬─ 300 Ω kit poly ─ VSSA
 
 ## Results
 
-Figures from `signoff run` of .ci/run on a clean clone of commit 46f7dd4 (2026-12-24), with lw_detpair
+Figures from `signoff run` of .ci/run on a clean clone of commit df044f9 (2026-12-25), with lw_detpair
 and lw_bbamp simulated from their extracted layouts (capacitance only) in every whole-macro bench and in
 bbamp_loop, det_blocker, det_pump and the model; lw_bias, lw_gain2 and lw_slicer are schematics with
 estimated wire loads; the logic runs in d_cosim. Rows read from device parameters (det_op, bbamp_op) are
@@ -49,16 +49,17 @@ every part not built.
 | R2 | the same with a 36 mV peak blocker 2 MHz away | 0 bit errors, every corner | 0 errors at tt, slow_cold and fast_hot, each corner 125 to 127 CPU-minutes (decode_blocker run to its end outside CI on 2026-12-23, extracted core with the L 8 um sinks and SETTLE_2 released in one step); CI stops it at 2 minutes | met outside CI on an earlier design, pending in CI |
 | R3 | blocker's effect on the conversion gain | at least -3 dB | -0.36 / -0.38 / -0.33 dB at tt / slow_cold / fast_hot (det_blocker, extracted, CI) | met |
 | R4 | sensitivity, fast mode | at most 5.0 mV | 4.15 / 3.64 / 4.88 mV at tt / slow_cold / fast_hot (model, extracted core, CI) | met, by 0.12 mV at fast_hot |
-| R5 | residual null error after trim | at most 10 uV | at most 2.25 / 2.0 / 2.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 39.5 / 24.5 / 48.5 uV (null, extracted, CI) | met |
+| R5 | residual null error after trim | at most 10 uV | at most 3.0 / 1.5 / 3.5 uV over 20 seeds at tt / slow_cold / fast_hot; untrimmed up to 52.5 / 44.0 / 42.5 uV (null, extracted, CI) | met |
+| R5 | the same after a power-up from 0 V (20 us ramp, RST_N at 40 us), read after an overload re-settle, MARGIN 0 | at most 10 uV | 0.19 / 3.98 / 0.14 uV at tt / slow_cold / fast_hot, NULL 18 / 19 / 18 (startup, extracted, CI) | met |
 | R6 | supply power while listening | at most 12 uW | 7.84 uW without the logic's share (listen, tt, extracted, CI); the flow's listening estimate of the clock-gated logic adds 0.51 uW (flow, OpenSTA, not a transistor figure) | met without the logic; about 8.35 uW with the estimate |
 | R7 | slow-mode sensitivity (stretch) | at most 3.0 mV | 3.23 / 2.91 / 3.51 mV (model, extracted core, CI) | missed at tt and fast_hot |
 | - | model against transistors, shift at 5 mV peak | at most 1 dB | 0.30 / 0.39 / 0.27 dB (model, extracted core, CI) | met |
 | - | bbamp phase margin, fast / slow / settling | 55 / 55 / 45 deg | 100.4 / 91.3 / 81.5 deg, worst corner (bbamp_loop, extracted, CI) | met |
 | - | bbamp bandwidth, fast / slow | 80 to 120 / 8 to 12 kHz | 93.1 to 104.5 / 9.47 to 10.20 kHz (bbamp_loop, extracted, CI) | met |
 | - | bbamp noise, high-pass corner | 60 nV/rtHz, 2.5 Hz | 51.4 / 47.4 / 57.6 nV/rtHz at tt / slow_cold / fast_hot, 1.28 Hz at fast_hot (bbamp_loop, extracted, CI) | met |
-| - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 98.1 deg, 362 kHz, 8.12 Hz at fast_hot (gain2_loop, schematic, CI) | high-pass pending |
-| - | gain2's two-step release (SR-4): corner with SETTLE_2R closed, frozen noise, its ratio to one step, injection's change | 4 to 10 kHz, at most 8 uV, at least 2, at most 2 uV | 6.17 / 4.47 / 9.09 kHz; 4.97 / 5.28 / 5.24 uV rms over eight releases of a seeded noise table; 3.3 / 3.1 / 3.1; 1.83 / 1.62 / 2.08 uV at tt / slow_cold / fast_hot (gain2_release, schematic, `signoff sim` on 2026-12-24) | injection at fast_hot pending |
-| - | null drift (DR-4): the threshold read again 500 us after the first, clock running | -5 to +5 uV | 0 uV on every seed at tt and slow_cold, -1 to 0 uV at fast_hot, 4 seeds a corner, 1 uV resolution (null_drift, extracted, CI) | met |
+| - | gain2 phase margin, bandwidth, high-pass corner | 55 deg, 300 kHz, 2.5 Hz | 97.8 deg, 360 kHz, 8.12 Hz at fast_hot (gain2_loop, schematic, CI) | high-pass pending |
+| - | gain2's two-step release (SR-4): corner with SETTLE_2R closed, frozen noise, its ratio to one step, injection's change | 4 to 10 kHz, at most 8 uV, at least 2, at most 2 uV | 6.09 / 4.43 / 8.95 kHz; 5.24 / 5.58 / 5.42 uV rms over eight releases of a seeded noise table; 3.1 / 3.0 / 3.0; 1.83 / 1.63 / 2.08 uV at tt / slow_cold / fast_hot (gain2_release, schematic, CI) | injection at fast_hot pending |
+| - | null drift (DR-4): the threshold read again 500 us after the first, clock running | -5 to +5 uV | 0 uV on every seed at tt and slow_cold, -1 to +2 uV at fast_hot, 4 seeds a corner, 1 uV resolution (null_drift, extracted, CI) | met |
 | - | detector step after bursts | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot at reltol 3e-7 (det_pump, extracted, CI) | met |
 | - | strong wanted signal (SR-1): 1001 at 10 mV, then at 36 mV peak | 0 bit errors, 0 overload trips | 0 bit errors in both patterns, 0 overload trips, READY at 701 us, NULL 20 (decode_strong at tt, extracted core, `signoff sim` on 2026-12-24 before the two-step release, 57 CPU-minutes, outside CI) | met outside CI on an earlier design |
 | - | blocker leaving after READY (SR-2) | stuck chain re-settled, then 0 bit errors | out2 257.5 mV below VCM2 after the 36 mV blocker left; the deafness probe 1280 us after READY re-settled the chain and 1001 at 6 mV decoded with 0 bit errors (decode_blocker_leaving at tt, extracted core, `make decode-leaving` on commit 12efdc9, before the two-step release, 164 CPU-minutes, outside CI) | met outside CI on an earlier design |
@@ -67,15 +68,16 @@ every part not built.
 | - | lw_detpair, lw_bbamp drawn | DRC 0, LVS match | both clean; 6268 and 35367 um2 (signoff/lw_detpair.toml, lw_bbamp.toml) | met |
 | - | OpenROAD flow of the logic | 0 violations, no negative slack, 5 % derate | 0 violations; setup 367.29 ns, hold 0.185 ns, clock gates' enables 367.29 / 0.259 ns (worst of the slow and fast Liberty, 5 % derate); 0.51 uW estimated while listening with a quiet pin at 800 kHz, of which 0.09 uW in the 2 registers on the ungated clock, 0.14 uW in the 109 gated ones, 0.13 uW in the clock tree with its gates and 0.15 uW in the rest (flow, CI, 237 s of CPU) | met; the power is over the logic's 0.18 uW budget |
 
-CI on a clean clone of commit c194d41 (8 cores, 2026-12-24) ended SIGNOFF OPEN in 3874 s of wall time and
-341 CPU-minutes, with every row met or listed and leanwake_op, lw_bbamp and lw_detpair at SIGNOFF PASS.
-CI of commit 46f7dd4 (8 cores, 2026-12-24) took 5074 s of wall time and 374 CPU-minutes,
-against the aims of 60 min and 300 (signoff/pending, ci_budget), with two slow-mode decodes sharing the
-machine. leanwake ended SIGNOFF FAIL for one row not then listed, gain2_frozen_noise at tt (8.02 uV
-against 8), whose deck drew unseeded noise; it now reads a seeded table (doc/failures.md). Every other
-row was met or stands in signoff/pending, and the three planted faults were caught. leanwake_op,
-lw_bbamp and lw_detpair ended SIGNOFF PASS. The run before, of commit e091e0b with SETTLE_2 released in
-one step, ended SIGNOFF OPEN in 3628 s and 270 CPU-minutes.
+CI on a clean clone of commit df044f9 (8 cores, 2026-12-25) ended SIGNOFF OPEN in 4864 s of wall time and
+443 CPU-minutes, against CI's budget of 120 minutes and 200 CPU-minutes (signoff/pending, ci_budget), with
+every row met or listed, the three planted faults caught, and leanwake_op, lw_bbamp and lw_detpair at
+SIGNOFF PASS. By its files' times, decode_6mv ran 38 to 41 minutes a corner, the null bench's 60 runs
+105 minutes together and null_drift's 12 runs 58; the start-up bench, which goes on past READY to the
+re-settle and the ramp, ran about 10.5 minutes a corner and the faulted start-up about 10. CI of c194d41
+(2026-12-24) ended SIGNOFF OPEN in 3874 s and 341 CPU-minutes, before the start-up bench read the null.
+On two cores (`taskset -c 0,1`, 2026-12-25) the start-up bench at the three corners took 20.7 minutes of
+wall time and 31.6 CPU-minutes, with the same figures; the whole CI was not run on two cores, where its
+443 CPU-minutes alone would need over 220 minutes.
 
 ### Model of the detector and the sensitivity
 

@@ -101,7 +101,7 @@ slow mode) while the baseband settles.
 
 ## Electrical characteristics
 
-The figures below are from `signoff run` in CI on a clean clone of commit 46f7dd4 (2026-12-24), unless
+The figures below are from `signoff run` in CI on a clean clone of commit df044f9 (2026-12-25), unless
 the source column names another run. "Extracted" means that lw_detpair and lw_bbamp were simulated from
 their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire
 loads. The decodes with a blocker and with a strong wanted signal were run on earlier commits, before
@@ -117,20 +117,21 @@ lengthened from L 8 to L 16 um. A figure marked unmet is listed in signoff/pendi
 | sensitivity, fast mode | 10 dB SNR in 100 kHz, worst corner | at most 5.0 mV peak | 4.15 / 3.64 / 4.88 mV at tt / slow_cold / fast_hot | model, extracted core (model) |
 | sensitivity, slow mode | 10 dB SNR in 10 kHz | at most 3.0 mV peak (stretch) | 3.23 / 2.91 / 3.51 mV (unmet at tt and fast_hot) | model, extracted core (model) |
 | model against transistors | detector output shift at 5 mV peak | within 1 dB | 0.30 / 0.39 / 0.27 dB | model and transistors (model) |
-| residual null error after trim | 20 mismatch seeds, before the margin code | at most 10 uV at the detector | 2.25 / 2.0 / 2.5 uV at tt / slow_cold / fast_hot | transistors, extracted (null) |
-| null drift | threshold read again 500 us after the first, clock running, 4 mismatch seeds | -5 to +5 uV at the detector | 0 / 0 / -1 to 0 uV at tt / slow_cold / fast_hot | transistors, extracted (null_drift) |
-| untrimmed null error | at the trim's zero-imbalance code | printed only | up to 39.5 / 24.5 / 48.5 uV | transistors, extracted (null) |
+| residual null error after trim | 20 mismatch seeds, before the margin code | at most 10 uV at the detector | 3.0 / 1.5 / 3.5 uV at tt / slow_cold / fast_hot | transistors, extracted (null) |
+| residual null error after a power-up | supplies and IBIAS from 0 V over 20 us, RST_N at 40 us, quiet input; read after an overload re-settle, MARGIN 0, no mismatch | at most 10 uV at the detector | 0.19 / 3.98 / 0.14 uV, NULL 18 / 19 / 18 | transistors, extracted (startup) |
+| null drift | threshold read again 500 us after the first, clock running, 4 mismatch seeds | -5 to +5 uV at the detector | 0 / 0 / -1 to +2 uV at tt / slow_cold / fast_hot | transistors, extracted (null_drift) |
+| untrimmed null error | at the trim's zero-imbalance code | printed only | up to 52.5 / 44.0 / 42.5 uV | transistors, extracted (null) |
 | supply power while listening | tt, fast mode, IBIAS counted | at most 12 uW | 7.84 uW without the logic | transistors, extracted (listen) |
 | start-up | supply ramp to READY with every output settled | at most 1000 us | 832.25 us at every corner | transistors, extracted (startup) |
 | lw_bbamp phase margin | fast / slow / while SETTLE_1 is closed | 55 / 55 / 45 deg | 100.4 / 91.3 / 81.5 deg worst | extracted (bbamp_loop) |
 | lw_bbamp closed-loop bandwidth | fast / slow | 80 to 120 / 8 to 12 kHz | 93.1 to 104.5 / 9.47 to 10.20 kHz | extracted (bbamp_loop) |
 | lw_bbamp input noise | 50 kHz, detector source impedance | at most 60 nV/rtHz | 51.4 / 47.4 / 57.6 at tt / slow_cold / fast_hot | extracted (bbamp_loop) |
 | lw_bbamp high-pass corner | | at most 2.5 Hz | 1.28 Hz worst | extracted (bbamp_loop) |
-| lw_gain2 phase margin, bandwidth | | 55 deg, at least 300 kHz | 98.1 deg, 362 kHz worst | schematic (gain2_loop) |
+| lw_gain2 phase margin, bandwidth | | 55 deg, at least 300 kHz | 97.8 deg, 360 kHz worst | schematic (gain2_loop) |
 | lw_gain2 high-pass corner | | at most 2.5 Hz | 0.118 / 0.046 / 8.12 Hz at tt / slow_cold / fast_hot (unmet at fast_hot) | schematic (gain2_loop) |
-| lw_gain2 corner with SETTLE_2R closed | | 4 to 10 kHz | 6.17 / 4.47 / 9.09 kHz | schematic (gain2_release) |
-| noise frozen by the release | OUT1 noise of 2.2 uV/rtHz to 100 kHz, eight releases, detector-referred | at most 8 uV rms, at least 2 times below one step | 4.97 / 5.28 / 5.24 uV, 3.3 / 3.1 / 3.1 times | schematic (gain2_release, `signoff sim` on 2026-12-24) |
-| release injection's change | OUT1 moved by 5 mV before the release, detector-referred | at most 2 uV | 1.83 / 1.62 / 2.08 uV (unmet at fast_hot) | schematic (gain2_release) |
+| lw_gain2 corner with SETTLE_2R closed | | 4 to 10 kHz | 6.09 / 4.43 / 8.95 kHz | schematic (gain2_release) |
+| noise frozen by the release | OUT1 noise of 2.2 uV/rtHz to 100 kHz, eight releases, detector-referred | at most 8 uV rms, at least 2 times below one step | 5.24 / 5.58 / 5.42 uV, 3.1 / 3.0 / 3.0 times | schematic (gain2_release) |
+| release injection's change | OUT1 moved by 5 mV before the release, detector-referred | at most 2 uV | 1.83 / 1.63 / 2.08 uV (unmet at fast_hot) | schematic (gain2_release) |
 | detector step after bursts | three 10 us bursts at 6 mV peak | at most 5 uV | 0.002 / 0.002 / 0.92 uV at tt / slow_cold / fast_hot | extracted (det_pump) |
 | slicer threshold span | code 0 to code 63, REF and IN at 0.9 V (VCM2 in the macro) | | -38.5 to +119.1 mV at tt, -30.9 to +92.2 at slow_cold, -45.9 to +143.8 at fast_hot | schematic (slicer_trim) |
 | slicer trim step | codes 16 to 48, REF and IN at 0.9 V (VCM2 in the macro) | | 2.47 / 1.93 / 2.97 mV at tt / slow_cold / fast_hot | schematic (slicer_trim) |

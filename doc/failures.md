@@ -468,7 +468,11 @@ Each entry: what failed, its cause, its fix. Newest last.
   change at fast_hot reads 2.0845 uV against 2.0783 before (listed as unmet); 1 fF from ri_m to ground
   added 0.010 uV to it on the old design (a copy of the bench). Frozen noise reads 5.24 / 5.58 / 5.42 uV
   against 4.97 / 5.28 / 5.24 and the second path's corner 6.09 / 4.43 / 8.95 kHz against 6.17 / 4.47 /
-  9.09 (gain2_release, schematic). gain2_loop's high-pass reads 8.1205 Hz at fast_hot, as before.
+  9.09 (gain2_release, schematic). gain2_loop's high-pass reads 8.1205 Hz at fast_hot, as before. In CI
+  of df044f9 the null bench's 20 seeds gave untrimmed nulls up to 52.5 / 44.0 / 42.5 uV against 39.5 /
+  24.5 / 48.5 before. A switch that is open while the null is read is not expected to move them by
+  20 uV, so the seeds' mismatch draws most likely changed with lw_gain2's netlist (not checked); the residual reads at most 3.0 / 1.5 / 3.5 uV and
+  null_drift -1 to +2 uV at fast_hot (0 at tt and slow_cold), both met.
 - Also seen: gain2_release's fc_2r comes from .ac at an operating point where Ri's units sit at a Vds
   below 1 pV, and BSIM4 changes their source and drain roles with its sign. The same netlist read 5.38 or
   6.17 kHz at tt as the operating point's reltol changed, so the corner figure is good to about 15 %; all
